@@ -1,0 +1,185 @@
+# Transistors from the kit's Magic generators, with our own gate pads and ring contacts.
+#
+# The generators draw active, gate and source/drain contacts with Metal1. We turn off their vias,
+# poly contacts and guard rings, and draw each gate's poly arm, pad and contact ourselves, so that
+# the pads sit where the ring leaves room and no generated via breaks M2 rules.
+
+namespace eval gr {
+    # generator geometry, measured on its output
+    variable sd_length 0.34
+    variable sd_inner 0.38
+    variable gate_extension 0.18
+    variable pmos_well_margin 0.31
+    variable column_inset 0.02
+    variable column_width 0.26
+
+    # our gate pads
+    variable pad 0.30
+    variable pad_gap 0.14
+    variable arm 0.13
+    variable arm_gap 0.07
+    variable nmos_pad_y 0.48
+    variable pmos_pad_y 3.30
+
+    # device centres in each hole, row-local
+    variable nmos_centre 0.635
+    variable pmos_centre 2.96
+    variable nmos_max 0.31
+    variable pmos_max 0.68
+
+    variable count 0
+}
+
+# Place one device with its active's left edge at x. Returns a dict in cell coordinates.
+proc gr::mos {row kind x w l {nf 1}} {
+    variable sd_length
+    variable sd_inner
+    variable gate_extension
+    variable pmos_well_margin
+    variable column_inset
+    variable column_width
+    variable nmos_centre
+    variable pmos_centre
+    variable nmos_max
+    variable pmos_max
+    variable count
+
+    if {$kind eq "n"} {
+        set limit $nmos_max
+        set centre $nmos_centre
+        set device sg13_lv_nmos
+    } else {
+        set limit $pmos_max
+        set centre $pmos_centre
+        set device sg13_lv_pmos
+    }
+    if {$w > $limit + 1e-9} {
+        error "$kind finger width $w exceeds the frame's $limit"
+    }
+
+    # active box, row-local then cell
+    set length [expr {2 * $sd_length + $nf * $l + ($nf - 1) * $sd_inner}]
+    set bottom [expr {$centre - $w / 2.0}]
+    set ya [gr::y $row $bottom]
+    set yb [gr::y $row [expr {$bottom + $w}]]
+    set active_bottom [expr {min($ya, $yb)}]
+    set active_top [expr {max($ya, $yb)}]
+
+    # generator origin is its bounding box corner
+    if {$kind eq "n"} {
+        set origin_x $x
+        set origin_y [expr {$active_bottom - $gate_extension}]
+    } else {
+        set origin_x [expr {$x - $pmos_well_margin}]
+        set origin_y [expr {$active_bottom - $pmos_well_margin}]
+    }
+    incr count
+    set name "${kind}dev$count"
+    box [format %.3fum $origin_x] [format %.3fum $origin_y] \
+        [format %.3fum $origin_x] [format %.3fum $origin_y]
+    magic::gencell sg13g2::$device $name w $w l $l m 1 nf $nf \
+        guard 0 topc 0 botc 0 viasrc 0 viadrn 0 viagate 0 full_metal 1 doports 0
+
+    # check that the generator drew what we assume
+    select cell $name
+    lassign [box values] bx1 by1 bx2 by2
+    select clear
+    if {$kind eq "n"} {
+        set expect_x $length
+        set expect_y [expr {$w + 2 * $gate_extension}]
+    } else {
+        set expect_x [expr {$length + 2 * $pmos_well_margin}]
+        set expect_y [expr {$w + 2 * $pmos_well_margin}]
+    }
+    if {abs(($bx2 - $bx1) - $expect_x) > 0.003 || abs(($by2 - $by1) - $expect_y) > 0.003} {
+        error "generator box [list $bx1 $by1 $bx2 $by2] is not $expect_x by $expect_y"
+    }
+
+    # gates and contact columns
+    set gates {}
+    set columns {}
+    set gx [expr {$x + $sd_length}]
+    lappend columns [list [expr {$x + $column_inset}] [expr {$x + $column_inset + $column_width}]]
+    for {set k 0} {$k < $nf} {incr k} {
+        lappend gates [list $gx [expr {$gx + $l}]]
+        set gx [expr {$gx + $l}]
+        if {$k < $nf - 1} {
+            set centre_x [expr {$gx + $sd_inner / 2.0}]
+            lappend columns [list [expr {$centre_x - $column_width / 2.0}] \
+                                 [expr {$centre_x + $column_width / 2.0}]]
+            set gx [expr {$gx + $sd_inner}]
+        }
+    }
+    set right [expr {$x + $length}]
+    lappend columns [list [expr {$right - $column_inset - $column_width}] [expr {$right - $column_inset}]]
+
+    return [dict create row $row kind $kind left $x right $right \
+                bottom $active_bottom top $active_top w $w l $l gates $gates columns $columns \
+                column_bottom [expr {$active_bottom + 0.07}] column_top [expr {$active_top - 0.07}]]
+}
+
+# Poly arm from the listed gates to a pad beside the active, with its contact and Metal1.
+# NMOS arms run on the rail side of the active and PMOS arms on the VDD strip side, so both
+# pads stay clear of the rails and the ring contacts. Returns the pad's Metal1 box.
+proc gr::gate_pad {dev side {which {}}} {
+    variable pad
+    variable pad_gap
+    variable arm
+    variable arm_gap
+    variable nmos_pad_y
+    variable pmos_pad_y
+    variable contact
+
+    set row [dict get $dev row]
+    set gates [dict get $dev gates]
+    if {$which eq {}} {
+        for {set k 0} {$k < [llength $gates]} {incr k} {
+            lappend which $k
+        }
+    }
+
+    # pad x
+    if {$side eq "left"} {
+        set pad_x2 [expr {[dict get $dev left] - $pad_gap}]
+        set pad_x1 [expr {$pad_x2 - $pad}]
+    } else {
+        set pad_x1 [expr {[dict get $dev right] + $pad_gap}]
+        set pad_x2 [expr {$pad_x1 + $pad}]
+    }
+
+    # arm, row-local y
+    set w [dict get $dev w]
+    if {[dict get $dev kind] eq "n"} {
+        variable nmos_centre
+        set edge [expr {$nmos_centre - $w / 2.0}]
+        set arm_y1 [expr {$edge - $arm_gap - $arm}]
+        set arm_y2 [expr {$edge - $arm_gap}]
+        set pad_y $nmos_pad_y
+    } else {
+        variable pmos_centre
+        set edge [expr {$pmos_centre + $w / 2.0}]
+        set arm_y1 [expr {$edge + $arm_gap}]
+        set arm_y2 [expr {$edge + $arm_gap + $arm}]
+        set pad_y $pmos_pad_y
+    }
+    set xs [list $pad_x1 $pad_x2]
+    foreach k $which {
+        lappend xs {*}[lindex $gates $k]
+    }
+    gr::rrect poly $row [tcl::mathfunc::min {*}$xs] $arm_y1 [tcl::mathfunc::max {*}$xs] $arm_y2
+
+    # pad and contact
+    set half [expr {$pad / 2.0}]
+    set centre_x [expr {($pad_x1 + $pad_x2) / 2.0}]
+    gr::rrect poly $row $pad_x1 [expr {$pad_y - $half}] $pad_x2 [expr {$pad_y + $half}]
+    gr::contact pc $centre_x [gr::y $row $pad_y]
+
+    # Metal1 endcaps run along x, clear of the rails
+    set chalf [expr {$contact / 2.0}]
+    set box [list [expr {$centre_x - $chalf - 0.05}] [gr::y $row [expr {$pad_y - $chalf}]] \
+                 [expr {$centre_x + $chalf + 0.05}] [gr::y $row [expr {$pad_y + $chalf}]]]
+    lassign $box x1 ya x2 yb
+    set box [list $x1 [expr {min($ya, $yb)}] $x2 [expr {max($ya, $yb)}]]
+    gr::rect metal1 {*}$box
+    return $box
+}
