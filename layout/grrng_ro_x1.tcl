@@ -1,16 +1,24 @@
 # grrng_ro_x1: enabled five-stage ring oscillator with a buffered output.
 #
-# The lower row holds the NAND2 and the first two inverters, left to right; the upper row holds
-# the last two inverters and the output buffer, right to left. The ring's two turns (n3 upward,
-# the feedback n5 downward to the NAND) run on Metal2.
+# The lower row holds the NAND2 and the first two inverters, left to right, and the upper row
+# the last two inverters and the output buffer, right to left. The ring's two turns (n3 upward
+# and the feedback n5 down to the NAND) run on Metal2. The ring stages use a longer gate so
+# that the three-finger output stage swings fully into its stated load.
 
-set width 7.20
+set width 8.64
 
 # sizes
 set wn 0.31
 set wp 0.68
-set l 0.13
+set ring_l 0.28
+set buffer_l 0.13
+set nand_l 0.13
 set buffer_fingers 2
+
+# Spacing between stages: a pad sits 0.07 from the previous active, and its own active
+# follows 0.14 after the 0.30 pad.
+set stage_gap 0.51
+set pad_room 0.44
 
 gr::begin grrng_ro_x1
 gr::frame $width
@@ -19,34 +27,40 @@ gr::rings $width 1
 gr::ring_side_contacts $width 0
 gr::ring_side_contacts $width 1
 
-# lower row: NAND2 with EN on the left pad, the feedback on the right pad
-set nand [gr::nand2 0 1.16 $wn $wp $l]
+# NAND2 placed so that the EN pad line covers the track at x = 0.96
+set nand_x 1.16
+set nand [gr::nand2 0 $nand_x $wn $wp $nand_l]
+set nand_right [dict get [dict get $nand n] right]
 lassign [dict get $nand left_n] x1 y1 x2 y2
 lassign [dict get $nand left_p] px1 py1 px2 py2
 gr::cross_line 0 $x1 $x2 $y1 $py2
 set en_pin [list $x1 [expr {($y1 + $y2) / 2.0}] $x2 [expr {($py1 + $py2) / 2.0}]]
 
-# lower row: inverters 1 and 2
-set inv1 [gr::inverter 0 3.87 left $wn $wp $l]
+# Inverter 1 leaves room after the feedback pad for a ring contact bar that meets the
+# Metal1 area rule.
+set x [expr {$nand_right + 0.92 + $pad_room}]
+set inv1 [gr::inverter 0 $x left $wn $wp $ring_l]
 gr::pad_line 0 $inv1
 lassign [dict get $inv1 pad_n] x1 y1 x2 y2
 gr::channel 0 [lindex [lindex [dict get [dict get $nand p] columns] 1] 0] $x2
-set inv2 [gr::inverter 0 5.19 left $wn $wp $l]
+set x [expr {[dict get [dict get $inv1 n] right] + $stage_gap + $pad_room}]
+set inv2 [gr::inverter 0 $x left $wn $wp $ring_l]
 gr::join $inv1 $inv2
 
-# upper row, right to left: inverters 3 and 4, then the buffer
-set x [expr {$width - 1.825}]
-set inv3 [gr::inverter 1 $x right $wn $wp $l]
+# upper row, right to left
+set right [expr {$width - 0.575 - $pad_room}]
+set stages {}
+foreach {name l nf} [list inv3 $ring_l 1 inv4 $ring_l 1 buffer1 $buffer_l 1 buffer2 $buffer_l $buffer_fingers] {
+    set x [expr {$right - [gr::active_length $l $nf]}]
+    set stage [gr::inverter 1 $x right $wn $wp $l $nf]
+    if {[llength $stages] > 0} {
+        gr::join [lindex $stages end] $stage
+    }
+    lappend stages $stage
+    set $name $stage
+    set right [expr {$x - $stage_gap - $pad_room}]
+}
 gr::pad_line 1 $inv3
-set x [expr {$width - 3.145}]
-set inv4 [gr::inverter 1 $x right $wn $wp $l]
-gr::join $inv3 $inv4
-set x [expr {$width - 4.465}]
-set buffer1 [gr::inverter 1 $x right $wn $wp $l]
-gr::join $inv4 $buffer1
-set x [expr {$width - 4.975 - (2 * 0.34 + $buffer_fingers * $l + ($buffer_fingers - 1) * 0.38)}]
-set buffer2 [gr::inverter 1 $x right $wn $wp $l $buffer_fingers]
-gr::join $buffer1 $buffer2
 
 # n3 up to inverter 3 on Metal2
 lassign [gr::out_x $inv2] x1 x2

@@ -18,8 +18,8 @@ namespace eval gr {
     variable pad_gap 0.14
     variable arm 0.13
     variable arm_gap 0.07
-    variable nmos_pad_y 0.48
-    variable pmos_pad_y 3.30
+    variable nmos_pad_y 0.52
+    variable pmos_pad_y 3.26
 
     # device centres in each hole, row-local
     variable nmos_centre 0.635
@@ -182,4 +182,11 @@ proc gr::gate_pad {dev side {which {}}} {
     set box [list $x1 [expr {min($ya, $yb)}] $x2 [expr {max($ya, $yb)}]]
     gr::rect metal1 {*}$box
     return $box
+}
+
+# Active length of a device of nf fingers
+proc gr::active_length {l nf} {
+    variable sd_length
+    variable sd_inner
+    return [expr {2 * $sd_length + $nf * $l + ($nf - 1) * $sd_inner}]
 }

@@ -56,22 +56,27 @@ proc gr::inverter {row x side wn wp l {nf 1}} {
     set pad_n [gr::gate_pad $n $side]
     set pad_p [gr::gate_pad $p $side]
 
-    # outputs and rails by finger count
+    # Outputs and rails by finger count. With three fingers both drains are outputs and
+    # meet in the channel; `out` is the one on the side away from the pad.
     set last [expr {[llength [dict get $n columns]] - 1}]
-    if {$nf == 1} {
-        if {$side eq "left"} {
-            set out 1
-            set rails {0}
-        } else {
-            set out 0
-            set rails {1}
+    switch $nf {
+        1 {
+            set outs [expr {$side eq "left" ? 1 : 0}]
+            set rails [expr {$side eq "left" ? 0 : 1}]
         }
-    } elseif {$nf == 2} {
-        set out 1
-        set rails [list 0 $last]
-    } else {
-        error "inverter with $nf fingers is not drawn"
+        2 {
+            set outs 1
+            set rails [list 0 $last]
+        }
+        3 {
+            set outs [expr {$side eq "left" ? {1 3} : {0 2}}]
+            set rails [expr {$side eq "left" ? {0 2} : {1 3}}]
+        }
+        default {
+            error "inverter with $nf fingers is not drawn"
+        }
     }
+    set out [expr {$side eq "left" ? [lindex $outs end] : [lindex $outs 0]}]
 
     # rails and ring straps
     foreach k $rails {
@@ -81,9 +86,16 @@ proc gr::inverter {row x side wn wp l {nf 1}} {
         gr::column_to_strip $p $k
     }
 
-    # output line across both strips
-    lassign [lindex [dict get $n columns] $out] x1 x2
-    gr::cross_line $row $x1 $x2 [gr::column_y $n] [gr::column_y $p]
+    # output lines across both strips
+    foreach k $outs {
+        lassign [lindex [dict get $n columns] $k] x1 x2
+        gr::cross_line $row $x1 $x2 [gr::column_y $n] [gr::column_y $p]
+    }
+    if {[llength $outs] > 1} {
+        set first [lindex [dict get $n columns] [lindex $outs 0]]
+        set final [lindex [dict get $n columns] [lindex $outs end]]
+        gr::channel $row [lindex $first 0] [lindex $final 1]
+    }
 
     return [dict create n $n p $p pad_n $pad_n pad_p $pad_p out $out side $side]
 }
@@ -193,9 +205,11 @@ proc gr::strip_fill_one {row kind width} {
         lappend free [list $a $end]
     }
 
-    # contacts a free interval, evenly spaced
+    # Contacts a free interval, evenly spaced. A lone contact goes as far right as the gap
+    # from the previous one allows, so that it reaches the next interval best.
     set half [expr {$contact / 2.0}]
     set centres {}
+    set previous $side_centre
     foreach interval $free {
         lassign $interval a b
         set first [expr {abs($a - $start) < 1e-6 ? $side_centre : $a + $half + 0.05}]
@@ -209,14 +223,12 @@ proc gr::strip_fill_one {row kind width} {
         }
         set here {}
         if {$count == 1} {
-            # A lone contact goes next to the previous one, since the gaps are checked left to
-            # right. Next to a ring side it is the side's corner contact.
             if {abs($a - $start) < 1e-6} {
                 lappend here $first
             } elseif {abs($b - $end) < 1e-6} {
                 lappend here $last
             } else {
-                lappend here $first
+                lappend here [expr {max($first, min($last, $previous + $ring_contact_gap))}]
             }
         } else {
             set step [expr {($last - $first) / ($count - 1)}]
@@ -224,6 +236,7 @@ proc gr::strip_fill_one {row kind width} {
                 lappend here [expr {$first + $k * $step}]
             }
         }
+        set previous [lindex $here end]
         if {$kind eq "n"} {
             set y [expr {([lindex $ptap_inner 0] + [lindex $ptap_inner 1]) / 2.0}]
             set type psc
@@ -231,8 +244,8 @@ proc gr::strip_fill_one {row kind width} {
             set y [expr {([lindex $ntap_inner 0] + [lindex $ntap_inner 1]) / 2.0}]
             set type nsc
         }
-        set bar_x1 [expr {[lindex $here 0] - $half - 0.05}]
-        set bar_x2 [expr {[lindex $here end] + $half + 0.05}]
+        set bar_x1 [expr {min($a, [lindex $here 0] - $half - 0.05)}]
+        set bar_x2 [expr {max($b, [lindex $here end] + $half + 0.05)}]
         set joined [expr {$bar_x1 <= $start + 1e-6 || $bar_x2 >= $end - 1e-6}]
         if {[dict exists $straps $row,$kind]} {
             foreach strap [dict get $straps $row,$kind] {
