@@ -1,0 +1,148 @@
+Design review
+=============
+
+The architecture was reviewed before layout began (findings R1 to R12), and a second reading
+of the plan gave six more cases (C1 to C6). This table keeps the result: each failing case,
+its severity, the fix or the reason there is none yet, and the test or run that covers it. A row
+whose part is not built yet names the step that will cover it and has a row on signoff/pending.
+
+Findings R1 to R12
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 34 26
+
+   * - row
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - the inner ptap strip's pSD breaks pSD.b to a kit neighbour's PMOS pSD, and the kit's
+       pSD edges cannot appear in Magic's GDS
+     - high
+     - inner ptap strip at 1.12 to 1.42 with its pSD top at 1.45, ring sides inset 0.185,
+       pSD edges stated as Magic writes them, sg13g2_fill_1, sg13g2_fill_2 and sg13g2_dfrbpq_1
+       in ``library.abuts``, finger limits measured on the built frame (NMOS 0.31 from pSD.j,
+       PMOS 0.68)
+     - signoff's drc and abutment in ``make test``; the frame test's pSD, ring inset and finger
+       width cases
+   * - R2
+     - the MOS size check's formula cannot match Magic on the planned asymmetric test device
+     - high
+     - test device drawn where Magic and the formula agree, hand values and the kit's KLayout
+       LVS as references
+     - not built; the MOS size check step (``plan:check:mos_sizes``)
+   * - R3
+     - Magic's ``lef write`` sizes the macro from the NWell and rail overhangs
+     - medium
+     - FIXED_BBOX set to the outline before ``lef write``; the LEF post-pass refuses any SIZE
+       other than n x 0.48 by 7.56 and any ORIGIN but 0 0
+     - signoff's lef and rebuilt; tests/test_lef_post.tcl (too wide, too short, too tall, no
+       SIZE, wrong ORIGIN); the frame test's LEF case
+   * - R4
+     - random, oscillating and unreachable outputs give signoff no edge to time
+     - medium
+     - for the ring, no EN to Y arc and the stopped level as Y's function; the latch and glitch
+       parts come with their cells
+     - the ring's Verilog; Liberty with the characteriser (``grlib:liberty``); the latch and
+       detector with their cells
+   * - R5
+     - a ``bench`` key on the ring removes its logic check
+     - medium
+     - no ``bench`` key, ``vectors = ["EN=0", "? EN=1", "EN=0"]``, and a ``[[bench]]`` with
+       ``cell = "grrng_ro_x1"``. The logic check still fails, because Y shows only one known
+       level, so it is a ``tool:`` row and the row ro_y_stopped judges the stopped level
+     - spec row ro_y_stopped in ``make test``; pending row ``grlib:logic:grrng_ro_x1/*``
+   * - R6
+     - stacked stages give the glitch detector no usable threshold
+     - high
+     - sensing element chosen by a ratio sweep over corners and temperatures before layout
+     - not built; the glitch detector step (``plan:cell:grtmp_glitch_x1``)
+   * - R7
+     - Monte Carlo sections cannot be mixed, and ``setseed`` does not repeat
+     - high
+     - one section per run, ``.option seed``, a self-test
+     - not built; the Monte Carlo step (``plan:study:monte_carlo``)
+   * - R8
+     - the upset bisection ignores the stored state and the pulse sense
+     - medium
+     - read the state first, inject in the sense that flips it, check the bracket's ends
+     - not built; the upset step (``plan:study:upset``)
+   * - R9
+     - CI cannot end within 60 minutes on 2 cores at the planned run counts
+     - high
+     - processor-minute budget per stage, printed by CI; cheaper benches
+     - ``make test`` prints each stage's times; Release 3 stages are not measured yet
+       (``plan:budget``)
+   * - R10
+     - the entropy latch's offset is about twenty times its noise
+     - medium to high
+     - target from these numbers, offset and bias per instance reported, trim planned
+     - not built; the entropy latch step (``plan:cell:grrng_mlatch_x1``), see also C3
+   * - R11
+     - a near-minimum PUF pair has less critical charge than the kit's latch
+     - medium
+     - pair sized for twice the kit latch's critical charge, a row per node
+     - not built; the PUF and upset steps (``plan:cell:grpuf_sram_x1``, ``plan:study:upset``)
+   * - R12
+     - the ring's output cannot swing fully into a routed net's load
+     - medium
+     - ring inverters with 0.28 gates and a two-stage output buffer (two fingers in the last
+       stage); 50 fF is the stated load and Y's max_capacitance
+     - spec rows ro_y_low and ro_y_high at every corner in ``make test``; max_capacitance with the
+       Liberty (``grlib:liberty``)
+
+Second reading of the plan
+--------------------------
+
+Every case below concerns a part that is not built yet, so none was simulated here. Each was
+checked against the plan's text and held for it. The rule that answers it is in the part's
+description in the specification, and the case has its row on signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 44 30 20
+
+   * - case
+     - failing case
+     - rule taken into the description
+     - pending row
+   * - C1
+     - the glitch detector senses only from a rising CLK edge until the reference closes the
+       latch, so a droop that falls between races is missed, and a supply step bench passes
+     - races overlap so one runs at every moment of the period; a bench row sweeps a short
+       droop's start across the whole period
+     - ``plan:cell:grtmp_glitch_x1``
+   * - C2
+     - no figure shows that a PUF bit powers up to the same value twice; a cell that powers up
+       at random scores ideally on bias and distance
+     - a repeatability figure with a limit: each sample powered up repeatedly with noise, over
+       temperature, supply and ramp rate, against its own 25 C response
+     - ``plan:study:puf_repeatability``
+   * - C3
+     - with 25 mV offset sigma and 1.4 mV noise only about 6 % of latches give the rarer value
+       in at least 10 % of releases (within 1.8 mV of balance is 0.07 sigma), and the target
+       taken from the same estimate accepts that
+     - the offset trim comes into the Release 1 latch, and the limit is on each instance's bias
+       after trimming, set from the noise
+     - ``plan:cell:grrng_mlatch_x1``
+   * - C4
+     - a deep droop delays the previous cycle's falling edge in the sensing chain past the next
+       race, so the latch sees an early edge and ALARM stays low
+     - ALARM is also set when the sensing output is still high as a race starts; the bench
+       sweeps droop depth well below the threshold at the shortest CLK low time
+     - ``plan:cell:grtmp_glitch_x1``
+   * - C5
+     - Monte Carlo loads only cornerMOSlv.lib, so the detector's thick-oxide devices get no
+       mismatch, and the corners move both oxides together
+     - each glitch run also loads the matching section of cornerMOShv.lib, a thick-oxide pair is
+       self-tested, and threshold rows cross the thin and thick oxide corners both ways
+     - ``plan:cell:grtmp_glitch_x1``, ``plan:study:monte_carlo``
+   * - C6
+     - the shield sensor's CHK is undefined; held high as an enable, a short to VDD or an open
+       mesh reads high and ALARM never rises
+     - CHK is a toggling stimulus with a greatest interval between edges, and the mesh is
+       checked at both levels; bench rows for an open and a short to each rail
+     - ``plan:cell:grtmp_shield_x1``
