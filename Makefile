@@ -13,6 +13,9 @@ LAYOUT_LIB := $(wildcard layout/lib/*.tcl) layout/build.tcl
 
 .PHONY: all gds lef extract views figures check signoff test update-views pending clean
 
+# Keep the raw LEF that Magic writes beside the GDS
+.SECONDARY:
+
 all: views
 
 views: gds lef
@@ -50,6 +53,10 @@ build/kit_ring/report.md: benches/kit_ring.tcl build/extracted/grrng_ro_x1.spice
 check: views extract
 	$(PYTHON_EXE) tests/test_frame.py
 	tclsh tests/test_lef_post.tcl
+	mkdir -p build/tests
+	magic -dnull -noconsole -rcfile $(MAGICRC) tests/test_layout_checks.tcl > build/tests/layout_checks.out 2>&1 \
+		|| { grep -E "^(pass|FAIL)" build/tests/layout_checks.out; tail -3 build/tests/layout_checks.out; exit 1; }
+	grep -E "^(pass|FAIL|[0-9]+ passed)" build/tests/layout_checks.out
 	tclsh tests/test_kit_ring.tcl
 
 signoff: views

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before layout began (findings R1 to R12), and a second reading
+The design review of the architecture gave findings R1 to R12 before layout began, and a second reading
 of the plan gave six more cases (C1 to C6). This table keeps the result: each failing case,
 its severity, the fix or the reason there is none yet, and the test or run that covers it. A row
 whose part is not built yet names the step that will cover it and has a row on signoff/pending.

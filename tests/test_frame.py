@@ -2,6 +2,7 @@
 
 import argparse
 import csv
+import os
 import random
 import re
 import subprocess
@@ -190,6 +191,69 @@ LAYOUT_CASES = (
 )
 
 
+def kit_rows(table):
+    """The rows that name a kit cell as their source, measured on that cell in the kit's GDS."""
+    kit = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "gds"
+    layout = db.Layout()
+    layout.read(str(kit / "sg13g2_stdcell.gds"))
+    problems = []
+
+    def region(cell, key):
+        layer = layout.layer(*frame_check.LAYERS[key])
+        return db.Region(layout.cell(cell).begin_shapes_rec(layer)).merged()
+
+    def um(value):
+        return round(value * layout.dbu, 3)
+
+    def expect(what, measured, item, scale=1.0):
+        if abs(measured - table[item] * scale) > 1e-6:
+            problems.append(f"{what} is {measured}, the table's {item} gives {table[item] * scale}")
+
+    # rails, ties and contacts of the inverter
+    inverter = "sg13g2_inv_1"
+    width = um(region(inverter, "boundary").bbox().width())
+    for item_low, item_high, centre in (("rail_vss_low_y_min", "rail_vss_low_y_max", 0.0),
+                                        ("rail_vdd_y_min", "rail_vdd_y_max", 3.78)):
+        band = db.Region(db.DBox(0, centre - 0.3, 0.01, centre + 0.3).to_itype(layout.dbu))
+        rail = (region(inverter, "metal1") & band).bbox()
+        expect(f"{inverter} rail bottom at {centre}", um(rail.bottom), item_low)
+        expect(f"{inverter} rail top at {centre}", um(rail.top), item_high)
+    activ = region(inverter, "activ")
+    strips = [polygon.bbox() for polygon in activ.each() if um(polygon.bbox().width()) == width]
+    lows = sorted(strips, key=lambda box: box.bottom)
+    if len(lows) != 2:
+        problems.append(f"{inverter} has {len(lows)} full-width tie strips, not 2")
+    else:
+        expect(f"{inverter} ptap bottom", um(lows[0].bottom), "ptap_low_y_min")
+        expect(f"{inverter} ptap top", um(lows[0].top), "ptap_low_y_max")
+        expect(f"{inverter} ntap bottom", um(lows[1].bottom), "ntap_y_min")
+        expect(f"{inverter} ntap top", um(lows[1].top), "ntap_y_max")
+    band = db.Region(db.DBox(0, -0.1, width, 0.1).to_itype(layout.dbu))
+    contacts = sorted(um(polygon.bbox().left) for polygon in (region(inverter, "cont") & band).each())
+    if len(contacts) < 2:
+        problems.append(f"{inverter} has {len(contacts)} contacts on its VSS strip")
+    else:
+        expect(f"{inverter} first strip contact", contacts[0], "cont_x_first")
+        expect(f"{inverter} strip contact pitch", round(contacts[1] - contacts[0], 3), "cont_x_pitch")
+
+    # NWell and the PMOS pSD edge that the inner ptap pSD keeps pSD.b (0.31) from
+    nwell = region(inverter, "nwell").bbox()
+    expect(f"{inverter} NWell bottom", um(nwell.bottom), "nwell_y_min")
+    expect(f"{inverter} NWell overhang", um(-nwell.left), "nwell_x_overhang")
+    psd = [polygon.bbox() for polygon in region(inverter, "psd").each()]
+    lower = min(psd, key=lambda box: box.bottom)
+    upper = max(psd, key=lambda box: box.bottom)
+    expect(f"{inverter} ptap pSD bottom", um(lower.bottom), "psd_low_y_min")
+    expect(f"{inverter} ptap pSD top", um(lower.top), "psd_low_y_max")
+    expect(f"{inverter} PMOS pSD bottom less pSD.b", round(um(upper.bottom) - 0.31, 3), "inner_psd_low_y_max")
+
+    # site and row height of the filler
+    filler = region("sg13g2_fill_1", "boundary").bbox()
+    expect("sg13g2_fill_1 width", um(filler.width()), "site_width")
+    expect("sg13g2_fill_1 height", um(filler.height()), "cell_height", 0.5)
+    return problems
+
+
 def run_check(table, gds, lef, cell, site):
     command = [sys.executable, str(CHECKER), "--table", str(table), "--gds", str(gds), "--lef", str(lef),
                "--cell", cell, "--site", str(site)]
@@ -241,6 +305,14 @@ def main():
             if not path.is_file():
                 raise SetupError(f"no built {path.name}")
         return gds, lef
+
+    # table rows taken from the kit's cells, and a table with one of them 5 nm off
+    def kit(rows):
+        problems = kit_rows(rows)
+        return (1 if problems else 0), ({"kit"} if problems else set()), [f"FAIL {p}" for p in problems]
+    judge("kit rows match sg13g2_inv_1 and sg13g2_fill_1", None, lambda: kit(table))
+    moved = dict(table, rail_vdd_y_min=table["rail_vdd_y_min"] + STEP)
+    judge("kit rows with the VDD rail 5 nm off", "kit", lambda: kit(moved))
 
     with tempfile.TemporaryDirectory() as scratch:
         scratch = Path(scratch)

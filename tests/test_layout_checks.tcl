@@ -1,0 +1,80 @@
+# Guards in the layout procedures, each just inside and just past its limit. Run in Magic:
+# magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc tests/test_layout_checks.tcl
+set root [file dirname [file dirname [file normalize [info script]]]]
+foreach part {frame devices wiring stages pins} {
+    source [file join $root layout lib $part.tcl]
+}
+set scratch [file join $root build tests layout_checks]
+file mkdir $scratch
+cd $scratch
+
+set passed 0
+set failed 0
+
+# Runs body in a fresh cell; expect is "" for success or the start of the error message.
+proc case {name expect body} {
+    global passed failed
+    set gr::crossings {}
+    set gr::straps {}
+    gr::begin case_cell
+    set status [catch {uplevel 1 $body} message]
+    if {$expect eq ""} {
+        set ok [expr {$status == 0}]
+    } else {
+        set ok [expr {$status != 0 && [string first $expect $message] >= 0}]
+    }
+    if {$ok} {
+        incr passed
+        puts "pass $name"
+    } else {
+        incr failed
+        puts "FAIL $name: [expr {$status ? $message : {no error}}]"
+    }
+}
+
+# cell width
+case "width of 3 sites" "" {gr::frame 1.44}
+case "width 5 nm over 3 sites" "is not a whole number" {gr::frame 1.445}
+
+# finger widths
+case "NMOS finger at 0.31" "" {gr::mos 0 n 1.0 0.31 0.13}
+case "NMOS finger at 0.315" "exceeds the frame's 0.31" {gr::mos 0 n 1.0 0.315 0.13}
+case "PMOS finger at 0.68" "" {gr::mos 0 p 1.0 0.68 0.13}
+case "PMOS finger at 0.685" "exceeds the frame's 0.68" {gr::mos 0 p 1.0 0.685 0.13}
+
+# Ring contact gap: the ring side's contact is at 0.335, and a crossing that ends at x2 puts
+# the next contact at x2 + 0.18 + 0.13.
+case "ring contacts 0.995 apart" "" {
+    gr::crossing 0 {n p} 0.60 1.02
+    gr::strip_fill 0 3.84
+}
+case "ring contacts 1.005 apart" "more than 1.00 apart" {
+    gr::crossing 0 {n p} 0.60 1.03
+    gr::strip_fill 0 3.84
+}
+
+# Contact bar between two crossings with no source strap: 0.5625 of length meets the
+# 0.09 um2 area rule at 0.16 wide.
+case "contact bar 0.565 long" "" {
+    gr::crossing 0 {n p} 2.00 2.16
+    gr::crossing 0 {n p} 3.085 3.245
+    gr::strip_fill 0 4.80
+}
+case "contact bar 0.555 long" "under the Metal1 area rule" {
+    gr::crossing 0 {n p} 2.00 2.16
+    gr::crossing 0 {n p} 3.075 3.235
+    gr::strip_fill 0 4.80
+}
+case "short bar joined by a source strap" "" {
+    gr::crossing 0 {n p} 2.00 2.16
+    gr::crossing 0 {n p} 3.075 3.235
+    gr::strap 0 n 2.40 2.66
+    gr::strap 0 p 2.40 2.66
+    gr::strip_fill 0 4.80
+}
+
+puts "$passed passed, $failed failed"
+if {$failed > 0} {
+    exit 1
+}
+quit -noprompt
