@@ -210,3 +210,37 @@ step is at most 0.7 mV.
 level in turn and checked at both, and ALARM rises when CHK has not toggled within 1 ms. The
 bench has rows for an open mesh and for a short of the mesh to VDD and to VSS, each of which
 must raise ALARM.
+
+CI and budget
+-------------
+
+The budget is kept in processor minutes, so that it holds on a 2-core machine as well as on an
+8-core one, and CI prints the wall and processor time of each stage of ``make test``. The
+measured column comes from ``.ci/run`` on a clean clone of the revision that added this table,
+on an 8-core machine with an empty HOME, which ended in SIGNOFF OPEN after 90 s of wall time.
+Stages that do not exist yet have no measured figure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - stage
+     - planned for Release 1 (processor minutes)
+     - measured (processor minutes)
+   * - install, layout, extraction
+     - 4
+     - 0.1
+   * - characterisation
+     - 15
+     -
+   * - block through OpenROAD-flow-scripts
+     - 8
+     -
+   * - own tests and figures (frame, LEF post-pass, layout guards, kit ring)
+     - 3
+     - 2.7
+   * - signoff run
+     - 15
+     - 1.8
+   * - total
+     - 45
+     - 4.6
