@@ -9,6 +9,8 @@ ROOT := $(CURDIR)
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+KIT_RING_CELLS := sg13g2_nand2_1 sg13g2_inv_1 sg13g2_buf_2
+KIT_EXTRACTED := $(KIT_RING_CELLS:%=build/extracted/%.spice)
 LAYOUT_LIB := $(wildcard layout/lib/*.tcl) layout/build.tcl
 
 .PHONY: all gds lef extract views figures check signoff test update-views pending clean
@@ -24,7 +26,7 @@ gds: $(GDS)
 
 lef: $(LEF)
 
-extract: $(EXTRACTED)
+extract: $(EXTRACTED) $(KIT_EXTRACTED)
 
 # Magic runs in a folder of its own per cell, so no .mag of another run is read back.
 build/gds/%.gds build/lef/raw/%.lef: layout/%.tcl $(LAYOUT_LIB)
@@ -41,13 +43,17 @@ build/lef/%.lef: build/lef/raw/%.lef tools/lef_post.tcl
 build/extracted/%.spice: build/gds/%.gds cells/%.cdl signoff/grlib.toml
 	signoff extract signoff/grlib.toml $*
 
+# kit cells for the kit ring, extracted from the kit's layouts
+$(KIT_EXTRACTED): signoff/grlib.toml
+	signoff extract signoff/grlib.toml $(basename $(notdir $@))
+
 # Copy rebuilt views over the committed ones, after a layout change
 update-views: lef
 	cp $(LEF) lef/
 
 figures: build/kit_ring/report.md
 
-build/kit_ring/report.md: benches/kit_ring.tcl build/extracted/grrng_ro_x1.spice lef/grrng_ro_x1.lef
+build/kit_ring/report.md: benches/kit_ring.tcl build/extracted/grrng_ro_x1.spice $(KIT_EXTRACTED) lef/grrng_ro_x1.lef
 	tclsh benches/kit_ring.tcl
 
 check: views extract

@@ -1,4 +1,4 @@
-// grtap_dh well and substrate tap, no logic
+// grtap_dh: double-height tap, supplies only
 module grtap_dh (VDD, VSS);
   inout VDD;
   inout VSS;

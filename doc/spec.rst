@@ -180,6 +180,15 @@ The bench is ``benches/grrng_ro.sp``.
      - all
      - 0.9
      -
+   * - ro_y_stopped
+     - level of Y with EN low, before the first start and after the ring stops, share of VDD
+     - all
+     - 0.9
+     -
+
+signoff's logic check cannot judge Y, because it wants two known levels of every output and a
+stopped ring shows only one. The row ro_y_stopped judges that level in its place, and the logic
+check's items stay on signoff/pending with a reason that says so.
 
 Parts not built yet
 -------------------

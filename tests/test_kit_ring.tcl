@@ -55,7 +55,7 @@ set schematic [file join $root cells grrng_ro_x1.cdl]
 
 # whole run on the schematic netlist
 set out [file join $work ring]
-lassign [kit_ring --netlist $schematic --lef $lef --out $out] code output
+lassign [kit_ring --netlist $schematic --kit schematic --lef $lef --out $out] code output
 check "runs on the schematic netlist" [expr {$code == 0}] $output
 set report [file join $out report.md]
 set kit_frequency {}
@@ -117,13 +117,15 @@ print estimate_ghz
 }
 
 # bad inputs
-lassign [kit_ring --netlist [file join $work absent.spice] --lef $lef --out [file join $work absent]] code output
+lassign [kit_ring --netlist [file join $work absent.spice] --kit schematic --lef $lef --out [file join $work absent]] code output
 check "missing netlist fails" [expr {$code != 0 && [string match "*netlist*missing*" $output]}] "exit $code: $output"
-lassign [kit_ring --netlist $garbled --lef $lef --out [file join $work garbled]] code output
+lassign [kit_ring --netlist $garbled --kit schematic --lef $lef --out [file join $work garbled]] code output
 check "netlist with no subcircuit fails" [expr {$code != 0 && [string match "*no .subckt*" $output]}] "exit $code: $output"
-lassign [kit_ring --netlist $schematic --lef [file join $work absent.lef] --out [file join $work nolef]] code output
+lassign [kit_ring --netlist $schematic --kit schematic --lef [file join $work absent.lef] --out [file join $work nolef]] code output
 check "missing LEF fails" [expr {$code != 0 && [string match "*LEF*missing*" $output]}] "exit $code: $output"
-lassign [kit_ring --netlist $stuck --lef $lef --out [file join $work stuck]] code output
+lassign [kit_ring --netlist $schematic --kit [file join $work no_kit] --lef $lef --out [file join $work nokit]] code output
+check "missing extracted kit netlist fails" [expr {$code != 0 && [string match "*kit netlist*missing*" $output]}] "exit $code: $output"
+lassign [kit_ring --netlist $stuck --kit schematic --lef $lef --out [file join $work stuck]] code output
 check "a ring that never starts fails its measure" [expr {$code != 0 && [string match "*measure failed*" $output]}] "exit $code: $output"
 
 puts "$passed passed, $failed failed"

@@ -38,16 +38,16 @@ run that ends in SIGNOFF OPEN has every failing item on signoff/pending with its
 ## Figures
 
 Our ring against the same ring built from the kit's sg13g2_nand2_1, four sg13g2_inv_1 and a
-sg13g2_buf_2 output buffer, each driving 50 fF, from `make figures` (benches/kit_ring.tcl) on
-the extracted grrng_ro_x1 and the kit's schematic netlists:
+sg13g2_buf_2 output buffer, each driving 50 fF. Both come from the run of `make figures`
+(benches/kit_ring.tcl) on the netlists that `signoff extract` writes of our layout and of the
+kit's layouts. The kit ring's cells abut, so it has no wiring between cells.
 
 | corner | grrng_ro_x1 (GHz) | kit ring (GHz) | ratio |
 |---|---|---|---|
-| typ_1p20V_25C | 1.165 | 3.174 | 0.37 |
-| slow_1p08V_125C | 0.719 | 2.000 | 0.36 |
-| fast_1p32V_m40C | 1.752 | 4.785 | 0.37 |
+| typ_1p20V_25C | 1.165 | 3.495 | 0.33 |
+| slow_1p08V_125C | 0.719 | 2.170 | 0.33 |
+| fast_1p32V_m40C | 1.752 | 5.349 | 0.33 |
 
-grrng_ro_x1 takes 65.32 um2 and the kit ring 38.10 um2. Our ring is slower by design: its
-inverters have 0.28 um gates and 0.31 um NMOS fingers, so that the output stage swings fully into
-50 fF at every corner. The kit ring's nodes carry no wiring capacitance, while ours is the
-extracted cell.
+grrng_ro_x1 takes 65.32 um2 and the kit ring 38.10 um2 (1.71 times). Our ring is slower by
+design: its inverters have 0.28 um gates and 0.31 um NMOS fingers, so that the output stage
+swings fully into 50 fF at every corner, and its area pays for the rings round every device.
