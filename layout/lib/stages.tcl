@@ -48,35 +48,28 @@ proc gr::column_y {dev} {
     return [expr {([dict get $dev column_bottom] + [dict get $dev column_top]) / 2.0}]
 }
 
-# Inverter of nf fingers a device with its active's left edge at x. The input pad is on
-# `side` and the output is the column farthest from it (the middle one for two fingers).
+# Inverter of one or two fingers a device, with its active's left edge at x. The input pad is
+# on `side`, and the output is the column farthest from it (the middle one for two fingers).
 proc gr::inverter {row x side wn wp l {nf 1}} {
     set n [gr::mos $row n $x $wn $l $nf]
     set p [gr::mos $row p $x $wp $l $nf]
     set pad_n [gr::gate_pad $n $side]
     set pad_p [gr::gate_pad $p $side]
 
-    # Outputs and rails by finger count. With three fingers both drains are outputs and
-    # meet in the channel; `out` is the one on the side away from the pad.
-    set last [expr {[llength [dict get $n columns]] - 1}]
+    # outputs and rails by finger count
     switch $nf {
         1 {
-            set outs [expr {$side eq "left" ? 1 : 0}]
+            set out [expr {$side eq "left" ? 1 : 0}]
             set rails [expr {$side eq "left" ? 0 : 1}]
         }
         2 {
-            set outs 1
-            set rails [list 0 $last]
-        }
-        3 {
-            set outs [expr {$side eq "left" ? {1 3} : {0 2}}]
-            set rails [expr {$side eq "left" ? {0 2} : {1 3}}]
+            set out 1
+            set rails {0 2}
         }
         default {
             error "inverter with $nf fingers is not drawn"
         }
     }
-    set out [expr {$side eq "left" ? [lindex $outs end] : [lindex $outs 0]}]
 
     # rails and ring straps
     foreach k $rails {
@@ -86,18 +79,11 @@ proc gr::inverter {row x side wn wp l {nf 1}} {
         gr::column_to_strip $p $k
     }
 
-    # output lines across both strips
-    foreach k $outs {
-        lassign [lindex [dict get $n columns] $k] x1 x2
-        gr::cross_line $row $x1 $x2 [gr::column_y $n] [gr::column_y $p]
-    }
-    if {[llength $outs] > 1} {
-        set first [lindex [dict get $n columns] [lindex $outs 0]]
-        set final [lindex [dict get $n columns] [lindex $outs end]]
-        gr::channel $row [lindex $first 0] [lindex $final 1]
-    }
+    # output line across both strips
+    lassign [lindex [dict get $n columns] $out] x1 x2
+    gr::cross_line $row $x1 $x2 [gr::column_y $n] [gr::column_y $p]
 
-    return [dict create n $n p $p pad_n $pad_n pad_p $pad_p out $out side $side]
+    return [dict create n $n p $p pad_n $pad_n pad_p $pad_p out $out]
 }
 
 # NAND2 on two fingers each. Gate 0 (pad on the left) is the input whose NMOS sits at VSS,
