@@ -226,7 +226,7 @@ CI and budget
 The budget is kept in processor minutes, so that it holds on a 2-core machine as well as on an
 8-core one, and CI prints the wall and processor time of each stage of ``make test``. The
 measured column comes from ``.ci/run`` on a clean clone of the revision that added this table,
-on an 8-core machine with an empty HOME, which ended in SIGNOFF OPEN after 90 s of wall time.
+on an 8-core machine with an empty HOME, which ended in SIGNOFF OPEN after 94 s of wall time.
 Stages that do not exist yet have no measured figure.
 
 .. list-table::
@@ -235,9 +235,9 @@ Stages that do not exist yet have no measured figure.
    * - stage
      - planned for Release 1 (processor minutes)
      - measured (processor minutes)
-   * - install, layout, extraction
+   * - install, layout, extraction (our cells and the kit ring's cells)
      - 4
-     - 0.1
+     - 0.3
    * - characterisation
      - 15
      -
@@ -249,7 +249,7 @@ Stages that do not exist yet have no measured figure.
      - 2.7
    * - signoff run
      - 15
-     - 1.8
+     - 1.7
    * - total
      - 45
      - 4.6
