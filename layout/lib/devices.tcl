@@ -1,4 +1,4 @@
-# Transistors from the kit's Magic generators, with our own gate pads and ring contacts.
+# Transistors from the kit's Magic generators, with our own gate pads.
 #
 # The generators draw active, gate and source/drain contacts with Metal1. We turn off their vias,
 # poly contacts and guard rings, and draw each gate's poly arm, pad and contact ourselves, so that

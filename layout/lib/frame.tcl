@@ -24,21 +24,12 @@ namespace eval gr {
     variable ntap_inner {1.99 2.29}
     variable ring_inset 0.185
     variable ring_width 0.30
-
-    # device holes inside the rings, row-local y
-    variable nmos_hole {0.15 1.12}
-    variable pmos_hole {2.29 3.63}
 }
 
 # Magic paint in um
 proc gr::rect {type x1 y1 x2 y2} {
     box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
     paint $type
-}
-
-proc gr::erase_rect {type x1 y1 x2 y2} {
-    box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
-    erase $type
 }
 
 # Row-local y to cell y
@@ -124,7 +115,6 @@ proc gr::rings {width row} {
     variable ntap_inner
     variable ring_inset
     variable ring_width
-    variable strip_half
     variable row_height
 
     set left $ring_inset
@@ -151,7 +141,6 @@ proc gr::ring_side_contacts {width row} {
     variable ring_width
     variable strip_half
     variable row_height
-    variable rail_half
     variable contact
 
     set half [expr {$contact / 2.0}]
