@@ -22,10 +22,11 @@ next to the NWell edge, and two vertical segments close the ring inside the cell
 poly cannot cross a ring, so every gate has a poly pad in each ring and the two pads are joined
 on Metal1 across the inner strips.
 
-The values below were read from the kit's sg13g2_inv_1, sg13g2_fill_1 and sg13g2_dfrbpq_1 in
-the kit's GDS and from our built grtap_dh and grrng_ro_x1. The pSD edges are given as Magic
-writes them: Magic grows pSD by 0.03 round a ptap and keeps it off an ntap, so the kit's drawn
-edges at 0.18 and 1.76 do not appear in our GDS in the same form.
+Each row names its source. The rows taken from a kit cell are measured by the frame test on
+sg13g2_inv_1 and sg13g2_fill_1 in the kit's GDS, and the rest were measured on our built
+grtap_dh and grrng_ro_x1. The pSD edges are given as Magic writes them. Magic grows pSD by 0.03
+round a ptap and keeps it off an ntap, so the kit's drawn PMOS pSD edge at 1.76 has no
+counterpart in our GDS.
 
 .. csv-table:: Frame values
    :file: frame.csv
@@ -47,11 +48,13 @@ Notes on the rows:
   the segments of two of our cells placed side by side.
 * Signal pins are Metal1 lines that cover a vertical track of the ihp-sg13g2 platform
   (x = 0.48k inside the cell, the platform's make_tracks.tcl with offset 0 and pitch 0.48).
-* Every contact on a ring lies within 1.0 of the next one along the ring, and every contact on
-  an inner strip is joined on Metal1 to a source column or to a ring side that is strapped to
-  its rail. The kit's strip contacts sit at x = 0.16 + 0.48k under each rail, and ours sit
-  there too, because a contact bar along the strip breaks CntB.a1 and CntB.b where a kit cell
-  shares the rail.
+* Every point of a ring's active lies within 0.5 of a contact, so contacts are at most 1.0
+  apart along the ring. The contacts of an inner strip sit on a Metal1 bar between the lines
+  that cross the strip, and the bar is strapped to its rail wherever a source column or a ring
+  side reaches it. A bar between two crossing lines with no source column is joined to the rail
+  through the strip's active only.
+* The strip contacts under the rails sit at x = 0.16 + 0.48k, where the kit's do, because a
+  contact bar along the strip breaks CntB.a1 and CntB.b where a kit cell shares the rail.
 
 Tap policy
 ----------
