@@ -42,6 +42,7 @@ set kit_lef [file join $kit libs.ref sg13g2_stdcell lef sg13g2_stdcell.lef]
 set models [file join $kit libs.tech ngspice models cornerMOSlv.lib]
 set spiceinit [file join $kit libs.tech ngspice .spiceinit]
 set limits [file join $root signoff grlib.limits.toml]
+
 # The kit cells come from their schematic netlists or from `signoff extract` of their layouts.
 if {$kit_source eq "schematic"} {
     set kit_netlists [list $kit_spice]
