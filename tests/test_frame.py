@@ -151,6 +151,18 @@ def pin_off_track(copy, t, cell):
     raise SetupError("no signal pin narrower than a track pitch")
 
 
+def pin_label_removed(copy, t, cell):
+    removed = 0
+    for layer in frame_check.LABEL_LAYERS:
+        shapes = copy.cell.shapes(copy.layout.layer(*layer))
+        for shape in list(shapes.each()):
+            if shape.is_text() and shape.text_string == "Y":
+                shapes.erase(shape)
+                removed += 1
+    if not removed:
+        raise SetupError("no label Y to remove")
+
+
 # damage to the other inputs
 
 def lef_wider(lef, width):
@@ -188,6 +200,7 @@ LAYOUT_CASES = (
     ("ring contacts more than the limit apart", RING, ring_contact_removed, "ring_contacts"),
     ("NMOS finger 5 nm over the limit", RING, nmos_finger_wider, "finger_width"),
     ("pin 5 nm off its track", RING, pin_off_track, "pins"),
+    ("output pin's label removed", RING, pin_label_removed, "pins"),
 )
 
 

@@ -95,6 +95,15 @@ def read_lef_block(path, keyword, name, check):
     return statements
 
 
+def lef_pins(path, name):
+    """Names of the PINs of one MACRO."""
+    with open(path) as handle:
+        text = re.sub(r"#.*", "", handle.read())
+    match = re.search(rf"^\s*MACRO\s+{re.escape(name)}\s*$(.*?)^\s*END\s+{re.escape(name)}\s*$",
+                      text, re.M | re.S)
+    return set(re.findall(r"^\s*PIN\s+(\S+)", match.group(1), re.M)) if match else set()
+
+
 class Cell:
     """The flattened cell, its derived layers and the frame table in database units."""
 
@@ -345,8 +354,11 @@ def covers_track(c, pin, x):
     return any(piece.bbox().width() == 2 for piece in (pin & line).each())
 
 
-def check_pins(c):
+def check_pins(c, pins):
     pitch, problems, names = c.t["track_pitch"], [], []
+    labelled = {name for name, _, _ in c.labels}
+    for name in sorted(pins - labelled - set(POWER)):
+        problems.append(f"LEF pin {name} has no label in the GDS")
     tracks = [k * pitch for k in range(1, int(c.width / pitch + 1)) if k * pitch < c.width - TOLERANCE]
     for (name, x, y), _ in sorted(c.labels.items()):
         if name in POWER:
@@ -426,7 +438,6 @@ GEOMETRY = (
     ("ring_strips", check_ring_strips),
     ("ring_contacts", check_ring_contacts),
     ("finger_width", check_finger_width),
-    ("pins", check_pins),
 )
 
 
@@ -453,6 +464,7 @@ def main():
 
     # checks
     results = [(name, check(cell)) for name, check in GEOMETRY]
+    results += [("pins", check_pins(cell, lef_pins(args.lef, args.cell)))]
     results += [("lef", check_lef(cell, macro)), ("site", check_site(cell, site))]
     failed = 0
     for name, (passed, detail) in results:
