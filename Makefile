@@ -13,7 +13,7 @@ KIT_RING_CELLS := sg13g2_nand2_1 sg13g2_inv_1 sg13g2_buf_2
 KIT_EXTRACTED := $(KIT_RING_CELLS:%=build/extracted/%.spice)
 LAYOUT_LIB := $(wildcard layout/lib/*.tcl) layout/build.tcl
 
-.PHONY: all gds lef extract views figures check signoff test update-views pending clean
+.PHONY: all gds lef extract views figures check signoff test update-views clean
 
 # Keep the raw LEF that Magic writes beside the GDS
 .SECONDARY:
@@ -67,10 +67,6 @@ check: views extract
 
 signoff: views
 	signoff run signoff/grlib.toml
-
-pending:
-	@echo "signoff/pending:"
-	@cat signoff/pending
 
 # The whole check, stage by stage with times
 test:

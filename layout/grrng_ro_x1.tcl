@@ -3,7 +3,7 @@
 # The lower row holds the NAND2 and the first two inverters, left to right, and the upper row
 # the last two inverters and the output buffer, right to left. The ring's two turns (n3 upward
 # and the feedback n5 down to the NAND) run on Metal2. The ring stages use a longer gate so
-# that the three-finger output stage swings fully into its stated load.
+# that the two-finger output stage swings fully into its stated load.
 
 set width 8.64
 
@@ -15,10 +15,10 @@ set buffer_l 0.13
 set nand_l 0.13
 set buffer_fingers 2
 
-# Spacing between stages: a pad sits 0.07 from the previous active, and its own active
-# follows 0.14 after the 0.30 pad.
-set stage_gap 0.51
-set pad_room 0.44
+# Spacing between stages: a pad sits 0.07 (Gat.d) from the previous active, and its own active
+# follows the pad and its gap.
+set pad_room [expr {$gr::pad + $gr::pad_gap}]
+set stage_gap [expr {0.07 + $pad_room}]
 
 gr::begin grrng_ro_x1
 gr::frame $width
