@@ -94,9 +94,9 @@ grrng_ro_x1
 
 An enabled ring oscillator for the entropy block. A NAND2 with EN on one input closes a ring
 of five stages with four inverters, and an output stage of two inverters buffers the last ring
-node to Y. While EN is low the ring stops with Y high, and that level is Y's function in the
-Verilog and Liberty views. The cell declares no EN to Y arc, since the last edge after EN falls
-depends on the ring's phase.
+node to Y. While EN is low the ring stops with Y high. While EN is high Y toggles and has no
+settled level, so Y has no logic function and the cell declares no EN to Y arc (the last edge
+after EN falls depends on the ring's phase).
 
 .. list-table:: Ports
    :header-rows: 1
@@ -109,7 +109,7 @@ depends on the ring's phase.
      - high runs the ring
    * - Y
      - output
-     - the ring's output while EN is high, 1 while EN is low
+     - toggles while EN is high, 1 while EN is low
    * - VDD, VSS
      - supply
      -
@@ -188,10 +188,56 @@ The bench is ``benches/grrng_ro.sp``.
      - all
      - 0.9
      -
+   * - ro_start_tt
+     - start-up time (ns)
+     - typ_1p20V_25C
+     -
+     - 1.11
+   * - ro_start_ss
+     - start-up time (ns)
+     - slow_1p08V_125C
+     -
+     - 1.82
+   * - ro_start_ff
+     - start-up time (ns)
+     - fast_1p32V_m40C
+     -
+     - 0.74
+   * - ro_stop_tt
+     - stop time (ns)
+     - typ_1p20V_25C
+     -
+     - 1.11
+   * - ro_stop_ss
+     - stop time (ns)
+     - slow_1p08V_125C
+     -
+     - 1.82
+   * - ro_stop_ff
+     - stop time (ns)
+     - fast_1p32V_m40C
+     -
+     - 0.74
 
-signoff's logic check cannot judge Y, because it wants two known levels of every output and a
-stopped ring shows only one. The row ro_y_stopped judges that level in its place, and the logic
-check's items stay on signoff/pending with a reason that says so.
+The start-up time runs from EN rising through half VDD to Y's first crossing of half VDD. The
+stop time runs from EN falling through half VDD to the moment after which Y stays above 0.9 VDD.
+It depends on where the ring's edge is when EN falls, so the bench stops the ring at twelve
+phases spread over one period and reports the worst. A payload that enables the ring and waits
+one period of the slowest frequency that its corner allows sees the first edge, and one that
+disables it and waits as long sees Y settled, so the limit at each corner is that period.
+
+signoff's logic check wants two known levels of every output, and a running ring has none.
+The cell therefore takes the route that signoff's manual gives an oscillator: its ``bench`` key
+names the ro bench, whose rows above stand in for the logic and arcs checks at every corner.
+
+The Verilog model is behavioural. Y is 1 while EN is 0. When EN rises, Y falls one half period
+later and then toggles every half period, and when EN falls Y returns to 1 at once. An EN of x
+or z gives Y = x. The half period is the parameter ``HALF_PERIOD`` in ns. Its default of 0.429
+is the half period at typ_1p20V_25C from the ro bench on the extracted cell
+(``signoff sim signoff/grlib.toml ro --corner typ_1p20V_25C``, 1.1648 GHz), and a payload's
+simulation overrides it per instance for another corner. The characteriser will write each
+corner's half period into the Liberty as a user attribute of the cell, and the Verilog
+generator will take the default from there.
 
 Parts not built yet
 -------------------
