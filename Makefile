@@ -64,6 +64,8 @@ check: views extract
 		|| { grep -E "^(pass|FAIL)" build/tests/layout_checks.out; tail -3 build/tests/layout_checks.out; exit 1; }
 	grep -E "^(pass|FAIL|[0-9]+ passed)" build/tests/layout_checks.out
 	tclsh tests/test_kit_ring.tcl
+	tclsh tests/test_ro_model.tcl
+	tclsh tests/test_ro_bench.tcl
 
 signoff: views
 	signoff run signoff/grlib.toml

@@ -1,11 +1,40 @@
 // grrng_ro_x1: enabled ring oscillator
+`timescale 1ns / 1ps
 module grrng_ro_x1 (EN, Y, VDD, VSS);
   input EN;
   output Y;
   inout VDD;
   inout VSS;
 
-  // The model gives Y its stopped level only. A running ring has no logic level and no timed
-  // edge from EN, and its frequency, current and swing are judged by the ro bench.
-  assign Y = 1'b1;
+  // The ro bench at typ_1p20V_25C on the extracted cell (signoff sim signoff/grlib.toml ro
+  // --corner typ_1p20V_25C) gave ro_freq_ghz = 1.1648, whose half period is 0.429 ns.
+  // Override it per instance for another corner. The Liberty will later carry each corner's
+  // half period, and the Verilog generator will read it from there.
+  parameter real HALF_PERIOD = 0.429;
+
+  // Yosys parses no wait, forever or disable, so synthesis sees the ports only.
+`ifndef SYNTHESIS
+  reg level;
+
+  // Y takes its stopped level from EN itself, so it is 1 in the same time step as EN falls.
+  assign Y = (EN === 1'b0) ? 1'b1 : (EN === 1'b1) ? level : 1'bx;
+
+  initial
+    if (HALF_PERIOD < 0.001)
+      $fatal(1, "%m: HALF_PERIOD of %f ns is below the 1 ps step", HALF_PERIOD);
+
+  // ring
+  always begin : run
+    level = 1'b1;
+    wait (EN === 1'b1);
+    forever #(HALF_PERIOD) level = ~level;
+  end
+
+  // Any change that leaves EN other than 1 kills the pending toggle, so the next rise starts a
+  // fresh phase. The ring waits on the level of EN, not on a posedge, so a rise in the same time
+  // step as the fall cannot be lost.
+  always @(EN)
+    if (EN !== 1'b1)
+      disable run;
+`endif
 endmodule
