@@ -126,9 +126,10 @@ foreach name $kit_cells {
 set our_area [macro_area $our_lef grrng_ro_x1]
 
 # decks
-# Both rings run in one deck per corner from one supply and one enable, and each Y drives the same
-# load capacitor. The kit ring is tapped at its feedback node through sg13g2_buf_2, whose output
-# devices are closest to our output stage, so each ring carries a buffer input on the same node.
+# Both rings run in one deck per corner from one enable, each from its own supply source so that
+# its charge can be told apart, and each Y drives the same load capacitor. The kit ring is tapped
+# at its feedback node through sg13g2_buf_2, whose output devices are closest to our output stage,
+# so each ring carries a buffer input on the same node.
 file mkdir $out
 set env(PDK) ihp-sg13g2
 set runs {}
@@ -149,6 +150,7 @@ foreach corner $corners {
 .include grrng_ro_x1.spice
 
 vsupply VDD 0 {vdd}
+vsupply_kit VDDK 0 {vdd}
 vground VSS 0 0
 venable EN 0 pwl(0 0 2n 0 2.02n {vdd})
 
@@ -157,12 +159,12 @@ xdut EN Y VDD VSS grrng_ro_x1
 cload Y 0 @LOAD@f
 
 * kit ring, EN on the NAND2 input at VSS, tapped at the feedback node k5
-xk1 k1 k5 EN VDD VSS sg13g2_nand2_1
-xk2 k2 k1 VDD VSS sg13g2_inv_1
-xk3 k3 k2 VDD VSS sg13g2_inv_1
-xk4 k4 k3 VDD VSS sg13g2_inv_1
-xk5 k5 k4 VDD VSS sg13g2_inv_1
-xkbuf YK k5 VDD VSS sg13g2_buf_2
+xk1 k1 k5 EN VDDK VSS sg13g2_nand2_1
+xk2 k2 k1 VDDK VSS sg13g2_inv_1
+xk3 k3 k2 VDDK VSS sg13g2_inv_1
+xk4 k4 k3 VDDK VSS sg13g2_inv_1
+xk5 k5 k4 VDDK VSS sg13g2_inv_1
+xkbuf YK k5 VDDK VSS sg13g2_buf_2
 cload_kit YK 0 @LOAD@f
 
 .tran 2p 36n
@@ -176,9 +178,15 @@ meas tran ours_first when v(Y)=$&half rise=5
 meas tran ours_last when v(Y)=$&half rise=15
 meas tran kit_first when v(YK)=$&half rise=5
 meas tran kit_last when v(YK)=$&half rise=15
+* supply charge over the same ten periods
+* i(vsupply) runs from its + node through the source, so it reads negative while the supply delivers
+meas tran ours_charge integ i(vsupply) from=$&ours_first to=$&ours_last
+meas tran kit_charge integ i(vsupply_kit) from=$&kit_first to=$&kit_last
 let ours_freq_ghz = 10 / (ours_last - ours_first) * 1e-9
 let kit_freq_ghz = 10 / (kit_last - kit_first) * 1e-9
-print ours_freq_ghz kit_freq_ghz
+let ours_charge_fc = ours_charge * 1e15
+let kit_charge_fc = kit_charge * 1e15
+print ours_freq_ghz kit_freq_ghz ours_charge_fc kit_charge_fc
 .endc
 .end
 }]
@@ -186,13 +194,13 @@ print ours_freq_ghz kit_freq_ghz
     # one ngspice process for each corner, run side by side
     set command "cd '$folder' && exec ngspice -b ring.sp > ring.log 2> ring.err"
     set channel [open "|[list sh -c $command]" r]
-    lappend runs $name $folder $channel
+    lappend runs $name $vdd $folder $channel
 }
 
 # results
 set failures {}
 set rows {}
-foreach {name folder channel} $runs {
+foreach {name vdd folder channel} $runs {
     set log [file join $folder ring.log]
     set exited [catch {read $channel; close $channel} message]
     set text [read_text $log]
@@ -211,15 +219,34 @@ foreach {name folder channel} $runs {
         continue
     }
     set values {}
-    foreach key {ours_freq_ghz kit_freq_ghz} {
-        if {![regexp -line "^$key\\s*=\\s*(\\S+)\\s*$" $text -> value] || ![string is double -strict $value] || $value <= 0} {
+    foreach key {ours_freq_ghz kit_freq_ghz ours_charge_fc kit_charge_fc} {
+        if {![regexp -line "^$key\\s*=\\s*(\\S+)\\s*$" $text -> value] || ![string is double -strict $value]} {
             lappend failures "$name: no number for $key in the ngspice output, see $shown"
             continue
         }
         dict set values $key $value
     }
-    if {[dict size $values] == 2} {
-        lappend rows $name [dict get $values ours_freq_ghz] [dict get $values kit_freq_ghz]
+    if {[dict size $values] != 4} {
+        continue
+    }
+    dict with values {}
+    if {$ours_freq_ghz <= 0 || $kit_freq_ghz <= 0} {
+        lappend failures "$name: a frequency is not positive ($ours_freq_ghz, $kit_freq_ghz GHz), see $shown"
+        continue
+    }
+
+    # A supply that delivers charge reads negative, so zero or a positive charge means a ring
+    # that drew nothing or a source that is wired the wrong way round.
+    set energies {}
+    foreach ring {ours kit} charge [list $ours_charge_fc $kit_charge_fc] {
+        if {$charge >= 0} {
+            lappend failures "$name: supply charge of the $ring ring over ten periods is $charge fC, not negative, see $shown"
+            continue
+        }
+        lappend energies [expr {-$charge / 10 * $vdd}]
+    }
+    if {[llength $energies] == 2} {
+        lappend rows $name $ours_freq_ghz $kit_freq_ghz {*}$energies [expr {$load_ff * $vdd * $vdd}]
     }
 }
 if {[llength $failures]} {
@@ -238,13 +265,16 @@ set lines [list \
     "" \
     "Our cell is simulated from [relative $netlist]. The kit ring is sg13g2_nand2_1 and four sg13g2_inv_1,\
 buffered by sg13g2_buf_2 from its feedback node, as our output stage is, $kit_words. Both rings run in one deck from\
-one supply and enable, and each Y drives $load_ff fF. The kit ring's cells abut, so no wiring between them is\
-simulated. Frequencies are taken over ten periods after start-up." \
+one enable, each from its own supply, and each Y drives $load_ff fF. The kit ring's cells abut, so no wiring between\
+them is simulated. Frequency and supply charge are taken over the same ten periods after start-up. Energy is the\
+supply charge per period times VDD, and the load column is $load_ff fF times VDD squared." \
     "" \
-    "| corner | ours (GHz) | kit (GHz) | ours / kit |" \
-    "|---|---|---|---|"]
-foreach {name ours kit_frequency} $rows {
-    lappend lines [format "| %s | %.3f | %.3f | %.2f |" $name $ours $kit_frequency [expr {$ours / $kit_frequency}]]
+    "| corner | ours (GHz) | kit (GHz) | ours / kit | ours (fJ) | kit (fJ) | load (fJ) | ours less load (fJ) | kit less load (fJ) |" \
+    "|---|---|---|---|---|---|---|---|---|"]
+foreach {name ours kit_frequency ours_energy kit_energy load_energy} $rows {
+    lappend lines [format "| %s | %.3f | %.3f | %.2f | %.1f | %.1f | %.1f | %.1f | %.1f |" $name $ours $kit_frequency \
+        [expr {$ours / $kit_frequency}] $ours_energy $kit_energy $load_energy \
+        [expr {$ours_energy - $load_energy}] [expr {$kit_energy - $load_energy}]]
 }
 lappend lines "" "| ring | area (um2) |" "|---|---|"
 lappend lines [format "| grrng_ro_x1 | %.2f |" $our_area]

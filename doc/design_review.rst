@@ -2,8 +2,9 @@ Design review
 =============
 
 The design review of the architecture gave findings R1 to R12 before layout began, and a second reading
-of the plan gave six more cases (C1 to C6). This table keeps the result: each failing case,
-its severity, the fix or the reason there is none yet, and the test or run that covers it. A row
+of the plan gave six more cases (C1 to C6). The review of the plan's revision after the first
+build revised R5 and added R13 to R17. These tables keep the result: each failing case, its
+severity, the fix or the reason there is none yet, and the test or run that covers it. A row
 whose part is not built yet names the step that will cover it and has a row on signoff/pending.
 
 Findings R1 to R12
@@ -44,17 +45,20 @@ Findings R1 to R12
    * - R4
      - random, oscillating and unreachable outputs give signoff no edge to time
      - medium
-     - for the ring, no EN to Y arc and the stopped level as Y's function; the latch and glitch
-       parts come with their cells
-     - the ring's Verilog; Liberty with the characteriser (``grlib:liberty``); the latch and
-       detector with their cells
+     - for the ring, no EN to Y arc and no function for Y, with the ro bench standing in (R5);
+       the latch and glitch parts come with their cells
+     - the ro bench's rows in ``make test``; Liberty with the characteriser (``grlib:liberty``);
+       the latch and detector with their cells
    * - R5
      - a ``bench`` key on the ring removes its logic check
      - medium
-     - no ``bench`` key, ``vectors = ["EN=0", "? EN=1", "EN=0"]``, and a ``[[bench]]`` with
-       ``cell = "grrng_ro_x1"``. The logic check still fails, because Y shows only one known
-       level, so it is a ``tool:`` row and the row ro_y_stopped judges the stopped level
-     - spec row ro_y_stopped in ``make test``; pending row ``grlib:logic:grrng_ro_x1/*``
+     - The first build followed the finding (no ``bench`` key, vectors EN=0, ? EN=1, EN=0), and
+       the logic check reported at every corner that the model never gave Y two known levels in
+       three steps, so no vectors can pass. The finding was wrong (see R5, revised, below). The
+       ring now has ``bench = "ro"`` with its reason, and the ro bench has rows for frequency,
+       currents, swing, the stopped level, start-up and stop at every corner
+     - signoff's logic check (the bench stands in) and spec rows in ``make test``;
+       tests/test_ro_bench.tcl for the start-up and stop figures
    * - R6
      - stacked stages give the glitch detector no usable threshold
      - high
@@ -93,6 +97,62 @@ Findings R1 to R12
        stage); 50 fF is the stated load and Y's max_capacitance
      - spec rows ro_y_low and ro_y_high at every corner in ``make test``; max_capacitance with the
        Liberty (``grlib:liberty``)
+
+Review of the revision after the first build
+--------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 34 26
+
+   * - row
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R13
+     - a detector whose single race senses for only part of the period is blind for most of a
+       10 ns phase at ff -40 C, where a 5 ns droop to 0.8 V is missed
+     - high
+     - k interleaved race pairs launched in turn, k above the corner spread of the sensing
+       delay (at least 4 from the review's figures); droop-start sweep at the fastest and the
+       slowest corner
+     - not built; the glitch study and cell steps (``plan:cell:grtmp_glitch_x1``)
+   * - R14
+     - the thick-to-thin delay ratio spreads more over corners (7.70 to 11.21) than it moves
+       with supply, so a fixed ratio puts the threshold anywhere from 0.87 to 1.00 V
+     - high
+     - a calibration input SEL that selects the sensing chain's length, set at start-up at
+       nominal supply; crossed-oxide runs as our own study
+     - not built; the glitch study and cell steps (``plan:cell:grtmp_glitch_x1``,
+       ``plan:study:monte_carlo``)
+   * - R15
+     - neither switched load nor a footer finger gives a trim step near 0.7 mV (the smallest
+       load step gave 4.8 mV)
+     - high
+     - switched load for the coarse bits, a capacitive divider or a release-time skew for the
+       fine bits, chosen by a sweep on the extracted layout; the block's loop may dither
+       between two codes; a step that misses is listed with its numbers
+     - not built; the latch study and cell steps (``plan:cell:grrng_mlatch_x1``)
+   * - R16
+     - ``trnoise`` does not repeat under a fixed seed, and a 1 ms power-up ramp with noise
+       costs about 5 processor hours
+     - high
+     - seeded ``trrandom``, noise only in a window round the decision point, its step checked
+       by a second simulation, 1 ms ramps only in ``make mc``, the budget redone with measured
+       times
+     - not built; the latch study and PUF steps (``plan:study:puf_repeatability``,
+       ``plan:study:monte_carlo``, ``plan:budget``)
+   * - R17
+     - the ring's Verilog period has no Liberty source, and a plain Yosys ``read_liberty``
+       stops on an output with no function
+     - low
+     - a behavioural model with its half period as a parameter, whose default comes from the
+       ro bench at typ_1p20V_25C; the README tells flows to read our Liberty with ``-lib`` and
+       to keep our cells out of synthesis; the characteriser is to write each corner's half
+       period into the Liberty
+     - tests/test_ro_model.tcl in Icarus, with a constant-Y copy that must fail; the Liberty
+       attribute with the characteriser (``plan:views:ro_period_from_liberty``)
 
 Second reading of the plan
 --------------------------

@@ -1,5 +1,6 @@
 #!/usr/bin/env tclsh
-# Tests benches/kit_ring.tcl: its kit frequency against stage delays, and its refusal of bad inputs.
+# Tests benches/kit_ring.tcl: its kit frequency against stage delays, our energy against a hand
+# estimate, its energy against the supply current, and its refusal of bad inputs.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set script [file join $root benches kit_ring.tcl]
@@ -58,15 +59,18 @@ set out [file join $work ring]
 lassign [kit_ring --netlist $schematic --kit schematic --lef $lef --out $out] code output
 check "runs on the schematic netlist" [expr {$code == 0}] $output
 set report [file join $out report.md]
+set report_text [expr {[file exists $report] ? [read_text $report] : ""}]
 set kit_frequency {}
-if {[file exists $report]} {
-    foreach {-> corner ours kit} [regexp -all -inline -line {^\| (\S+) \| ([0-9.]+) \| ([0-9.]+) \| [0-9.]+ \|$} [read_text $report]] {
-        dict set kit_frequency $corner $kit
-    }
+set energy {}
+set number {(-?[0-9.]+)}
+set row_pattern "^\\| (\\S+) \\| [join [lrepeat 8 $number] { \| }] \\|$"
+foreach {-> corner ours kit ratio ours_fj kit_fj load_fj ours_less kit_less} [regexp -all -inline -line $row_pattern $report_text] {
+    dict set kit_frequency $corner $kit
+    dict set energy $corner [dict create ours $ours_fj kit $kit_fj load $load_fj ours_less $ours_less kit_less $kit_less]
 }
 check "report lists three corners" [expr {[dict size $kit_frequency] == 3}] "corners found: [dict keys $kit_frequency]"
-check "our area is read from the LEF" [regexp {\| grrng_ro_x1 \| 36\.29 \|} [read_text $report]] "expected 36.29 um2"
-check "kit area is the cells' LEF area" [regexp {\| kit ring \([^)]*\) \| 38\.10 \|} [read_text $report]] "expected 38.10 um2"
+check "our area is read from the LEF" [regexp {\| grrng_ro_x1 \| 36\.29 \|} $report_text] "expected 36.29 um2"
+check "kit area is the cells' LEF area" [regexp {\| kit ring \([^)]*\) \| 38\.10 \|} $report_text] "expected 38.10 um2"
 
 # second estimate of the kit frequency: f = 1 / (2 * sum of stage delays)
 # Each stage is driven by an inv_1 and loads an inv_1, as in the ring, and the delay is the mean
@@ -114,6 +118,116 @@ print estimate_ghz
     set ratio [expr {$frequency / $estimate}]
     check "$corner kit frequency against stage delays" [expr {$ratio > 0.7 && $ratio < 1.4}] \
         [format "ring %.3f GHz, estimate %.3f GHz" $frequency $estimate]
+}
+
+# supply per corner, from the bench's own deck
+proc deck_vdd {path} {
+    if {![file exists $path] || ![regexp -line {^\.param vdd=(\S+)$} [read_text $path] -> vdd]} {
+        return ""
+    }
+    return $vdd
+}
+
+# energy columns against the load term
+dict for {corner row} $energy {
+    set vdd [deck_vdd [file join $out $corner ring.sp]]
+    if {![string is double -strict $vdd]} {
+        check "$corner energy columns add up" 0 "no vdd in [file join $out $corner ring.sp]"
+        continue
+    }
+    dict with row {}
+    set expected_load [expr {50 * $vdd * $vdd}]
+    check "$corner energy columns add up" [expr {abs($load - $expected_load) < 0.06 \
+        && abs($ours_less - ($ours - $load)) < 0.15 && abs($kit_less - ($kit - $load)) < 0.15}] \
+        [format "load %s fJ (50 fF at %s V is %.2f fJ), ours %s less %s, kit %s less %s" \
+            $load $vdd $expected_load $ours $ours_less $kit $kit_less]
+}
+
+# hand estimate of our energy per period at typ_1p20V_25C
+# Model values at tt, from sg13g2_moslv_parm.lib (PSP 103, EPSROXO 3.9 for both):
+#   NMOS TOXO 2.2404 nm, so Cox 15.41 fF/um2, LOV 29.42 nm over TOXOVO 2.2404 nm, so 0.453 fF/um
+#   a side, CFRW 0.2 fF/um a side, CJORBOT 0.976 fF/um2, CJORSTI 0.0253 fF/um
+#   PMOS TOXO 1.9704 nm, so Cox 17.52 fF/um2, LOV 25.25 nm over TOXOVO 1.9704 nm, so 0.443 fF/um
+#   a side, CFRW 0.1 fF/um a side, CJORBOT 0.863 fF/um2, CJORSTI 0.0319 fF/um
+# The CDL leaves pre_layout at 1 (full LOV) and gives no drain area, so the model's own applies:
+# AD = W * 0.34 um and PD = 2 * (W + 0.34 um), with the whole PD taken at CJORSTI and the
+# junctions at zero bias.
+#   gate, Cox W L + 2 sides:  n 0.31/0.13 1.03, p 0.68/0.13 2.29, n 0.31/0.28 1.74, p 0.68/0.28 4.07 fF
+#   drain junction:           n 0.136, p 0.265 fF
+# Every capacitor is counted once, at the node that switches, with no Miller doubling.
+#   node  loaded by                                                       fF
+#   n1    inverter 2 gates (L 0.28), drains of MN1 MP0 MP1, MP0 drain side   6.85
+#   n2    inverter 3 gates (L 0.28), one n and one p drain                   6.22
+#   n3    inverter 4 gates (L 0.28), one n and one p drain                   6.22
+#   n4    inverter 5 gates (L 0.28), one n and one p drain                   6.22
+#   n5    NAND MN1 MP1 and MN6 MP6 gates (L 0.13), one n and one p drain     7.03
+#   n6    MN7 MN8 MP7 MP8 gates (L 0.13), one n and one p drain              7.03
+#   Y     two n and two p drains                                             0.80
+#   total                                                                   40.36
+# MP0's gate is EN, which holds still, so its drain side is charged from n1. nmid is left out
+# because MN0 holds it at VSS while EN is high. Energy per period is (50 + 40.36) fF * (1.2 V)^2.
+# Short-circuit current while both devices of a stage conduct, and leakage, draw supply charge
+# that moves no node, so they alone would put the ratio above 1. Cox W L overstates the gate
+# charge, though, because the channel forms only above threshold, and that wins here. A factor
+# of 2 either way in the bench's figure lands outside 0.7 to 1.4.
+set hand_estimate_fj 130.1
+set bench_seen_fj 106.8
+set corner typ_1p20V_25C
+if {![dict exists $energy $corner]} {
+    check "$corner energy against the hand estimate" 0 "no $corner row in $report"
+} else {
+    set ours [dict get $energy $corner ours]
+    set ratio [expr {$ours / $hand_estimate_fj}]
+    check "$corner energy against the hand estimate" [expr {$ratio > 0.7 && $ratio < 1.4}] \
+        [format "bench %.1f fJ (%.1f fJ when written), estimate %.1f fJ" $ours $bench_seen_fj $hand_estimate_fj]
+}
+
+# energy against the average supply current over the same ten periods
+# Each ring is rerun alone from the bench's deck with the other ring's lines dropped, so a cell
+# wired to the wrong supply shows up here. The charge per period comes from avg times the window
+# and our own division by ten, not from the bench's integ.
+set deck_path [file join $out $corner ring.sp]
+set vdd [deck_vdd $deck_path]
+foreach {ring node source others} {
+    ours Y vsupply {^(xk\S*|cload_kit)\s.*$}
+    kit YK vsupply_kit {^(xdut|cload)\s.*$}
+} {
+    set name "$corner $ring energy against the supply current"
+    if {![string is double -strict $vdd] || ![dict exists $energy $corner]} {
+        check $name 0 "no vdd in $deck_path or no $corner row in $report"
+        continue
+    }
+    set folder [file join $work current $corner $ring]
+    file mkdir $folder
+    foreach file {.spiceinit grrng_ro_x1.spice} {
+        file copy -force [file join $out $corner $file] [file join $folder $file]
+    }
+    set deck [read_text $deck_path]
+    set deck [regsub -all -line -nocase $others [string range $deck 0 [string first ".control" $deck]-1] ""]
+    write_text [file join $folder current.sp] $deck[string map [list @NODE@ $node @SOURCE@ $source] {.control
+set num_threads=1
+run
+let half = v(VDD)[0] / 2
+meas tran first when v(@NODE@)=$&half rise=5
+meas tran last when v(@NODE@)=$&half rise=15
+meas tran current avg i(@SOURCE@) from=$&first to=$&last
+let window = last - first
+print current window
+.endc
+.end
+}]
+    set env(PDK) ihp-sg13g2
+    catch {exec sh -c "cd '$folder' && exec ngspice -b current.sp" 2>@1} log
+    write_text [file join $folder current.log] $log
+    if {![regexp -line {^current\s*=\s*(\S+)\s*$} $log -> current] || ![string is double -strict $current]
+        || ![regexp -line {^window\s*=\s*(\S+)\s*$} $log -> window] || ![string is double -strict $window]} {
+        check $name 0 "no current or window in [file join $folder current.log]"
+        continue
+    }
+    set expected [expr {-$current * $window / 10 * $vdd * 1e15}]
+    set reported [dict get $energy $corner $ring]
+    check $name [expr {$expected > 0 && abs($reported / $expected - 1) < 0.01}] \
+        [format "report %.1f fJ, %.4g A over %.4g s is %.1f fJ a period" $reported $current $window $expected]
 }
 
 # bad inputs
