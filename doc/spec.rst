@@ -274,8 +274,9 @@ CI and budget
 
 The budget is kept in processor minutes, so that it holds on a 2-core machine as well as on an
 8-core one, and CI prints the wall and processor time of each stage of ``make test``. The
-measured column comes from ``.ci/run`` on a clean clone of the revision that added this table,
-on an 8-core machine with an empty HOME, which ended in SIGNOFF OPEN after 94 s of wall time.
+measured column comes from ``.ci/run`` on a clean clone of the revision that added the ring's
+start-up and stop rows, on an 8-core machine with an empty HOME, which ended in SIGNOFF OPEN
+after 103 s of wall time.
 Stages that do not exist yet have no measured figure.
 
 .. list-table::
@@ -286,19 +287,20 @@ Stages that do not exist yet have no measured figure.
      - measured (processor minutes)
    * - install, layout, extraction (our cells and the kit ring's cells)
      - 4
-     - 0.3
+     - 0.2
    * - characterisation
      - 15
      -
    * - block through OpenROAD-flow-scripts
      - 8
      -
-   * - own tests and figures (frame, LEF post-pass, layout guards, kit ring)
+   * - own tests and figures (frame, LEF post-pass, layout guards, kit ring, ring model, ring
+       bench)
      - 3
-     - 2.7
+     - 2.6
    * - signoff run
      - 15
-     - 1.7
+     - 1.4
    * - total
      - 45
-     - 4.6
+     - 4.2
