@@ -3,36 +3,11 @@
 # estimate, its energy against the supply current, and its refusal of bad inputs.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tests common.tcl]
 set script [file join $root benches kit_ring.tcl]
 set work [file join $root build test_kit_ring]
 file delete -force $work
 file mkdir $work
-
-set passed 0
-set failed 0
-proc check {name ok {detail ""}} {
-    global passed failed
-    if {$ok} {
-        incr passed
-        puts "ok   $name"
-    } else {
-        incr failed
-        puts "FAIL $name: $detail"
-    }
-}
-
-proc write_text {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
-
-proc read_text {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
 
 # Runs kit_ring.tcl and returns {exit-code output}.
 proc kit_ring {args} {
@@ -242,5 +217,4 @@ check "missing extracted kit netlist fails" [expr {$code != 0 && [string match "
 lassign [kit_ring --netlist $stuck --kit schematic --lef $lef --out [file join $work stuck]] code output
 check "a ring that never starts fails its measure" [expr {$code != 0 && [string match "*measure failed*" $output]}] "exit $code: $output"
 
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]
+finish

@@ -2,43 +2,12 @@
 # Tests the ro bench's start-up and stop figures at typ_1p20V_25C against second estimates.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tests common.tcl]
 set work [file join $root build tests ro_bench]
 set bench [file join $root benches grrng_ro.sp]
 set corner typ_1p20V_25C
 file delete -force $work
 file mkdir $work
-
-set passed 0
-set failed 0
-proc check {name ok {detail ""}} {
-    global passed failed
-    if {$ok} {
-        incr passed
-        puts "ok   $name"
-    } else {
-        incr failed
-        puts "FAIL $name: $detail"
-    }
-}
-
-proc finish {} {
-    global passed failed
-    puts "$passed passed, $failed failed"
-    exit [expr {$failed > 0}]
-}
-
-proc read_text {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc write_text {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
 
 # Starts ngspice on each deck side by side, one thread each, and returns {deck log ...}.
 proc run_decks {decks} {

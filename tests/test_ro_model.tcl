@@ -2,6 +2,7 @@
 # Tests the grrng_ro_x1 Verilog model in Icarus, and that a broken model is caught.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tests common.tcl]
 set bench [file join $root tests test_ro_model.v]
 set fault [file join $root tests faults ro_constant_y.patch]
 set work [file join $root build tests ro_model]
@@ -28,31 +29,6 @@ set finish 42
 
 # Times are printed to 1 ps, so this is half a step.
 set slack 0.0005
-
-set passed 0
-set failed 0
-proc check {name ok {detail ""}} {
-    global passed failed
-    if {$ok} {
-        incr passed
-        puts "ok   $name"
-    } else {
-        incr failed
-        puts "FAIL $name: $detail"
-    }
-}
-
-proc finish {} {
-    global passed failed
-    puts "$passed passed, $failed failed"
-    exit [expr {$failed > 0}]
-}
-
-proc write_text {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
 
 # Runs a command and returns {exit-code output}.
 proc run {args} {
