@@ -53,7 +53,7 @@ update-views: lef
 
 figures: build/kit_ring/report.md
 
-build/kit_ring/report.md: benches/kit_ring.tcl build/extracted/grrng_ro_x1.spice $(KIT_EXTRACTED) lef/grrng_ro_x1.lef
+build/kit_ring/report.md: benches/kit_ring.tcl tools/text.tcl build/extracted/grrng_ro_x1.spice $(KIT_EXTRACTED) lef/grrng_ro_x1.lef
 	tclsh benches/kit_ring.tcl
 
 check: views extract

@@ -3,6 +3,7 @@
 
 set script_dir [file dirname [file normalize [info script]]]
 set root [file dirname $script_dir]
+source [file join $root tools text.tcl]
 
 proc fail {message} {
     puts stderr "kit_ring: $message"
@@ -61,19 +62,6 @@ foreach {what path} $inputs {
     if {![file readable $path]} {
         fail "$what $path is missing or unreadable"
     }
-}
-
-proc read_text {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc write_text {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
 }
 
 proc relative {path} {

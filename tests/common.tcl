@@ -1,4 +1,6 @@
-# Counting and file helpers shared by the Tcl tests.
+# Counting helpers shared by the Tcl tests, with the file helpers of tools/text.tcl.
+
+source [file join [file dirname [file dirname [file normalize [info script]]]] tools text.tcl]
 
 set passed 0
 set failed 0
@@ -19,17 +21,4 @@ proc finish {} {
     global passed failed
     puts "$passed passed, $failed failed"
     exit [expr {$failed > 0}]
-}
-
-proc read_text {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc write_text {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
 }

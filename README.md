@@ -56,9 +56,9 @@ grrng_ro_x1 #(.HALF_PERIOD(0.696)) ring (.EN(enable), .Y(random_clock), .VDD(), 
 
 The project needs Magic 8.3, KLayout with its Python module (named by `PYTHON_EXE`), ngspice 45,
 netgen, Icarus Verilog, tclsh, GNU make, patch, the ihp-sg13g2 kit under `PDK_ROOT`, and the
-sign-off command `signoff`. `make test` runs `signoff run signoff/grlib.toml`, which judges the kit's DRC and LVS,
-extraction, LEF, abutment with kit cells, originality, logic, Liberty, the specification's
-bench rows and the committed views. Only a run whose last line is SIGNOFF PASS is signed off. A
+sign-off command `signoff`. `make test` runs `signoff run signoff/grlib.toml`, which judges the
+kit's DRC and LVS, extraction, LEF, abutment with kit cells, originality, logic, Liberty, the
+specification's bench rows and the committed views. Only a run whose last line is SIGNOFF PASS is signed off. A
 run that ends in SIGNOFF OPEN has every failing item on signoff/pending with its reason.
 
 ## Figures
