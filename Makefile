@@ -10,10 +10,15 @@ GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 KIT_RING_CELLS := sg13g2_nand2_1 sg13g2_inv_1 sg13g2_buf_2
-KIT_EXTRACTED := $(KIT_RING_CELLS:%=build/extracted/%.spice)
+KITREF_CELLS := sg13g2_inv_1 sg13g2_nand2_1 sg13g2_ebufn_2
+KIT_EXTRACTED := $(sort $(KIT_RING_CELLS:%=build/extracted/%.spice) $(KITREF_CELLS:%=build/extracted/%.spice))
+CORNERS := typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C
+CHAR := $(wildcard char/*.tcl)
+VERILOG := $(CELLS:%=build/verilog/%.v)
+KITREF_VERILOG := $(KITREF_CELLS:%=build/kitref/verilog/%.v)
 LAYOUT_LIB := $(wildcard layout/lib/*.tcl) layout/build.tcl
 
-.PHONY: all gds lef extract views figures check signoff test update-views clean
+.PHONY: all gds lef extract views char verilog kitref figures check signoff test update-views clean
 
 # Keep the raw LEF that Magic writes beside the GDS
 .SECONDARY:
@@ -43,13 +48,41 @@ build/lef/%.lef: build/lef/raw/%.lef tools/lef_post.tcl
 build/extracted/%.spice: build/gds/%.gds cells/%.cdl signoff/grlib.toml
 	signoff extract signoff/grlib.toml $*
 
-# kit cells for the kit ring, extracted from the kit's layouts
+# kit cells for the kit ring and the calibration, extracted from the kit's layouts
 $(KIT_EXTRACTED): signoff/grlib.toml
 	signoff extract signoff/grlib.toml $(basename $(notdir $@))
 
-# Copy rebuilt views over the committed ones, after a layout change
-update-views: lef
+# Liberty of every corner from one characterisation run
+char: build/liberty/done
+
+build/liberty/done: $(CHAR) $(EXTRACTED) lef/grtap_dh.lef lef/grrng_ro_x1.lef benches/grrng_ro.sp signoff/grlib.limits.toml
+	tclsh char/char.tcl char/grlib.tcl build/liberty build/char/grlib --jobs $(JOBS)
+	touch $@
+
+verilog: $(VERILOG)
+
+build/verilog/grrng_ro_x1.v: cells/grrng_ro_x1.v build/liberty/done
+	tclsh char/verilog.tcl grrng_ro_x1 $< 'build/liberty/grlib_%s.lib' signoff/grlib.limits.toml $@ \
+		--parameter HALF_PERIOD=ro_half_period_ns
+
+build/verilog/%.v: cells/%.v build/liberty/done
+	tclsh char/verilog.tcl $* $< 'build/liberty/grlib_%s.lib' signoff/grlib.limits.toml $@
+
+# The same characteriser on kit cells, held to the kit's Liberty by signoff/kitref.toml
+kitref: build/kitref/liberty/done $(KITREF_VERILOG)
+
+build/kitref/liberty/done: $(CHAR) char/kitref.tcl $(KITREF_CELLS:%=build/extracted/%.spice) signoff/grlib.limits.toml
+	tclsh char/char.tcl char/kitref.tcl build/kitref/liberty build/char/kitref --jobs $(JOBS)
+	touch $@
+
+build/kitref/verilog/%.v: char/kit/%.v build/kitref/liberty/done
+	tclsh char/verilog.tcl $* $< 'build/kitref/liberty/kitref_%s.lib' signoff/grlib.limits.toml $@
+
+# Copy rebuilt views over the committed ones, after a layout or characteriser change
+update-views: lef char verilog
 	cp $(LEF) lef/
+	cp $(CORNERS:%=build/liberty/grlib_%.lib) liberty/
+	cp $(VERILOG) verilog/
 
 figures: build/kit_ring/report.md
 
@@ -74,6 +107,9 @@ signoff: views
 test:
 	tools/stage.sh layout $(MAKE) -j$(JOBS) views
 	tools/stage.sh extraction $(MAKE) extract
+	tools/stage.sh characterisation $(MAKE) char verilog
+	tools/stage.sh kit-calibration $(MAKE) kitref
+	tools/stage.sh kit-calibration-signoff signoff run signoff/kitref.toml
 	tools/stage.sh own-tests $(MAKE) check
 	tools/stage.sh figures $(MAKE) figures
 	tools/stage.sh signoff signoff run signoff/grlib.toml

@@ -6,11 +6,9 @@ module grrng_ro_x1 (EN, Y, VDD, VSS);
   inout VDD;
   inout VSS;
 
-  // The ro bench at typ_1p20V_25C on the extracted cell (signoff sim signoff/grlib.toml ro
-  // --corner typ_1p20V_25C) gave ro_freq_ghz = 1.1648, whose half period is 0.429 ns.
-  // Override it per instance for another corner. The Liberty will later carry each corner's
-  // half period, and the Verilog generator will read it from there.
-  parameter real HALF_PERIOD = 0.429;
+  // Half period of Y in ns. char/verilog.tcl writes each corner's value from the Liberty
+  // into verilog/grrng_ro_x1.v, so this behaviour is not simulated as it stands.
+  parameter real HALF_PERIOD = 0.0;
 
   // Yosys parses no wait, forever or disable, so synthesis sees the ports only.
 `ifndef SYNTHESIS

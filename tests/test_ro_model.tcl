@@ -9,7 +9,7 @@ set work [file join $root build tests ro_model]
 
 # A run with --model judges that file alone. The whole run also feeds the bad models below
 # through such runs of this script.
-set model [file join $root cells grrng_ro_x1.v]
+set model [file join $root verilog grrng_ro_x1.v]
 set whole 1
 if {[llength $argv] == 2 && [lindex $argv 0] eq "--model"} {
     set model [file normalize [lindex $argv 1]]
@@ -19,7 +19,7 @@ if {[llength $argv] == 2 && [lindex $argv 0] eq "--model"} {
     exit 2
 }
 
-# 0.429 ns is what we expect from the model's default HALF_PERIOD. The testbench sets 0.696 ns,
+# 0.429 ns is what we expect from the model's default HALF_PERIOD, the typical corner's. The testbench sets 0.696 ns,
 # the ss half period, on its second instance by defparam.
 set instances {dut 0.429 ss 0.696}
 
@@ -258,13 +258,13 @@ check "model that does not compile fails" [expr {$code != 0 && [string first "$b
 # The fault is patched into a copy, which must compile and run and then fail on its edges.
 set copy [file join $work copy]
 file delete -force $copy
-file mkdir [file join $copy cells]
-file copy $model [file join $copy cells grrng_ro_x1.v]
+file mkdir [file join $copy verilog]
+file copy $model [file join $copy verilog grrng_ro_x1.v]
 lassign [run patch -p1 -d $copy < $fault] code output
 if {$code != 0} {
     check "constant-Y copy is caught" 0 "the patch does not apply: $output"
 } else {
-    lassign [run_on [file join $copy cells grrng_ro_x1.v]] code output
+    lassign [run_on [file join $copy verilog grrng_ro_x1.v]] code output
     set caught [expr {$code != 0 && [regexp -line {^ok +bench runs$} $output]}]
     foreach {instance half} $instances {
         if {![regexp -line "^FAIL $instance \\(\[0-9.\]+ ns\\): first edge" $output]} {

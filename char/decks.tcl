@@ -1,0 +1,395 @@
+# ngspice decks of the characteriser: delay tables, pin capacitance, leakage, running power and
+# bench figures. Each deck prints its values as "result NAME VALUE" lines.
+
+# Thresholds, as shares of VDD
+set ::delay_threshold 0.5
+set ::slew_low 0.2
+set ::slew_high 0.8
+
+# Time before the first edge, and the settling time after each ramp: a fixed part and a part for
+# each pF of the largest load.
+set ::lead_ns 1.0
+set ::settle_ns 3.0
+set ::settle_ns_per_pf 25.0
+
+# Print step and largest time step in ps, with the solver options that signoff's arcs check
+# uses. Against a 1 ps step these moved no crossing by more than 2 ps on a 1 ns edge.
+set ::step_ps 10
+set ::largest_step_ps 100
+set ::solver_options ".option method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15"
+
+proc model_path {name} {
+    global env
+    return [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models $name]
+}
+
+proc deck_header {title corner netlist} {
+    set process [dict get $corner process]
+    set lines [list "* $title" \
+        "* [dict get $corner name]: mos_$process, [dict get $corner vdd] V, [dict get $corner temp] C" \
+        ".lib [model_path cornerMOSlv.lib] mos_$process" \
+        ".lib [model_path cornerMOShv.lib] mos_$process" \
+        ".temp [dict get $corner temp]" \
+        ".param vdd=[dict get $corner vdd]" \
+        ".include [file normalize $netlist]"]
+    return [join $lines "\n"]
+}
+
+# An instance line, with each port's node from a dict; supplies default to the instance's own.
+proc instance_line {name cell ports nodes} {
+    set line "x$name"
+    foreach port $ports {
+        if {[dict exists $nodes $port]} {
+            append line " " [dict get $nodes $port]
+        } else {
+            error "$cell: port $port has no node"
+        }
+    }
+    return "$line $cell"
+}
+
+proc ramp_ns {slew} {
+    return [expr {$slew / ($::slew_high - $::slew_low)}]
+}
+
+proc settle_ns {loads} {
+    return [expr {$::settle_ns + $::settle_ns_per_pf * [tcl::mathfunc::max {*}$loads]}]
+}
+
+# A piecewise-linear source from a start level and a list of {time level} steps, each a ramp of
+# ramp_ns, all times in ns.
+proc pwl_source {name node start steps ramp vdd} {
+    set points [list 0 [expr {$start * $vdd}]]
+    set level $start
+    foreach {time next} $steps {
+        lappend points ${time}n [expr {$level * $vdd}] [format %.6gn [expr {$time + $ramp}]] \
+            [expr {$next * $vdd}]
+        set level $next
+    }
+    return "v$name $node 0 pwl([join $points { }])"
+}
+
+proc format_time {ns} {
+    return [format %.6gn $ns]
+}
+
+# Measures of one output edge on one instance: the 50 % crossing, the 20 % and 80 % crossings,
+# the supply charge over the window, the supply current at its end and the level at its end.
+proc edge_measures {prefix node supply direction from to vdd} {
+    set lines {}
+    foreach {name share} [list t50 $::delay_threshold t20 $::slew_low t80 $::slew_high] {
+        lappend lines "meas tran ${prefix}_$name when v($node)=[expr {$share * $vdd}]\
+            $direction=1 from=[format_time $from] to=[format_time $to]"
+    }
+    lappend lines "meas tran ${prefix}_q integ i($supply) from=[format_time $from] to=[format_time $to]"
+    lappend lines "meas tran ${prefix}_il avg i($supply) from=[format_time [expr {$to - 0.3}]]\
+        to=[format_time [expr {$to - 0.02}]]"
+    lappend lines "meas tran ${prefix}_end find v($node) at=[format_time [expr {$to - 0.01}]]"
+    foreach name {t50 t20 t80 q il end} {
+        lappend lines "echo result ${prefix}_$name \$&${prefix}_$name"
+    }
+    return $lines
+}
+
+# One arc at one input slew and one side state, with one instance a load. Returns a dict with
+# the deck's text and its edges: for each, the input's start time in ns, the output's direction
+# and the kind of arc that it measures.
+proc delay_deck {cell corner netlist arc state slew} {
+    set name [dict get $cell name]
+    set ports [netlist_ports $netlist $name]
+    set vdd [dict get $corner vdd]
+    set loads [dict get $cell loads]
+    set ramp [ramp_ns $slew]
+    set window [expr {$ramp + [settle_ns $loads]}]
+    set from [dict get $arc from]
+    set to [dict get $arc to]
+    set function [dict get $cell pins $to function]
+
+    # input steps and output directions
+    set first $::lead_ns
+    set second [expr {$first + $window}]
+    if {[dict get $arc kind] eq "combinational"} {
+        set start 0
+        set steps [list $first 1 $second 0]
+        set after_rise [function_value $function [dict merge $state [dict create $from 1]]]
+        set directions [expr {$after_rise ? {rise fall} : {fall rise}}]
+        set kinds {combinational combinational}
+        set initial ""
+    } else {
+        set enabling [dict get $arc enabling]
+        set level [dict get $state level]
+        set start [expr {1 - $enabling}]
+        set steps [list $first $enabling $second $start]
+        set directions [list [expr {$level ? "rise" : "fall"}] [expr {$level ? "fall" : "rise"}]]
+        set kinds {three_state_enable three_state_disable}
+        set initial [expr {1 - $level}]
+    }
+    set stop [expr {$second + $window}]
+
+    set lines [list [deck_header "$name, $from to $to, slew $slew ns" $corner $netlist]]
+    lappend lines [pwl_source input in $start $steps $ramp $vdd]
+    dict for {pin value} $state {
+        if {$pin ne "level" && $pin ne $from} {
+            lappend lines "vside_$pin side_$pin 0 [expr {$value * $vdd}]"
+        }
+    }
+    set measures {}
+    set index 0
+    foreach load $loads {
+        incr index
+        set nodes [dict create VDD supply_$index VSS 0 $from in]
+        foreach pin [dict get $cell order] {
+            if {$pin eq $from} {
+                continue
+            }
+            if {[dict get $cell pins $pin direction] eq "input"} {
+                dict set nodes $pin [expr {[dict exists $state $pin] ? "side_$pin" : "0"}]
+            } else {
+                dict set nodes $pin out_${pin}_$index
+            }
+        }
+        lappend lines "vsupply_$index supply_$index 0 {vdd}"
+        lappend lines [instance_line $index $name $ports $nodes]
+        lappend lines "cload_$index out_${to}_$index 0 ${load}p"
+        if {$initial ne ""} {
+            lappend lines ".ic v(out_${to}_$index)=[expr {$initial * $vdd}]"
+        }
+        foreach edge {1 2} time [list $first $second] direction $directions kind $kinds {
+            if {$kind eq "three_state_disable"} {
+                continue
+            }
+            lappend measures {*}[edge_measures e${edge}_$index out_${to}_$index vsupply_$index \
+                $direction $time [expr {$time + $window}] $vdd]
+        }
+    }
+    lappend lines $::solver_options ".tran [format %gp $::step_ps] [format_time $stop] 0 [format %gp $::largest_step_ps]"
+    lappend lines ".control" "set num_threads=1" "run" {*}$measures ".endc" ".end"
+    set edges {}
+    foreach edge {1 2} time [list $first $second] direction $directions kind $kinds {
+        lappend edges [dict create edge $edge start $time direction $direction kind $kind]
+    }
+    return [dict create text "[join $lines \n]\n" edges $edges ramp $ramp vdd $vdd loads $loads]
+}
+
+# Disable arcs at every input slew at once, one instance each. The output is held at half VDD by
+# a source, so the table needs no load. The delay runs from the input's 50 % crossing to the
+# source's current falling to 10 % of its enabled value, when the output is nearly released, and
+# the slew is the current's fall from 80 % to 20 % of that value.
+proc disable_deck {cell corner netlist arc state slews} {
+    set name [dict get $cell name]
+    set ports [netlist_ports $netlist $name]
+    set vdd [dict get $corner vdd]
+    set from [dict get $arc from]
+    set to [dict get $arc to]
+    set enabling [dict get $arc enabling]
+    set edge $::lead_ns
+    set window [expr {[ramp_ns [tcl::mathfunc::max {*}$slews]] + $::settle_ns}]
+    set lines [list [deck_header "$name, $from to $to disabled" $corner $netlist]]
+    dict for {pin value} $state {
+        if {$pin ne "level" && $pin ne $from} {
+            lappend lines "vside_$pin side_$pin 0 [expr {$value * $vdd}]"
+        }
+    }
+    set measures {}
+    set index 0
+    foreach slew $slews {
+        incr index
+        set ramp [ramp_ns $slew]
+        lappend lines [pwl_source input_$index in_$index $enabling \
+            [list $edge [expr {1 - $enabling}]] $ramp $vdd]
+        set nodes [dict create VDD supply_$index VSS 0 $from in_$index]
+        foreach pin [dict get $cell order] {
+            if {$pin eq $from} {
+                continue
+            }
+            if {[dict get $cell pins $pin direction] eq "input"} {
+                dict set nodes $pin [expr {[dict exists $state $pin] ? "side_$pin" : "0"}]
+            } else {
+                dict set nodes $pin out_${pin}_$index
+            }
+        }
+        lappend lines "vsupply_$index supply_$index 0 {vdd}"
+        lappend lines [instance_line $index $name $ports $nodes]
+        lappend lines "vhold_$index out_${to}_$index 0 {vdd/2}"
+        set before [expr {$edge - 0.05}]
+        set end [expr {$edge + $window}]
+        lappend measures "meas tran d_${index}_i0 avg i(vhold_$index) from=[format_time\
+            [expr {$before - 0.2}]] to=[format_time $before]"
+        lappend measures "let d_${index}_abs = abs(i(vhold_$index))"
+        foreach {measure share} {t10 0.1 t20 0.2 t80 0.8} {
+            lappend measures "let d_${index}_at_$measure = $share * abs(d_${index}_i0)"
+            lappend measures "meas tran d_${index}_$measure when d_${index}_abs=\$&d_${index}_at_$measure\
+                fall=1 from=[format_time $edge] to=[format_time $end]"
+        }
+        lappend measures "meas tran d_${index}_i1 avg i(vhold_$index) from=[format_time\
+            [expr {$end - 0.3}]] to=[format_time [expr {$end - 0.02}]]"
+        foreach measure {i0 t10 t20 t80 i1} {
+            lappend measures "echo result d_${index}_$measure \$&d_${index}_$measure"
+        }
+    }
+    set stop [expr {$edge + $window}]
+    lappend lines $::solver_options ".tran [format %gp $::step_ps] [format_time $stop] 0 [format %gp $::largest_step_ps]"
+    lappend lines ".control" "set num_threads=1" "run" {*}$measures ".endc" ".end"
+    return [dict create text "[join $lines \n]\n" vdd $vdd edge $edge slews $slews]
+}
+
+# Input capacitance of every input at one slew, one instance and one source each, with the other
+# inputs at the first state that lets the pin switch an output, and every output loaded by the
+# first load of the grid. Three-state outputs are measured the same way with the output disabled.
+# Each capacitance is the source's charge over one edge and its settling, over VDD.
+proc capacitance_deck {cell corner netlist slew} {
+    set name [dict get $cell name]
+    set ports [netlist_ports $netlist $name]
+    set vdd [dict get $corner vdd]
+    set load [lindex [dict get $cell loads] 0]
+    set ramp [ramp_ns $slew]
+    set window [expr {$ramp + $::settle_ns}]
+    set first $::lead_ns
+    set second [expr {$first + $window}]
+    set arcs [cell_arcs $cell]
+    set lines [list [deck_header "$name, pin capacitance" $corner $netlist]]
+    set measures {}
+    set pins {}
+    foreach pin [dict get $cell order] {
+        set spec [dict get $cell pins $pin]
+        if {[dict get $spec direction] eq "input"} {
+            set state [dict create]
+            foreach arc $arcs {
+                if {[dict get $arc from] eq $pin} {
+                    set state [lindex [dict get $arc states] 0]
+                    break
+                }
+            }
+        } elseif {[dict get $spec three_state] ne ""} {
+            set state [disabled_state $cell [dict get $spec three_state]]
+        } else {
+            continue
+        }
+        lappend pins $pin
+        set nodes [dict create VDD vdd VSS 0 $pin drive_$pin]
+        foreach other [dict get $cell order] {
+            if {$other eq $pin} {
+                continue
+            }
+            if {[dict get $cell pins $other direction] eq "input"} {
+                set value [expr {[dict exists $state $other] ? [dict get $state $other] : 0}]
+                dict set nodes $other [expr {$value ? "vdd" : "0"}]
+            } else {
+                dict set nodes $other out_${other}_$pin
+                lappend lines "cload_${other}_$pin out_${other}_$pin 0 ${load}p"
+            }
+        }
+        lappend lines [instance_line $pin $name $ports $nodes]
+        lappend lines [pwl_source drive_$pin drive_$pin 0 [list $first 1 $second 0] $ramp $vdd]
+        foreach edge {rise fall} time [list $first $second] {
+            lappend measures "meas tran c_${pin}_$edge integ i(vdrive_$pin) from=[format_time\
+                $time] to=[format_time [expr {$time + $window}]]"
+            lappend measures "echo result c_${pin}_$edge \$&c_${pin}_$edge"
+        }
+    }
+    lappend lines "vsupply vdd 0 {vdd}"
+    set stop [expr {$second + $window}]
+    lappend lines $::solver_options ".tran [format %gp $::step_ps] [format_time $stop] 0 [format %gp $::largest_step_ps]"
+    lappend lines ".control" "set num_threads=1" "run" {*}$measures ".endc" ".end"
+    return [dict create text "[join $lines \n]\n" vdd $vdd pins $pins]
+}
+
+# A state of the inputs that disables a three-state output.
+proc disabled_state {cell expression} {
+    foreach state [all_states [input_pins $cell]] {
+        if {[function_value $expression $state]} {
+            return $state
+        }
+    }
+    error "[dict get $cell name]: no input state disables $expression"
+}
+
+# Leakage in every input state by an operating point, one instance and supply each. An
+# oscillator's running state is left out here and measured by running_deck.
+proc leakage_deck {cell corner netlist} {
+    set name [dict get $cell name]
+    set ports [netlist_ports $netlist $name]
+    set lines [list [deck_header "$name, leakage" $corner $netlist]]
+    set measures {}
+    set states [leakage_states $cell]
+    set index 0
+    foreach state $states {
+        incr index
+        set nodes [dict create VDD supply_$index VSS 0]
+        foreach pin [dict get $cell order] {
+            if {[dict get $cell pins $pin direction] eq "input"} {
+                dict set nodes $pin [expr {[dict get $state $pin] ? "supply_$index" : "0"}]
+            } else {
+                dict set nodes $pin out_${pin}_$index
+            }
+        }
+        lappend lines "vsupply_$index supply_$index 0 {vdd}"
+        lappend lines [instance_line $index $name $ports $nodes]
+        lappend measures "let l_$index = i(vsupply_$index)" "echo result l_$index \$&l_$index"
+    }
+    if {![llength $states]} {
+        return ""
+    }
+    lappend lines ".control" "set num_threads=1" "op" {*}$measures ".endc" ".end"
+    return [dict create text "[join $lines \n]\n" vdd [dict get $corner vdd] states $states]
+}
+
+proc leakage_states {cell} {
+    set states {}
+    set running [dict get $cell running]
+    foreach state [all_states [input_pins $cell]] {
+        if {$running ne "" && $state eq $running} {
+            continue
+        }
+        lappend states $state
+    }
+    return $states
+}
+
+# An oscillator's average supply current over ten periods of its output, unloaded, in the state
+# that runs it, after three periods to settle.
+proc running_deck {cell corner netlist} {
+    set name [dict get $cell name]
+    set ports [netlist_ports $netlist $name]
+    set state [dict get $cell running]
+    set vdd [dict get $corner vdd]
+    set output ""
+    set nodes [dict create VDD vdd VSS 0]
+    foreach pin [dict get $cell order] {
+        if {[dict get $cell pins $pin direction] eq "input"} {
+            dict set nodes $pin [expr {[dict get $state $pin] ? "vdd" : "0"}]
+        } else {
+            dict set nodes $pin out_$pin
+            set output out_$pin
+        }
+    }
+    set lines [list [deck_header "$name, running" $corner $netlist]]
+    lappend lines "vsupply vdd 0 {vdd}" [instance_line dut $name $ports $nodes]
+    lappend lines $::solver_options ".tran [format %gp $::step_ps] 40n 0 [format %gp $::largest_step_ps]"
+    set half [expr {$vdd / 2}]
+    lappend lines ".control" "set num_threads=1" "run" \
+        "meas tran r_first when v($output)=$half rise=3" \
+        "meas tran r_last when v($output)=$half rise=13" \
+        "meas tran r_current avg i(vsupply) from=\$&r_first to=\$&r_last" \
+        "echo result r_current \$&r_current" ".endc" ".end"
+    return [dict create text "[join $lines \n]\n" vdd $vdd]
+}
+
+# A bench deck run with the characteriser's models and netlist in place of signoff's: the
+# header follows the deck's title line.
+proc bench_deck {cell corner netlist deck} {
+    set lines [split [read_text $deck] "\n"]
+    set header [deck_header "[dict get $cell name], [file tail $deck]" $corner $netlist]
+    return [dict create text "[lindex $lines 0]\n$header\n[join [lrange $lines 1 end] \n]\n"]
+}
+
+# The "NAME = VALUE" figures that a bench prints.
+proc bench_figures {folder} {
+    set figures [dict create]
+    foreach line [split [read_text [file join $folder run.log]] "\n"] {
+        if {[regexp {^(\w+)\s+=\s+(\S+)\s*$} $line -> name value] && [string is double -strict $value]} {
+            dict set figures $name $value
+        }
+    }
+    return $figures
+}

@@ -1,0 +1,186 @@
+# The characteriser's description of a library: its corners, cells, pins and special measurements.
+
+source [file join [file dirname [file dirname [file normalize [info script]]]] tools text.tcl]
+
+# A library file calls these procedures, which fill the dict ::description.
+set ::description [dict create name "" netlist "" lef "" corners "" cells ""]
+
+proc library {name args} {
+    dict set ::description name $name
+    foreach {option value} $args {
+        switch -- $option {
+            -netlist { dict set ::description netlist $value }
+            -lef { dict set ::description lef $value }
+            -corners { dict set ::description corners [read_corners $value] }
+            default { error "library $name: unknown option $option" }
+        }
+    }
+}
+
+# Loads and slews default to the kit's 7 by 7 grid for a drive-1 cell, with midpoints added
+# where linear interpolation on the kit's grid alone missed ngspice by more than 5 %.
+set ::kit_slews {0.0186 0.0966 0.174 0.3294 0.6408 1.263 2.5074}
+set ::kit_loads {0.001 0.0234 0.039 0.0648 0.108 0.18 0.3}
+set ::added_slews {0.2517 0.4851 0.9519 1.8852}
+set ::added_loads {0.0038 0.0066 0.0094 0.0122 0.0178}
+
+proc merged {values added} {
+    return [lsort -real [concat $values $added]]
+}
+
+proc cell {name {body ""}} {
+    set ::current [dict create name $name pins "" order "" \
+        slews [merged $::kit_slews $::added_slews] loads [merged $::kit_loads $::added_loads] \
+        running "" attributes ""]
+    uplevel #0 $body
+    dict set ::description cells $name $::current
+    unset ::current
+}
+
+proc input {name} {
+    dict set ::current pins $name [dict create direction input]
+    dict lappend ::current order $name
+}
+
+proc output {name args} {
+    set pin [dict create direction output function "" three_state "" max_capacitance ""]
+    foreach {option value} $args {
+        switch -- $option {
+            -function { dict set pin function $value }
+            -three_state { dict set pin three_state $value }
+            -max_capacitance { dict set pin max_capacitance $value }
+            default { error "output $name: unknown option $option" }
+        }
+    }
+    dict set ::current pins $name $pin
+    dict lappend ::current order $name
+}
+
+proc loads {values} {
+    dict set ::current loads $values
+}
+
+proc slews {values} {
+    dict set ::current slews $values
+}
+
+# An oscillator: the input state that runs it, whose power stands in for leakage in that state.
+proc running {state} {
+    dict set ::current running $state
+}
+
+# A cell attribute taken from a figure that a bench deck prints: NAME DECK FIGURE FORMULA, where
+# the formula uses $value.
+proc bench_attribute {name deck figure formula} {
+    dict set ::current attributes $name [dict create deck $deck figure $figure formula $formula]
+}
+
+# The load that a bench deck puts on a pin, from its "cNAME PIN 0 VALUE" line, in pF.
+proc bench_load {deck pin} {
+    foreach line [split [read_text $deck] "\n"] {
+        if {[regexp -nocase {^c\S*\s+(\S+)\s+0\s+(\S+)\s*$} $line -> node value]
+                && $node eq $pin} {
+            return [format %.6g [expr {[spice_number $value] * 1e12}]]
+        }
+    }
+    error "$deck has no capacitor from $pin to ground"
+}
+
+# A SPICE number with its scale suffix, as a double.
+proc spice_number {text} {
+    set scales {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15 a 1e-18}
+    if {![regexp -nocase {^([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[tgkmunpfa])?[a-z]*$} $text \
+            -> mantissa suffix]} {
+        error "not a SPICE number: $text"
+    }
+    set value [expr {double($mantissa)}]
+    if {$suffix ne ""} {
+        set value [expr {$value * [dict get $scales [string tolower $suffix]]}]
+    }
+    return $value
+}
+
+# The [[corner]] tables of a signoff limits file, each a dict of name, process, vdd, temp, res
+# and cap. Any other line inside a corner fails.
+proc read_corners {path} {
+    set corners {}
+    set inside 0
+    foreach line [split [read_text $path] "\n"] {
+        set line [string trim [regsub {#.*$} $line ""]]
+        if {$line eq ""} {
+            continue
+        }
+        if {$line eq "\[\[corner\]\]"} {
+            if {$inside} {
+                lappend corners $corner
+            }
+            set corner [dict create res typ cap typ]
+            set inside 1
+        } elseif {[string match {\[*} $line]} {
+            if {$inside} {
+                lappend corners $corner
+            }
+            set inside 0
+        } elseif {$inside} {
+            if {![regexp {^(\w+)\s*=\s*(?:"([^"]*)"|([-+0-9.eE]+))$} $line -> key text number]} {
+                error "$path: unread corner line: $line"
+            }
+            dict set corner $key [expr {$text ne "" ? $text : $number}]
+        }
+    }
+    if {$inside} {
+        lappend corners $corner
+    }
+    foreach corner $corners {
+        foreach key {name process vdd temp} {
+            if {![dict exists $corner $key]} {
+                error "$path: a corner has no $key"
+            }
+        }
+    }
+    if {![llength $corners]} {
+        error "$path: no corner"
+    }
+    return $corners
+}
+
+proc corner_named {name} {
+    foreach corner [dict get $::description corners] {
+        if {[dict get $corner name] eq $name} {
+            return $corner
+        }
+    }
+    error "no corner $name"
+}
+
+# Area of a macro in a LEF file, in square um.
+proc lef_area {path cell} {
+    set inside 0
+    foreach line [split [read_text $path] "\n"] {
+        if {[regexp {^\s*MACRO\s+(\S+)} $line -> name]} {
+            set inside [expr {$name eq $cell}]
+        } elseif {$inside && [regexp {^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)} $line -> width height]} {
+            return [format %.4f [expr {$width * $height}]]
+        }
+    }
+    error "$path has no SIZE for $cell"
+}
+
+# The port order of a cell's subcircuit in a netlist.
+proc netlist_ports {path cell} {
+    if {![file exists $path]} {
+        error "missing netlist $path"
+    }
+    set text [regsub -all {\n\+} [read_text $path] " "]
+    foreach line [split $text "\n"] {
+        if {[regexp -nocase {^\.subckt\s+(\S+)\s+(.*)$} $line -> name ports]
+                && [string equal -nocase $name $cell]} {
+            return [regexp -all -inline {[^\s=]+(?=\s|$)} [regsub -all {\S+=\S+} $ports ""]]
+        }
+    }
+    error "$path has no subcircuit $cell"
+}
+
+proc cell_path {pattern cell} {
+    return [string map [list %s $cell] $pattern]
+}

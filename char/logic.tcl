@@ -1,0 +1,138 @@
+# Boolean functions in Liberty's syntax, and the arcs and side states that they give.
+
+# The pin names that a function reads.
+proc function_pins {function} {
+    return [lsort -unique [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*} $function]]
+}
+
+# The value, 0 or 1, of a function with its pins set by a dict.
+proc function_value {function values} {
+    set text [string map {& && | ||} $function]
+    set expression ""
+    foreach token [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*|[^A-Za-z_]+} $text] {
+        if {[regexp {^[A-Za-z_]} $token]} {
+            if {![dict exists $values $token]} {
+                error "function $function: no value for $token"
+            }
+            set token [dict get $values $token]
+        } elseif {[regexp {[^!&|^() \t01]} $token]} {
+            error "function $function: cannot read $token"
+        }
+        append expression $token
+    }
+    return [expr !!($expression)]
+}
+
+# Every state of a list of pins, as dicts.
+proc all_states {pins} {
+    set states [list [dict create]]
+    foreach pin $pins {
+        set grown {}
+        foreach state $states {
+            lappend grown [dict merge $state [dict create $pin 0]] \
+                [dict merge $state [dict create $pin 1]]
+        }
+        set states $grown
+    }
+    return $states
+}
+
+proc input_pins {cell} {
+    set inputs {}
+    foreach pin [dict get $cell order] {
+        if {[dict get $cell pins $pin direction] eq "input"} {
+            lappend inputs $pin
+        }
+    }
+    return $inputs
+}
+
+# A cell's delay arcs. Each is a dict: kind (combinational, three_state_enable or
+# three_state_disable), from, to, sense, and states, the side states that give the arc with the
+# output value after the enabling edge (enable and disable arcs) as "level".
+proc cell_arcs {cell} {
+    set arcs {}
+    set inputs [input_pins $cell]
+    foreach pin [dict get $cell order] {
+        set spec [dict get $cell pins $pin]
+        if {[dict get $spec direction] ne "output" || [dict get $spec function] eq ""} {
+            continue
+        }
+        set function [dict get $spec function]
+        set disable [dict get $spec three_state]
+
+        # combinational arcs, with the output enabled
+        foreach from $inputs {
+            set others [lsearch -all -inline -exact -not $inputs $from]
+            set states {}
+            set senses {}
+            foreach state [all_states $others] {
+                set low [dict merge $state [dict create $from 0]]
+                set high [dict merge $state [dict create $from 1]]
+                if {$disable ne "" && ([function_value $disable $low] || [function_value $disable $high])} {
+                    continue
+                }
+                set at_low [function_value $function $low]
+                set at_high [function_value $function $high]
+                if {$at_low != $at_high} {
+                    lappend states $state
+                    lappend senses [expr {$at_high ? "positive_unate" : "negative_unate"}]
+                }
+            }
+            if {![llength $states]} {
+                continue
+            }
+            if {[llength [lsort -unique $senses]] != 1} {
+                error "$pin from $from is not unate; the characteriser does not handle that"
+            }
+            lappend arcs [dict create kind combinational from $from to $pin \
+                sense [lindex $senses 0] states $states]
+        }
+
+        # enable and disable arcs
+        if {$disable eq ""} {
+            continue
+        }
+        foreach from [function_pins $disable] {
+            set others [lsearch -all -inline -exact -not $inputs $from]
+            set states {}
+            set enabling ""
+            foreach state [all_states $others] {
+                set off_low [function_value $disable [dict merge $state [dict create $from 0]]]
+                set off_high [function_value $disable [dict merge $state [dict create $from 1]]]
+                if {$off_low == $off_high} {
+                    continue
+                }
+                set on [expr {$off_low ? 1 : 0}]
+                if {$enabling ne "" && $enabling != $on} {
+                    error "$pin: $from enables the output at both levels"
+                }
+                set enabling $on
+                set level [function_value $function [dict merge $state [dict create $from $on]]]
+                lappend states [dict merge $state [dict create level $level]]
+            }
+            if {![llength $states]} {
+                continue
+            }
+            set enable_sense [expr {$enabling ? "positive_unate" : "negative_unate"}]
+            set disable_sense [expr {$enabling ? "negative_unate" : "positive_unate"}]
+            lappend arcs [dict create kind three_state_enable from $from to $pin \
+                sense $enable_sense states $states enabling $enabling]
+            lappend arcs [dict create kind three_state_disable from $from to $pin \
+                sense $disable_sense states $states enabling $enabling]
+        }
+    }
+    return $arcs
+}
+
+# A side state as a Liberty "when" condition, pins in the cell's order.
+proc state_condition {state} {
+    set terms {}
+    dict for {pin value} $state {
+        if {$pin eq "level"} {
+            continue
+        }
+        lappend terms [expr {$value ? $pin : "!$pin"}]
+    }
+    return [join $terms "&"]
+}
