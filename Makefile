@@ -89,7 +89,7 @@ figures: build/kit_ring/report.md
 build/kit_ring/report.md: benches/kit_ring.tcl tools/text.tcl build/extracted/grrng_ro_x1.spice $(KIT_EXTRACTED) lef/grrng_ro_x1.lef
 	tclsh benches/kit_ring.tcl
 
-check: views extract
+check: views extract char verilog kitref
 	$(PYTHON_EXE) tests/test_frame.py
 	tclsh tests/test_lef_post.tcl
 	mkdir -p build/tests
@@ -99,6 +99,8 @@ check: views extract
 	tclsh tests/test_kit_ring.tcl
 	tclsh tests/test_ro_model.tcl
 	tclsh tests/test_ro_bench.tcl
+	tclsh tests/test_char_units.tcl
+	tclsh tests/test_char.tcl
 
 signoff: views
 	signoff run signoff/grlib.toml

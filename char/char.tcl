@@ -92,7 +92,7 @@ proc plan_cell {cell corner netlist work} {
             }
         }
     }
-    set deck [capacitance_deck $cell $corner $netlist [lindex [dict get $cell slews] 1]]
+    set deck [capacitance_deck $cell $corner $netlist $::capacitance_slew]
     if {[llength [dict get $deck pins]]} {
         lappend jobs [list capacitance [file join $base capacitance] $deck]
     }
@@ -113,8 +113,7 @@ proc plan_cell {cell corner netlist work} {
 
 # A cell's Liberty values at one corner from its finished runs.
 proc cell_values {cell corner jobs statuses lef} {
-    set values [dict create area [lef_area [cell_path $lef [dict get $cell name]] [dict get $cell name]] \
-        leakage {} capacitance {} arcs {} attributes {}]
+    set values [dict create leakage {} capacitance {} arcs {} attributes {}]
     set results [dict create]
     foreach job $jobs {
         lassign $job key folder deck
@@ -197,6 +196,8 @@ proc cell_values {cell corner jobs statuses lef} {
         set value [dict get $figures $figure]
         dict set values attributes $name [expr [dict get $attribute formula]]
     }
+
+    dict set values area [lef_area [cell_path $lef [dict get $cell name]] [dict get $cell name]]
     return $values
 }
 

@@ -6,6 +6,12 @@ set ::delay_threshold 0.5
 set ::slew_low 0.2
 set ::slew_high 0.8
 
+# Input slew of the pin capacitance runs, in ns, the second of the kit's grid, and the time
+# at the end of each edge's window over which the charge is averaged, longer than the ring's
+# slowest period
+set ::capacitance_slew 0.0966
+set ::capacitance_average_ns 1.5
+
 # Time before the first edge, and the settling time after each ramp: a fixed part and a part for
 # each pF of the largest load.
 set ::lead_ns 1.0
@@ -46,6 +52,36 @@ proc instance_line {name cell ports nodes} {
         }
     }
     return "$line $cell"
+}
+
+# Nodes of every port of one instance: those given, then each other input by its value in the
+# state (on the high or low node, where %s stands for the pin, and low where the state leaves
+# the pin out), and each output on a node of its own ending in the suffix.
+proc instance_nodes {cell given state high low suffix} {
+    set nodes $given
+    foreach pin [dict get $cell order] {
+        if {[dict exists $nodes $pin]} {
+            continue
+        }
+        if {[dict get $cell pins $pin direction] eq "input"} {
+            set value [expr {[dict exists $state $pin] ? [dict get $state $pin] : 0}]
+            dict set nodes $pin [string map [list %s $pin] [expr {$value ? $high : $low}]]
+        } else {
+            dict set nodes $pin out_$pin$suffix
+        }
+    }
+    return $nodes
+}
+
+# A source for each side input at its level in the state.
+proc side_sources {state from vdd} {
+    set lines {}
+    dict for {pin value} $state {
+        if {$pin ne "level" && $pin ne $from} {
+            lappend lines "vside_$pin side_$pin 0 [expr {$value * $vdd}]"
+        }
+    }
+    return $lines
 }
 
 proc ramp_ns {slew} {
@@ -128,26 +164,13 @@ proc delay_deck {cell corner netlist arc state slew} {
 
     set lines [list [deck_header "$name, $from to $to, slew $slew ns" $corner $netlist]]
     lappend lines [pwl_source input in $start $steps $ramp $vdd]
-    dict for {pin value} $state {
-        if {$pin ne "level" && $pin ne $from} {
-            lappend lines "vside_$pin side_$pin 0 [expr {$value * $vdd}]"
-        }
-    }
+    lappend lines {*}[side_sources $state $from $vdd]
     set measures {}
     set index 0
     foreach load $loads {
         incr index
-        set nodes [dict create VDD supply_$index VSS 0 $from in]
-        foreach pin [dict get $cell order] {
-            if {$pin eq $from} {
-                continue
-            }
-            if {[dict get $cell pins $pin direction] eq "input"} {
-                dict set nodes $pin [expr {[dict exists $state $pin] ? "side_$pin" : "0"}]
-            } else {
-                dict set nodes $pin out_${pin}_$index
-            }
-        }
+        set nodes [instance_nodes $cell [dict create VDD supply_$index VSS 0 $from in] $state \
+            side_%s side_%s _$index]
         lappend lines "vsupply_$index supply_$index 0 {vdd}"
         lappend lines [instance_line $index $name $ports $nodes]
         lappend lines "cload_$index out_${to}_$index 0 ${load}p"
@@ -185,11 +208,7 @@ proc disable_deck {cell corner netlist arc state slews} {
     set edge $::lead_ns
     set window [expr {[ramp_ns [tcl::mathfunc::max {*}$slews]] + $::settle_ns}]
     set lines [list [deck_header "$name, $from to $to disabled" $corner $netlist]]
-    dict for {pin value} $state {
-        if {$pin ne "level" && $pin ne $from} {
-            lappend lines "vside_$pin side_$pin 0 [expr {$value * $vdd}]"
-        }
-    }
+    lappend lines {*}[side_sources $state $from $vdd]
     set measures {}
     set index 0
     foreach slew $slews {
@@ -197,17 +216,8 @@ proc disable_deck {cell corner netlist arc state slews} {
         set ramp [ramp_ns $slew]
         lappend lines [pwl_source input_$index in_$index $enabling \
             [list $edge [expr {1 - $enabling}]] $ramp $vdd]
-        set nodes [dict create VDD supply_$index VSS 0 $from in_$index]
-        foreach pin [dict get $cell order] {
-            if {$pin eq $from} {
-                continue
-            }
-            if {[dict get $cell pins $pin direction] eq "input"} {
-                dict set nodes $pin [expr {[dict exists $state $pin] ? "side_$pin" : "0"}]
-            } else {
-                dict set nodes $pin out_${pin}_$index
-            }
-        }
+        set nodes [instance_nodes $cell [dict create VDD supply_$index VSS 0 $from in_$index] \
+            $state side_%s side_%s _$index]
         lappend lines "vsupply_$index supply_$index 0 {vdd}"
         lappend lines [instance_line $index $name $ports $nodes]
         lappend lines "vhold_$index out_${to}_$index 0 {vdd/2}"
@@ -236,7 +246,9 @@ proc disable_deck {cell corner netlist arc state slews} {
 # Input capacitance of every input at one slew, one instance and one source each, with the other
 # inputs at the first state that lets the pin switch an output, and every output loaded by the
 # first load of the grid. Three-state outputs are measured the same way with the output disabled.
-# Each capacitance is the source's charge over one edge and its settling, over VDD.
+# Each capacitance is the source's charge from the edge's start, over VDD. The charge is averaged
+# over the window's last part, because a pin that starts an oscillator keeps exchanging charge
+# with it, and the value at one instant then depends on the phase.
 proc capacitance_deck {cell corner netlist slew} {
     set name [dict get $cell name]
     set ports [netlist_ports $netlist $name]
@@ -266,24 +278,21 @@ proc capacitance_deck {cell corner netlist slew} {
             continue
         }
         lappend pins $pin
-        set nodes [dict create VDD vdd VSS 0 $pin drive_$pin]
+        set nodes [instance_nodes $cell [dict create VDD vdd VSS 0 $pin drive_$pin] $state vdd 0 _$pin]
         foreach other [dict get $cell order] {
-            if {$other eq $pin} {
-                continue
-            }
-            if {[dict get $cell pins $other direction] eq "input"} {
-                set value [expr {[dict exists $state $other] ? [dict get $state $other] : 0}]
-                dict set nodes $other [expr {$value ? "vdd" : "0"}]
-            } else {
-                dict set nodes $other out_${other}_$pin
+            if {$other ne $pin && [dict get $cell pins $other direction] eq "output"} {
                 lappend lines "cload_${other}_$pin out_${other}_$pin 0 ${load}p"
             }
         }
         lappend lines [instance_line $pin $name $ports $nodes]
         lappend lines [pwl_source drive_$pin drive_$pin 0 [list $first 1 $second 0] $ramp $vdd]
+        lappend measures "let charge_$pin = integ(i(vdrive_$pin))"
         foreach edge {rise fall} time [list $first $second] {
-            lappend measures "meas tran c_${pin}_$edge integ i(vdrive_$pin) from=[format_time\
-                $time] to=[format_time [expr {$time + $window}]]"
+            set end [expr {$time + $window}]
+            lappend measures "meas tran c_${pin}_${edge}_start find charge_$pin at=[format_time $time]"
+            lappend measures "meas tran c_${pin}_${edge}_end avg charge_$pin from=[format_time\
+                [expr {$end - $::capacitance_average_ns}]] to=[format_time $end]"
+            lappend measures "let c_${pin}_$edge = c_${pin}_${edge}_end - c_${pin}_${edge}_start"
             lappend measures "echo result c_${pin}_$edge \$&c_${pin}_$edge"
         }
     }
@@ -315,14 +324,8 @@ proc leakage_deck {cell corner netlist} {
     set index 0
     foreach state $states {
         incr index
-        set nodes [dict create VDD supply_$index VSS 0]
-        foreach pin [dict get $cell order] {
-            if {[dict get $cell pins $pin direction] eq "input"} {
-                dict set nodes $pin [expr {[dict get $state $pin] ? "supply_$index" : "0"}]
-            } else {
-                dict set nodes $pin out_${pin}_$index
-            }
-        }
+        set nodes [instance_nodes $cell [dict create VDD supply_$index VSS 0] $state supply_$index 0 \
+            _$index]
         lappend lines "vsupply_$index supply_$index 0 {vdd}"
         lappend lines [instance_line $index $name $ports $nodes]
         lappend measures "let l_$index = i(vsupply_$index)" "echo result l_$index \$&l_$index"
@@ -353,13 +356,10 @@ proc running_deck {cell corner netlist} {
     set ports [netlist_ports $netlist $name]
     set state [dict get $cell running]
     set vdd [dict get $corner vdd]
+    set nodes [instance_nodes $cell [dict create VDD vdd VSS 0] $state vdd 0 ""]
     set output ""
-    set nodes [dict create VDD vdd VSS 0]
     foreach pin [dict get $cell order] {
-        if {[dict get $cell pins $pin direction] eq "input"} {
-            dict set nodes $pin [expr {[dict get $state $pin] ? "vdd" : "0"}]
-        } else {
-            dict set nodes $pin out_$pin
+        if {[dict get $cell pins $pin direction] eq "output"} {
             set output out_$pin
         }
     }

@@ -47,8 +47,9 @@ Findings R1 to R12
      - medium
      - for the ring, no EN to Y arc and no function for Y, with the ro bench standing in (R5);
        the latch and glitch parts come with their cells
-     - the ro bench's rows in ``make test``; Liberty with the characteriser (``grlib:liberty``);
-       the latch and detector with their cells
+     - the ro bench's rows in ``make test``; the Liberty that char/char.tcl writes, with no
+       function and no arc on Y, in signoff's liberty check; the latch and detector with their
+       cells
    * - R5
      - a ``bench`` key on the ring removes its logic check
      - medium
@@ -147,12 +148,14 @@ Review of the revision after the first build
      - the ring's Verilog period has no Liberty source, and a plain Yosys ``read_liberty``
        stops on an output with no function
      - low
-     - a behavioural model with its half period as a parameter, whose default comes from the
-       ro bench at typ_1p20V_25C; the README tells flows to read our Liberty with ``-lib`` and
-       to keep our cells out of synthesis; the characteriser is to write each corner's half
-       period into the Liberty
-     - tests/test_ro_model.tcl in Icarus, with a constant-Y copy that must fail; the Liberty
-       attribute with the characteriser (``plan:views:ro_period_from_liberty``)
+     - a behavioural model with its half period as a parameter; the characteriser writes each
+       corner's half period from the ro bench into the Liberty as ``ro_half_period_ns``, and
+       char/verilog.tcl writes it into the model, one value per corner chosen by a define; the
+       README tells flows to read our Liberty with ``-lib`` and to keep our cells out of
+       synthesis
+     - tests/test_ro_model.tcl in Icarus on the generated model, with a constant-Y copy that must
+       fail; tests/test_char.tcl compares the attribute with the bench's period under
+       ``signoff sim`` and the model's default with the attribute
 
 Second reading of the plan
 --------------------------

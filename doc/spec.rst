@@ -4,8 +4,9 @@ granite-seal specification
 granite-seal is a library of double-height standard cells for IHP SG13G2 that gives a space
 payload its own identity, entropy and tamper sensing. This part of the specification covers the
 cell frame that every cell is drawn on, the tap policy, the limits of the guard deck, and the
-first two cells, grtap_dh and grrng_ro_x1. The rows that signoff judges are repeated in the
-sign-off configuration, and the frame values are checked on every built cell by our frame test.
+first two cells, grtap_dh and grrng_ro_x1, with their Liberty and Verilog and the characteriser
+that writes them. The rows that signoff judges are repeated in the sign-off configuration, and
+the frame values are checked on every built cell by our frame test.
 
 Cell frame
 ----------
@@ -137,7 +138,7 @@ The ring inverters use 0.28 gates to slow the ring, so that the two-finger outpu
 fully into the stated load at every corner. The cell is 18 sites (8.64) wide.
 
 The rows below hold at each corner on the netlist that ``signoff extract`` writes, with a
-50 fF capacitor on Y (the stated load, and Y's max_capacitance when the Liberty is written).
+50 fF capacitor on Y (the stated load, and Y's max_capacitance in the Liberty).
 The bench is ``benches/grrng_ro.sp``.
 
 .. list-table:: Ring oscillator rows
@@ -232,12 +233,194 @@ names the ro bench, whose rows above stand in for the logic and arcs checks at e
 
 The Verilog model is behavioural. Y is 1 while EN is 0. When EN rises, Y falls one half period
 later and then toggles every half period, and when EN falls Y returns to 1 at once. An EN of x
-or z gives Y = x. The half period is the parameter ``HALF_PERIOD`` in ns. Its default of 0.429
-is the half period at typ_1p20V_25C from the ro bench on the extracted cell
-(``signoff sim signoff/grlib.toml ro --corner typ_1p20V_25C``, 1.1648 GHz), and a payload's
-simulation overrides it per instance for another corner. The characteriser will write each
-corner's half period into the Liberty as a user attribute of the cell, and the Verilog
-generator will take the default from there.
+or z gives Y = x. The half period is the parameter ``HALF_PERIOD`` in ns, which the Verilog
+generator takes from the cell's ``ro_half_period_ns`` in each corner's Liberty (below). The
+typical corner's value is the default, and a define picks another corner's
+(``GRLIB_SLOW_1P08V_125C`` or ``GRLIB_FAST_1P32V_M40C``). Icarus rounds every delay to the
+model's 1 ps step, so the model's period can differ from the Liberty's by up to 2 ps.
+
+Liberty and Verilog
+-------------------
+
+Our characteriser (``char/char.tcl``, in Tcl) writes one Liberty file per corner,
+``liberty/grlib_CORNER.lib``, from ngspice 45 runs on the netlists that ``signoff extract``
+writes, with the kit's cornerMOSlv.lib at the corner's section, its .spiceinit and its OSDI
+models. It simulates with the solver options that signoff's arcs check uses (gear, reltol
+1e-3, trtol 0.15). A description file per library (``char/grlib.tcl``) lists each cell's pins
+and functions, and the characteriser derives the arcs and their side states from the
+functions. ``char/verilog.tcl`` then writes ``verilog/CELL.v`` from the behaviour in
+``cells/CELL.v`` and the three Liberty files. Both outputs say that they are generated, and
+signoff's rebuilt check holds the committed files to the ones that ``make char verilog``
+rebuilds.
+
+Measurements
+~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - figure
+     - how we measure it
+   * - delay, output slew
+     - One ngspice run per arc, side state and input slew, with one instance of the cell for
+       each load. The input is a straight ramp whose 20 % to 80 % time is the slew, and it rises
+       and then falls, so one run gives the rise and fall tables. Delay is taken at 50 % of VDD
+       and slew from 20 % to 80 %. Each output must settle within 1 % of VDD of its rail
+       before the next edge, or the run fails.
+   * - side states
+     - Every state of the other inputs that lets the input switch the output is run, and each
+       table entry takes the slowest state's delay with that state's slew and energy.
+   * - enable arcs
+     - The output starts at the opposite rail while it is disabled, and the enabling edge
+       drives it to the level that the data inputs give.
+   * - disable arcs
+     - The output is held at half VDD by a source, so the table does not depend on the load.
+       The delay runs from the input's 50 % crossing until the source's current has fallen to
+       10 % of its enabled value, and the slew is that current's fall from 80 % to 20 %.
+   * - pin capacitance
+     - Charge over swing. Every input (and a three-state output, while disabled) is ramped
+       up and down at 0.0966 ns with the other inputs in a state that lets it switch an
+       output. The charge is averaged over the last 1.5 ns of each edge's window, because an
+       input that starts an oscillator keeps exchanging charge with it.
+   * - leakage
+     - An operating point in every input state. An oscillator's running state has no
+       operating point, so grrng_ro_x1 with EN high is given the average power of the running
+       ring, unloaded, over ten periods. A power report then counts the running ring.
+   * - internal energy
+     - The supply energy of each output edge over its window, less the supply's static current
+       over the window and, on a rising output, less the load's C VDD^2.
+
+The delay tables use the kit's 7 by 7 grid with points added. On the kit's grid alone,
+signoff's arcs check found linear interpolation between grid points up to 13 % from ngspice on
+the kit cells (sg13g2_inv_1 at 0.9519 ns and 12.2 fF at the fast corner). With the slews 0.2517,
+0.4851, 0.9519 and 1.8852 ns and the loads 3.8, 6.6, 9.4, 12.2 and 17.8 fF added, every point
+that it checks lies within 5 % or 2 ps. The added points cost runs (11 slews instead of 7) but
+no extra loads per run.
+
+grrng_ro_x1 in the Liberty
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Y has no function and no arc, as above. EN has its capacitance and Y its ``max_capacitance`` of
+0.05 pF, the load of the ro bench's swing rows, which the characteriser reads from the bench.
+``ro_half_period_ns`` is half the period that the ro bench measures, run by the characteriser
+at each corner. The values below come from ``make char``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - EN capacitance (fF)
+     - leakage, EN low (pW)
+     - power running, EN high (uW)
+     - ro_half_period_ns
+   * - typ_1p20V_25C
+     - 2.660
+     - 324
+     - 67.2
+     - 0.4293
+   * - slow_1p08V_125C
+     - 2.604
+     - 1625
+     - 32.9
+     - 0.6957
+   * - fast_1p32V_m40C
+     - 2.738
+     - 745
+     - 126.3
+     - 0.2854
+
+grtap_dh has its area and its two pg_pins only.
+
+Checks of our own
+~~~~~~~~~~~~~~~~~
+
+signoff's liberty and arcs checks judge the tables of cells with arcs. They leave out disable
+arcs, and for grrng_ro_x1 the ro bench stands in for arcs, so ``tests/test_char.tcl`` compares
+these figures at typ_1p20V_25C with a second simulation or a hand value. Each tolerance is
+tight enough to catch a factor of 2, and where rise and fall are compared they differ by more
+than twice the tolerance, so a swapped table shows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - figure
+     - Liberty
+     - reference
+     - tolerance
+   * - sg13g2_inv_1 cell_rise at 0.174 ns and 0.3 pF (one-instance deck)
+     - 0.9112 ns
+     - 0.9117 ns
+     - 2 %
+   * - sg13g2_inv_1 cell_fall at the same point (one-instance deck)
+     - 0.7447 ns
+     - 0.7450 ns
+     - 2 %
+   * - grrng_ro_x1 EN rise and fall capacitance (one-instance deck)
+     - 2.640, 2.680 fF
+     - 2.614, 2.721 fF
+     - 5 %, 3 %
+   * - grrng_ro_x1 EN capacitance (gate area times oxide capacitance, plus wiring)
+     - 2.660 fF
+     - 3.529 fF
+     - ratio 0.5 to 1.0
+   * - grrng_ro_x1 leakage with EN low (one operating point)
+     - 324.3 pW
+     - 324.3 pW
+     - 2 %
+   * - sg13g2_ebufn_2 disable from low and from high at 0.174 ns (one-instance deck)
+     - 85.2, 25.1 ps
+     - 85.1, 25.2 ps
+     - 3 %
+   * - ro_half_period_ns (half the ro bench's period under ``signoff sim``)
+     - 0.4293 ns
+     - 0.4293 ns
+     - 0.5 %
+   * - grrng_ro_x1 power running (the ro bench's supply power less f C VDD^2 of its 50 fF)
+     - 67.2 uW
+     - 63.1 uW
+     - 15 %
+
+The hand value of the EN capacitance uses the kit's oxide thickness (2.2404 nm for NMOS and
+1.9704 nm for PMOS, relative permittivity 3.9) on the gate area of the two devices on EN, plus
+the extracted wiring on EN. A gate swept through depletion holds less than its oxide
+capacitance, so the simulated value lies below the hand value. The running power differs from
+the bench's because the bench's output stage also carries crowbar current into its load.
+
+``tests/test_char_units.tcl`` holds the characteriser's table code to hand-made values: the
+slowest side state given in either order, the delay, slew and energy arithmetic of one edge,
+the arcs and side states of a NAND2 and a three-state buffer, the Liberty writer and reader,
+and which table entry each specify delay takes. ``tests/test_char.tcl`` also runs the
+characteriser on cases that must fail: a missing netlist, an output that never switches (a
+failed measure), a device model that the kit lacks (an ngspice error), and a good run's logs
+with a result line garbled or removed.
+
+Calibration on the kit's cells
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The same characteriser runs on the kit's sg13g2_inv_1, sg13g2_nand2_1 and sg13g2_ebufn_2,
+extracted by ``signoff extract`` (``char/kitref.tcl``, ``make kitref``), and Verilog with
+specify delays is generated for them from ``char/kit/``. signoff's second configuration,
+``signoff/kitref.toml`` of kind models, simulates the kit's layouts extracted with their
+capacitance and holds our tables to ngspice (arcs) and to the kit's own Liberty (reference,
+median error at most 10 %). The reference check leaves out disable arcs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - median error against the kit's tables (%)
+   * - typ_1p20V_25C
+     - 6.27
+   * - slow_1p08V_125C
+     - 5.48
+   * - fast_1p32V_m40C
+     - 6.07
+
+These medians are the figures ``kit_median_error_CORNER_extracted_pct`` of
+``signoff run signoff/kitref.toml`` in CI's run of the revision that added the characteriser,
+which passed every check of that configuration.
 
 Parts not built yet
 -------------------

@@ -30,16 +30,6 @@ set finish 42
 # Times are printed to 1 ps, so this is half a step.
 set slack 0.0005
 
-# Runs a command and returns {exit-code output}.
-proc run {args} {
-    if {[catch {exec {*}$args 2>@1} output details]} {
-        set code [dict get $details -errorcode]
-        regsub {\n?child process exited abnormally$} $output {} output
-        return [list [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : -1}] $output]
-    }
-    return [list 0 $output]
-}
-
 # Runs this script on another model.
 proc run_on {path} {
     return [run [info nameofexecutable] [info script] --model $path]

@@ -1,0 +1,8 @@
+# A corner whose supply carries a unit, which the reader must refuse.
+kind = "cells"
+
+[[corner]]
+name = "typ_1p20V_25C"
+process = "tt"
+vdd = 1.2 V
+temp = 25

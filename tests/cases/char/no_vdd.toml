@@ -1,0 +1,13 @@
+# Two corners, the second without its supply.
+kind = "cells"
+
+[[corner]]
+name = "typ_1p20V_25C"
+process = "tt"
+vdd = 1.2
+temp = 25
+
+[[corner]]
+name = "slow_1p08V_125C"
+process = "ss"
+temp = 125

@@ -1,0 +1,10 @@
+# An inverter whose netlist does not exist.
+library missing -netlist tests/cases/char_runs/absent_%s.spice \
+    -corners tests/cases/char_runs/one_corner.toml -lef tests/cases/char_runs/%s.lef
+
+cell stuck_inverter {
+    input A
+    output Y -function "!A"
+    slews {0.0966}
+    loads {0.01}
+}

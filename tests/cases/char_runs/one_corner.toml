@@ -1,0 +1,6 @@
+# The typical corner alone, for short characteriser runs.
+[[corner]]
+name = "typ_1p20V_25C"
+process = "tt"
+vdd = 1.2
+temp = 25

@@ -1,0 +1,483 @@
+#!/usr/bin/env tclsh
+# Unit tests of the characteriser's procedures and of char/verilog.tcl, without ngspice.
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tests common.tcl]
+foreach part {library logic decks run tables liberty} {
+    source [file join $root char $part.tcl]
+}
+cd $root
+set cases [file join $root tests cases char]
+set work [file join $root build tests char_units]
+file delete -force $work
+file mkdir $work
+
+# Runs a script at global level and returns {failed message}.
+proc outcome {script} {
+    set failed [catch {uplevel #0 $script} message]
+    return [list $failed $message]
+}
+
+# A call that must end in a Tcl error whose message contains the text.
+proc check_fails {name text script} {
+    lassign [outcome $script] failed message
+    check $name [expr {$failed && [string first $text $message] >= 0}] \
+        [expr {$failed ? "failed with: $message" : "no error, returned: $message"}]
+}
+
+proc near {actual expected {tolerance 1e-9}} {
+    return [expr {[string is double -strict $actual]
+        && abs($actual - $expected) <= $tolerance * max(1.0, abs($expected))}]
+}
+
+# Two tables as lists of rows, equal in shape and within the tolerance.
+proc near_rows {actual expected {tolerance 1e-9}} {
+    if {[llength $actual] != [llength $expected]} {
+        return 0
+    }
+    foreach actual_row $actual expected_row $expected {
+        if {[llength $actual_row] != [llength $expected_row]} {
+            return 0
+        }
+        foreach value $actual_row want $expected_row {
+            if {![near $value $want $tolerance]} {
+                return 0
+            }
+        }
+    }
+    return 1
+}
+
+# slowest side state
+
+set quick {delay 0.05 slew 0.04 energy 0.003}
+set slow {delay 0.08 slew 0.06 energy 0.004}
+check "slowest picks the larger delay when it comes second" [expr {[slowest [list $quick $slow]] == 1}] \
+    "picked [slowest [list $quick $slow]]"
+check "slowest picks the larger delay when it comes first" [expr {[slowest [list $slow $quick]] == 0}] \
+    "picked [slowest [list $slow $quick]]"
+check_fails "slowest of no candidates fails" "no side state" {slowest {}}
+
+# One slew of 0.06 ns (a 0.1 ns ramp) and one load of 0.01 pF at 1.2 V. The window of each edge
+# is 3.25 ns of settling for that load plus the ramp, so the second edge starts at 4.35 ns.
+set vdd 1.2
+set ramp 0.1
+set load 0.01
+set window 3.35
+set deck [dict create text "" ramp $ramp vdd $vdd loads [list $load] edges [list \
+    [dict create edge 1 start 1.0 direction fall kind combinational] \
+    [dict create edge 2 start 4.35 direction rise kind combinational]]]
+
+# edge values by hand
+set edge [dict create edge 2 start 4.35 direction rise kind combinational]
+set results {e2_1_t50 4.49e-9 e2_1_t20 4.455e-9 e2_1_t80 4.525e-9 e2_1_q -20e-15 e2_1_il -1e-9 e2_1_end 1.1995}
+lassign [outcome {edge_values $results hand $edge 1 $load $deck}] caught values
+if {$caught} {
+    check "edge values of a rising output" 0 $values
+} else {
+    # 24 fJ supplied, 4.02 aJ of leakage over the window and 14.4 fJ into the load
+    check "edge values of a rising output" [expr {[near [dict get $values delay] 0.09]
+        && [near [dict get $values slew] 0.07] && [near [dict get $values energy] 0.00959598]}] \
+        "got $values, expected delay 0.09 ns, slew 0.07 ns and energy 0.00959598 pJ"
+}
+
+# A falling output charges no load from the supply.
+set edge [dict create edge 1 start 1.0 direction fall kind combinational]
+set results {e1_1_t50 1.1e-9 e1_1_t20 1.12e-9 e1_1_t80 1.08e-9 e1_1_q -3e-15 e1_1_il -2e-9 e1_1_end 0.0005}
+lassign [outcome {edge_values $results hand $edge 1 $load $deck}] caught values
+if {$caught} {
+    check "edge values of a falling output" 0 $values
+} else {
+    check "edge values of a falling output" [expr {[near [dict get $values delay] 0.05]
+        && [near [dict get $values slew] 0.04] && [near [dict get $values energy] 0.00359196]}] \
+        "got $values, expected delay 0.05 ns, slew 0.04 ns and energy 0.00359196 pJ"
+}
+
+# 1.18 V is 20 mV short of the rail, more than 1 % of VDD.
+set edge [dict create edge 2 start 4.35 direction rise kind combinational]
+set results {e2_1_t50 4.49e-9 e2_1_t20 4.455e-9 e2_1_t80 4.525e-9 e2_1_q -20e-15 e2_1_il -1e-9 e2_1_end 1.18}
+check_fails "an output short of its rail fails" "not settled" \
+    {edge_values $results hand $edge 1 $load $deck}
+
+# Results of one edge on instance 1 for a chosen delay, slew, charge and leakage current.
+proc edge_results {number start direction delay slew charge leakage} {
+    global ramp vdd
+    set t50 [expr {$start + $ramp / 2 + $delay}]
+    set early [expr {($t50 - $slew / 2) * 1e-9}]
+    set late [expr {($t50 + $slew / 2) * 1e-9}]
+    set prefix e${number}_1
+    if {$direction eq "rise"} {
+        set results [dict create ${prefix}_t20 $early ${prefix}_t80 $late ${prefix}_end [expr {$vdd - 0.001}]]
+    } else {
+        set results [dict create ${prefix}_t80 $early ${prefix}_t20 $late ${prefix}_end 0.001]
+    }
+    dict set results ${prefix}_t50 [expr {$t50 * 1e-9}]
+    dict set results ${prefix}_q $charge
+    dict set results ${prefix}_il $leakage
+    return $results
+}
+
+proc energy_pj {direction charge leakage} {
+    global vdd window load
+    set energy [expr {-$charge * $vdd + $leakage * $vdd * $window * 1e-9}]
+    if {$direction eq "rise"} {
+        set energy [expr {$energy - $load * 1e-12 * $vdd * $vdd}]
+    }
+    return [expr {$energy * 1e12}]
+}
+
+# The first state is slower on the rising output, the second on the falling one.
+set first [dict merge [edge_results 1 1.0 fall 0.05 0.04 -3e-15 -2e-9] \
+    [edge_results 2 4.35 rise 0.09 0.07 -20e-15 -1e-9]]
+set second [dict merge [edge_results 1 1.0 fall 0.08 0.06 -4e-15 -3e-9] \
+    [edge_results 2 4.35 rise 0.06 0.05 -18e-15 -1.5e-9]]
+set expected [dict create \
+    cell_rise 0.09 rise_transition 0.07 rise_power [energy_pj rise -20e-15 -1e-9] \
+    cell_fall 0.08 fall_transition 0.06 fall_power [energy_pj fall -4e-15 -3e-9]]
+set arc [dict create kind combinational from A to Y sense negative_unate states {{} {}}]
+
+foreach order {{1 2} {2 1}} {
+    set measured [dict create]
+    set folders [dict create]
+    foreach state $order {
+        dict set measured $state [list [list $deck [expr {$state == 1 ? $first : $second}]]]
+        dict set folders $state [list state$state]
+    }
+    lassign [outcome {arc_tables $arc $measured $folders {0.06} [list $load]}] caught tables
+    if {$caught} {
+        check "arc tables take the slowest state, states in order $order" 0 $tables
+        continue
+    }
+    set wrong {}
+    dict for {name value} $expected {
+        if {![dict exists $tables $name] || ![near_rows [dict get $tables $name] [list [list $value]]]} {
+            lappend wrong "$name [expr {[dict exists $tables $name] ? [dict get $tables $name] : "missing"}],\
+                expected $value"
+        }
+    }
+    check "arc tables take the slowest state, states in order $order" [expr {![llength $wrong]}] \
+        [join $wrong "; "]
+}
+
+# run results
+
+set good_log {Note: Compatibility modes selected: hs a
+
+Circuit: * unit_inv, A to Y, slew 0.06 ns
+
+Doing analysis at TEMP = 25.000000 and TNOM = 27.000000
+
+Initial Transient Solution
+--------------------------
+
+Node                                   Voltage
+----                                   -------
+in                                           0
+out_y_1                                    1.2
+
+No. of Data Rows : 1055
+e1_1_t50            =  1.130000e-09
+result e1_1_t50 1.13e-09
+result e1_1_t20 1.15e-09
+result e1_1_t80 1.11e-09
+result e1_1_q -3e-15
+}
+
+# Writes one run folder with a log (none for "") and returns the folder.
+proc run_folder {name log} {
+    global work
+    set folder [file join $work runs $name]
+    file delete -force $folder
+    file mkdir $folder
+    if {$log ne ""} {
+        write_text [file join $folder run.log] $log
+    }
+    return $folder
+}
+
+set folder [run_folder good $good_log]
+lassign [outcome {run_results $folder 0}] caught results
+check "a good log gives its results" \
+    [expr {!$caught && $results eq {e1_1_t50 1.13e-09 e1_1_t20 1.15e-09 e1_1_t80 1.11e-09 e1_1_q -3e-15}}] \
+    "got $results"
+check_fails "a non-zero exit fails" "exited with an error" {run_results $folder 1}
+
+set failed_line " meas tran e1_1_t50 when v(out_Y_1)=0.6 fall=1 from=1n to=4.35n failed!\n"
+set folder [run_folder failed_measure "$good_log$failed_line"]
+check_fails "a failed measure fails" "failed!" {run_results $folder 0}
+
+set error_line "Error: measure  e1_1_t50  (WHEN) : out of interval\n"
+set folder [run_folder error_line "$error_line$good_log"]
+check_fails "an Error line fails" "out of interval" {run_results $folder 0}
+
+set folder [run_folder not_a_number "${good_log}result e1_1_il abc\n"]
+check_fails "a result that is no number fails" "unread result line" {run_results $folder 0}
+
+set folder [run_folder no_value "${good_log}result e1_1_il\n"]
+check_fails "a result without a value fails" "unread result line" {run_results $folder 0}
+
+set folder [run_folder no_log ""]
+check_fails "a missing run.log fails" "no run.log" {run_results $folder 0}
+
+set results {e1_1_t50 1.13e-09}
+lassign [outcome {result $results here e1_1_t50}] caught value
+check "result reads a present name" [expr {!$caught && $value eq "1.13e-09"}] "got $value"
+check_fails "result on a missing name fails" "no result e1_1_end" {result $results here e1_1_end}
+
+# logic
+
+set values {}
+foreach {a b want} {0 0 1 0 1 1 1 0 1 1 1 0} {
+    lassign [outcome {function_value "!(A&B)" [dict create A $a B $b]}] caught value
+    if {$caught || $value != $want} {
+        lappend values "A=$a B=$b gave $value"
+    }
+}
+check "function value of !(A&B) in all four states" [expr {![llength $values]}] [join $values "; "]
+check_fails "function with an unknown token fails" "cannot read +" {function_value "A+B" {A 1 B 0}}
+check_fails "function with a pin not set fails" "no value for B" {function_value "A&B" {A 1}}
+
+cell unit_nand2 {
+    input A
+    input B
+    output Y -function "!(A&B)"
+}
+cell unit_ebufn {
+    input A
+    input TE_B
+    output Z -function "A" -three_state "TE_B"
+}
+cell unit_xor2 {
+    input A
+    input B
+    output Y -function "A^B"
+}
+
+set arcs [cell_arcs [dict get $::description cells unit_nand2]]
+set expected [list \
+    [dict create kind combinational from A to Y sense negative_unate states {{B 1}}] \
+    [dict create kind combinational from B to Y sense negative_unate states {{A 1}}]]
+check "nand2 has two negative unate arcs, the other input at 1" [expr {$arcs eq $expected}] "got $arcs"
+
+set arcs [cell_arcs [dict get $::description cells unit_ebufn]]
+set expected [list \
+    [dict create kind combinational from A to Z sense positive_unate states {{TE_B 0}}] \
+    [dict create kind three_state_enable from TE_B to Z sense negative_unate \
+        states {{A 0 level 0} {A 1 level 1}} enabling 0] \
+    [dict create kind three_state_disable from TE_B to Z sense positive_unate \
+        states {{A 0 level 0} {A 1 level 1}} enabling 0]]
+check "ebufn has A to Z, and enable and disable arcs from TE_B" [expr {$arcs eq $expected}] "got $arcs"
+
+check_fails "an xor output fails as not unate" "not unate" \
+    {cell_arcs [dict get $::description cells unit_xor2]}
+
+set conditions [list [state_condition {A 1 B 0}] [state_condition {A 0 level 1}]]
+check "state conditions skip level" [expr {$conditions eq {A&!B !A}}] "got $conditions"
+
+# corners and netlists
+
+lassign [outcome {read_corners signoff/grlib.limits.toml}] caught corners
+set found {}
+if {!$caught} {
+    foreach corner $corners {
+        lappend found [dict get $corner name] [dict get $corner process] \
+            [dict get $corner vdd] [dict get $corner temp]
+    }
+}
+set expected {typ_1p20V_25C tt 1.2 25 slow_1p08V_125C ss 1.08 125 fast_1p32V_m40C ff 1.32 -40}
+check "three corners in the limits file" [expr {!$caught && $found eq $expected}] \
+    [expr {$caught ? $corners : "got $found"}]
+check_fails "a garbled corner line fails" "unread corner line" \
+    {read_corners [file join $cases garbled_corner.toml]}
+check_fails "a corner without vdd fails" "has no vdd" {read_corners [file join $cases no_vdd.toml]}
+check_fails "a file with no corner fails" "no corner" {read_corners [file join $cases no_corner.toml]}
+
+set netlist [file join $cases unit_cells.spice]
+lassign [outcome {netlist_ports $netlist unit_nand2}] caught ports
+check "port order over a continuation line" [expr {!$caught && $ports eq {A B Y VDD VSS}}] "got $ports"
+check_fails "a missing netlist fails" "missing netlist" \
+    {netlist_ports [file join $cases absent.spice] unit_nand2}
+check_fails "a missing subcircuit fails" "no subcircuit unit_nor2" {netlist_ports $netlist unit_nor2}
+
+lassign [outcome {lef_area lef/grrng_ro_x1.lef grrng_ro_x1}] caught area
+check "LEF area of grrng_ro_x1 is 8.64 x 7.56" [expr {!$caught && $area eq "65.3184"}] "got $area"
+check_fails "LEF area of a missing macro fails" "no SIZE for grrng_ro_x2" \
+    {lef_area lef/grrng_ro_x1.lef grrng_ro_x2}
+
+lassign [outcome {bench_load benches/grrng_ro.sp Y}] caught capacitance
+check "bench load on Y is 0.05 pF" [expr {!$caught && [near $capacitance 0.05]}] "got $capacitance"
+check_fails "bench load on a pin without a capacitor fails" "no capacitor from EN" \
+    {bench_load benches/grrng_ro.sp EN}
+
+set wrong {}
+foreach {text want} {50f 5e-14 1.2 1.2 3meg 3e6 2p 2e-12} {
+    lassign [outcome {spice_number $text}] caught value
+    if {$caught || ![near $value $want]} {
+        lappend wrong "$text gave $value"
+    }
+}
+check "SPICE numbers with their suffixes" [expr {![llength $wrong]}] [join $wrong "; "]
+check_fails "a SPICE number of abc fails" "not a SPICE number" {spice_number abc}
+
+# Liberty reader
+
+lassign [outcome {liberty_parse [read_text liberty/grlib_typ_1p20V_25C.lib]}] caught library
+if {$caught} {
+    check "typical Liberty parses" 0 $library
+} else {
+    set ring [liberty_children $library cell grrng_ro_x1]
+    set half [expr {[llength $ring] ? [liberty_attribute [lindex $ring 0] ro_half_period_ns ""] : ""}]
+    check "grrng_ro_x1 half period near 0.429 ns" [expr {[near $half 0.429 0.001]}] "got \"$half\""
+    set enable [expr {[llength $ring] ? [liberty_children [lindex $ring 0] pin EN] : ""}]
+    set capacitance [expr {[llength $enable] ? [liberty_attribute [lindex $enable 0] capacitance ""] : ""}]
+    check "grrng_ro_x1 pin EN has a capacitance" \
+        [expr {[string is double -strict $capacitance] && $capacitance > 0}] "got \"$capacitance\""
+}
+
+check_fails "Liberty with an unclosed group fails" "not closed" \
+    {liberty_parse [read_text [file join $cases unclosed.lib]]}
+check_fails "Liberty with a missing ; fails" "no ; after time_unit" \
+    {liberty_parse [read_text [file join $cases no_semicolon.lib]]}
+
+# This text parses, and its table must then fail.
+lassign [outcome {liberty_parse [read_text [file join $cases bad_value.lib]]}] caught library
+if {$caught} {
+    check "Liberty table with a non-number fails" 0 "the text did not parse: $library"
+} else {
+    set table [lindex [liberty_children [lindex [liberty_children [lindex [liberty_children \
+        [lindex [liberty_children $library cell a] 0] pin Y] 0] timing] 0] cell_rise] 0]
+    check_fails "Liberty table with a non-number fails" "abc is no number" {liberty_table $table}
+}
+
+# Liberty writer
+
+cell unit_inv {
+    input A
+    output Y -function "!A"
+    slews {0.1 0.2}
+    loads {0.01 0.02}
+}
+set inverter [dict get $::description cells unit_inv]
+set arc [dict create kind combinational from A to Y sense negative_unate]
+
+# Each value tells its table, row and column: cell_rise holds 0.111, 0.112, 0.121 and 0.122, and
+# every later table is 0.1 higher. A shift sets the corners apart.
+proc unit_tables {shift} {
+    set tables [dict create]
+    set base 0.1
+    foreach name {cell_rise rise_transition cell_fall fall_transition rise_power fall_power} {
+        set rows {}
+        foreach row {1 2} {
+            set values {}
+            foreach column {1 2} {
+                lappend values [expr {$shift + $base + $row * 0.01 + $column * 0.001}]
+            }
+            lappend rows $values
+        }
+        dict set tables $name $rows
+        set base [expr {$base + 0.1}]
+    }
+    return $tables
+}
+
+proc unit_liberty {corner shift period} {
+    global inverter arc
+    set values [dict create area 1.5 leakage {{!A 10.5} {A 20.5}} capacitance {A {0.0021 0.0023}} \
+        arcs [list [list $arc [unit_tables $shift]]] attributes [dict create unit_period_ns $period]]
+    set grids [dict create 1 [list [dict get $inverter slews] [dict get $inverter loads]]]
+    set header [liberty_header unit $corner $grids {unit_period_ns} tests/test_char_units.tcl]
+    return "$header[liberty_cell $inverter $values 1]\}\n"
+}
+
+set corners [read_corners signoff/grlib.limits.toml]
+set typical [file join $work unit_typ_1p20V_25C.lib]
+write_text $typical [unit_liberty [lindex $corners 0] 0 0.5]
+
+lassign [outcome {liberty_parse [read_text $typical]}] caught library
+if {$caught} {
+    check "written Liberty parses" 0 $library
+} else {
+    set timing [lindex [liberty_children [lindex [liberty_children [lindex \
+        [liberty_children $library cell unit_inv] 0] pin Y] 0] timing] 0]
+    set written [unit_tables 0]
+    foreach name {cell_rise cell_fall} {
+        set table [lindex [liberty_children $timing $name] 0]
+        set rows [expr {$table eq "" ? "missing" : [liberty_table $table]}]
+        check "$name reads back in its own place" [near_rows $rows [dict get $written $name] 1e-6] \
+            "got $rows, expected [dict get $written $name]"
+    }
+    set table [lindex [liberty_children $timing cell_rise] 0]
+    set slews [liberty_index $table index_1]
+    set loads [liberty_index $table index_2]
+    set entry [lindex [liberty_table $table] 1 0]
+    check "rows are slews and columns loads" \
+        [expr {[near_rows [list $slews $loads] {{0.1 0.2} {0.01 0.02}}] && [near $entry 0.121]}] \
+        "index_1 $slews, index_2 $loads, entry at the second slew and first load $entry"
+}
+
+# OpenSTA must read the written file without a warning.
+if {[auto_execok sta] eq ""} {
+    check "OpenSTA reads the written Liberty cleanly" 0 "sta is not on PATH"
+} else {
+    set script [file join $work read_liberty.tcl]
+    write_text $script "read_liberty $typical\n"
+    lassign [run sta -no_init -exit $script] code output
+    check "OpenSTA reads the written Liberty cleanly" \
+        [expr {$code == 0 && ![regexp {Warning|Error} $output]}] "exit $code: $output"
+}
+
+# Verilog generator
+
+set generator [file join $root char verilog.tcl]
+set behaviour [file join $cases unit_inv.v]
+set pattern [file join $work unit_%s.lib]
+set limits signoff/grlib.limits.toml
+
+# typical, slow and fast, 1 ns apart in every table
+foreach corner $corners shift {0 1 2} period {0.5 0.75 0.25} {
+    write_text [file join $work unit_[dict get $corner name].lib] [unit_liberty $corner $shift $period]
+}
+
+set output [file join $work unit_inv.v]
+lassign [run tclsh $generator unit_inv $behaviour $pattern $limits $output] code message
+set text [expr {[file exists $output] ? [read_text $output] : ""}]
+set line "    (A -=> Y) = (2.122:0.122:1.122, 2.322:0.322:1.322);"
+check "specify line takes min fast, typ typical and max slow" \
+    [expr {$code == 0 && [string first "\n$line\n" $text] >= 0}] \
+    "exit $code: $message\n[regexp -inline -line {^.*=>.*$} $text], expected\n$line"
+
+set output [file join $work unit_inv_period.v]
+lassign [run tclsh $generator unit_inv $behaviour $pattern $limits $output \
+    --parameter PERIOD=unit_period_ns] code message
+set text [expr {[file exists $output] ? [read_text $output] : ""}]
+set block [join {
+    "`ifdef GRLIB_SLOW_1P08V_125C"
+    "  parameter real PERIOD = 0.750;"
+    "`elsif GRLIB_FAST_1P32V_M40C"
+    "  parameter real PERIOD = 0.250;"
+    "`else"
+    "  parameter real PERIOD = 0.500;"
+    "`endif"
+} "\n"]
+check "a parameter takes each corner's value by a define" \
+    [expr {$code == 0 && [string first "\n$block\n" $text] >= 0
+        && [string first "PERIOD = 0.0;" $text] < 0}] \
+    "exit $code: $message\n$text"
+
+set output [file join $work unit_inv_bad.v]
+lassign [run tclsh $generator unit_inv $behaviour $pattern $limits $output \
+    --parameter PERIOD=no_such_attribute] code message
+check "a parameter from a missing attribute fails" \
+    [expr {$code != 0 && [string first "no no_such_attribute" $message] >= 0}] "exit $code: $message"
+
+lassign [run tclsh $generator unit_inv $behaviour $pattern $limits $output \
+    --parameter SPEED=unit_period_ns] code message
+check "a parameter that the behaviour lacks fails" \
+    [expr {$code != 0 && [string first "no parameter real SPEED" $message] >= 0}] "exit $code: $message"
+
+lassign [run tclsh $generator unit_inv $behaviour [file join $work absent_%s.lib] $limits $output] \
+    code message
+check "a missing Liberty file fails" \
+    [expr {$code != 0 && [string first "absent_" $message] >= 0}] "exit $code: $message"
+
+finish

@@ -6,8 +6,9 @@ beside the kit's own sg13g2_stdcell cells, sharing their rails and routing track
 sits in a closed ptap ring and every PMOS in a closed ntap ring, so no gate is far from a tie.
 
 Each cell is drawn by Tcl procedures that call Magic's device generators, and comes with a
-hand-written CDL schematic, a LEF abstract, behavioural Verilog and its rows in the
-specification (doc/spec.rst).
+hand-written CDL schematic, a LEF abstract, Liberty at three corners from our own ngspice runs,
+Verilog generated from its behaviour and the Liberty, and its rows in the specification
+(doc/spec.rst).
 
 ## Cells
 
@@ -19,12 +20,15 @@ specification (doc/spec.rst).
 ## Use
 
 ```
-make          # build every view into build/ (GDS from Magic, LEF)
-make test     # the whole check: layout, extraction, our tests, figures and sign-off
+make          # build the GDS and LEF into build/
+make test     # the whole check: layout, extraction, characterisation, our tests, figures and sign-off
 ```
 
-`make test` prints the wall and processor time of each stage. After a layout change,
-`make update-views` copies the rebuilt LEF over the committed one.
+`make char verilog` characterises the cells (char/char.tcl) into build/liberty/ and generates
+their Verilog into build/verilog/, and `make kitref` runs the same characteriser on three kit
+cells, which `signoff run signoff/kitref.toml` then holds to the kit's own Liberty. `make test`
+prints the wall and processor time of each stage. After a layout or characteriser change,
+`make update-views` copies the rebuilt LEF, Liberty and Verilog over the committed files.
 
 ## Using the cells in a flow
 
@@ -44,9 +48,10 @@ initialize_floorplan ... -site CoreSite -additional_sites GrDoubleSite
 In OpenROAD-flow-scripts this is `ADDITIONAL_SITES = GrDoubleSite`, with our LEF, Liberty and
 GDS in `ADDITIONAL_LEFS`, `ADDITIONAL_LIBS` and `ADDITIONAL_GDS`.
 
-For simulation, cells/grrng_ro_x1.v is a behavioural oscillator. Y is 1 while EN is low and
-toggles every `HALF_PERIOD` ns while EN is high. The default is the typical corner's half period,
-and an instance is set for another corner like this:
+For simulation, verilog/grrng_ro_x1.v is a behavioural oscillator. Y is 1 while EN is low and
+toggles every `HALF_PERIOD` ns while EN is high. The half period is the typical corner's from
+the Liberty, and a define selects another corner's (`+define+GRLIB_SLOW_1P08V_125C` or
+`+define+GRLIB_FAST_1P32V_M40C` in Icarus). An instance can also set its own:
 
 ```
 grrng_ro_x1 #(.HALF_PERIOD(0.696)) ring (.EN(enable), .Y(random_clock), .VDD(), .VSS());
@@ -55,11 +60,13 @@ grrng_ro_x1 #(.HALF_PERIOD(0.696)) ring (.EN(enable), .Y(random_clock), .VDD(), 
 ## Tools
 
 The project needs Magic 8.3, KLayout with its Python module (named by `PYTHON_EXE`), ngspice 45,
-netgen, Icarus Verilog, tclsh, GNU make, patch, the ihp-sg13g2 kit under `PDK_ROOT`, and the
-sign-off command `signoff`. `make test` runs `signoff run signoff/grlib.toml`, which judges the
-kit's DRC and LVS, extraction, LEF, abutment with kit cells, originality, logic, Liberty, the
-specification's bench rows and the committed views. Only a run whose last line is SIGNOFF PASS is signed off. A
-run that ends in SIGNOFF OPEN has every failing item on signoff/pending with its reason.
+netgen, Icarus Verilog, OpenSTA (`sta`), tclsh, GNU make, patch, the ihp-sg13g2 kit under
+`PDK_ROOT`, and the sign-off command `signoff`. `make test` runs `signoff run
+signoff/grlib.toml`, which judges the kit's DRC and LVS, extraction, LEF, abutment with kit
+cells, originality, logic, Liberty against fresh ngspice runs, the specification's bench rows
+and the committed views, and `signoff run signoff/kitref.toml` for the kit calibration. Only a
+run whose last line is SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has every
+failing item on signoff/pending with its reason.
 
 ## Figures
 
