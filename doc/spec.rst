@@ -295,8 +295,8 @@ The delay tables use the kit's 7 by 7 grid with points added. On the kit's grid 
 signoff's arcs check found linear interpolation between grid points up to 13 % from ngspice on
 the kit cells (sg13g2_inv_1 at 0.9519 ns and 12.2 fF at the fast corner). With the slews 0.2517,
 0.4851, 0.9519 and 1.8852 ns and the loads 3.8, 6.6, 9.4, 12.2 and 17.8 fF added, every point
-that it checks lies within 5 % or 2 ps. The added points cost runs (11 slews instead of 7) but
-no extra loads per run.
+that it checks lies within 5 % or 2 ps. The added loads are more instances in the same runs,
+and the added slews are more runs, 11 instead of 7 for each arc and side state.
 
 grrng_ro_x1 in the Liberty
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -339,7 +339,8 @@ signoff's liberty and arcs checks judge the tables of cells with arcs. They leav
 arcs, and for grrng_ro_x1 the ro bench stands in for arcs, so ``tests/test_char.tcl`` compares
 these figures at typ_1p20V_25C with a second simulation or a hand value. Each tolerance is
 tight enough to catch a factor of 2, and where rise and fall are compared they differ by more
-than twice the tolerance, so a swapped table shows.
+than twice the tolerance, so a swapped table shows. The figures below are those that the test
+printed in the CI run of the budget table (CI and budget).
 
 .. list-table::
    :header-rows: 1
@@ -457,10 +458,9 @@ CI and budget
 
 The budget is kept in processor minutes, so that it holds on a 2-core machine as well as on an
 8-core one, and CI prints the wall and processor time of each stage of ``make test``. The
-measured column comes from ``.ci/run`` on a clean clone of the revision that added the ring's
-start-up and stop rows, on an 8-core machine with an empty HOME, which ended in SIGNOFF OPEN
-after 103 s of wall time.
-Stages that do not exist yet have no measured figure.
+measured column comes from ``.ci/run`` on a clean clone of the revision that added the
+characteriser, on an 8-core machine with an empty HOME, which ended in SIGNOFF OPEN after 204 s
+of wall time. Stages that do not exist yet have no measured figure.
 
 .. list-table::
    :header-rows: 1
@@ -468,22 +468,28 @@ Stages that do not exist yet have no measured figure.
    * - stage
      - planned for Release 1 (processor minutes)
      - measured (processor minutes)
-   * - install, layout, extraction (our cells and the kit ring's cells)
+   * - install, layout, extraction (our cells and the kit cells)
      - 4
      - 0.2
-   * - characterisation
+   * - characterisation of our cells (``make char verilog``)
      - 15
+     - 0.9
+   * - kit calibration (``make kitref`` and ``signoff run signoff/kitref.toml``)
      -
+     - 5.6
    * - block through OpenROAD-flow-scripts
      - 8
      -
    * - own tests and figures (frame, LEF post-pass, layout guards, kit ring, ring model, ring
-       bench)
+       bench, characteriser)
      - 3
      - 2.6
    * - signoff run
      - 15
-     - 1.4
+     - 1.5
    * - total
      - 45
-     - 4.2
+     - 10.8
+
+The kit calibration had no line in the plan. Most of its time goes to the delay tables of the
+three kit cells, which take nearly all of its 222 ngspice runs over the three corners.
