@@ -13,7 +13,7 @@ KIT_RING_CELLS := sg13g2_nand2_1 sg13g2_inv_1 sg13g2_buf_2
 KITREF_CELLS := sg13g2_inv_1 sg13g2_nand2_1 sg13g2_ebufn_2
 KIT_EXTRACTED := $(sort $(KIT_RING_CELLS:%=build/extracted/%.spice) $(KITREF_CELLS:%=build/extracted/%.spice))
 CORNERS := typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C
-CHAR := $(wildcard char/*.tcl)
+CHAR := $(wildcard char/*.tcl) tools/read.tcl tools/ngspice.tcl tools/text.tcl
 VERILOG := $(CELLS:%=build/verilog/%.v)
 KITREF_VERILOG := $(KITREF_CELLS:%=build/kitref/verilog/%.v)
 LAYOUT_LIB := $(wildcard layout/lib/*.tcl) layout/build.tcl
@@ -86,7 +86,7 @@ update-views: lef char verilog
 
 figures: build/kit_ring/report.md
 
-build/kit_ring/report.md: benches/kit_ring.tcl tools/text.tcl build/extracted/grrng_ro_x1.spice $(KIT_EXTRACTED) lef/grrng_ro_x1.lef
+build/kit_ring/report.md: benches/kit_ring.tcl tools/text.tcl tools/read.tcl tools/ngspice.tcl build/extracted/grrng_ro_x1.spice $(KIT_EXTRACTED) lef/grrng_ro_x1.lef
 	tclsh benches/kit_ring.tcl
 
 check: views extract char verilog kitref

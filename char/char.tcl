@@ -4,61 +4,14 @@
 # at once as the job count allows. Any failed run, measure or unread value fails the whole.
 
 set here [file dirname [file normalize [info script]]]
-foreach part {library logic decks run tables liberty} {
+foreach part {library logic decks tables liberty} {
     source [file join $here $part.tcl]
 }
+source [file join [file dirname $here] tools ngspice.tcl]
 
 proc usage {} {
     puts stderr "usage: tclsh char/char.tcl DESCRIPTION OUTPUT_FOLDER WORK_FOLDER ?--jobs N? ?--read-only?"
     exit 2
-}
-
-# Values of a disable run as tables, slowest side state first. runs is a list of
-# {state deck results folder}.
-proc disable_tables {runs loads} {
-    set tables [dict create]
-    foreach level {0 1} delay_name {cell_rise cell_fall} slew_name {rise_transition fall_transition} {
-        set rows {}
-        foreach run $runs {
-            lassign $run state deck results folder
-            if {[dict get $state level] != $level} {
-                continue
-            }
-            set vdd [dict get $deck vdd]
-            set index 0
-            foreach slew [dict get $deck slews] {
-                incr index
-                foreach name {i0 t10 t20 t80 i1} {
-                    set $name [result $results $folder d_${index}_$name]
-                }
-                if {abs($i1) > 0.01 * abs($i0) || abs($i0) == 0} {
-                    error "$folder: instance $index still drives [number $i1] A of [number $i0] A after the disable"
-                }
-                set middle [expr {([dict get $deck edge] + [ramp_ns $slew] * $::delay_threshold) * 1e-9}]
-                set candidate [dict create delay [expr {($t10 - $middle) * 1e9}] \
-                    slew [expr {abs($t20 - $t80) * 1e9}] energy 0]
-                set position [expr {$index - 1}]
-                if {[llength $rows] <= $position} {
-                    lappend rows [list $candidate]
-                } else {
-                    lset rows $position [concat [lindex $rows $position] [list $candidate]]
-                }
-            }
-        }
-        if {![llength $rows]} {
-            continue
-        }
-        set delay_rows {}
-        set slew_rows {}
-        foreach candidates $rows {
-            set chosen [lindex $candidates [slowest $candidates]]
-            lappend delay_rows [lrepeat [llength $loads] [dict get $chosen delay]]
-            lappend slew_rows [lrepeat [llength $loads] [dict get $chosen slew]]
-        }
-        dict set tables $delay_name $delay_rows
-        dict set tables $slew_name $slew_rows
-    }
-    return $tables
 }
 
 # The runs of one cell at one corner, as a list of {key folder deck}.
@@ -142,21 +95,16 @@ proc cell_values {cell corner jobs statuses lef} {
             continue
         }
         set measured [dict create]
-        set folders [dict create]
         set index 0
         foreach state [dict get $arc states] {
             incr index
             set rows {}
-            set row_folders {}
             for {set row 0} {$row < [llength [dict get $cell slews]]} {incr row} {
-                lassign [dict get $results [list delay $number $index $row]] deck found folder
-                lappend rows [list $deck $found]
-                lappend row_folders $folder
+                lappend rows [dict get $results [list delay $number $index $row]]
             }
             dict set measured $index $rows
-            dict set folders $index $row_folders
         }
-        dict lappend values arcs [list $arc [arc_tables $arc $measured $folders \
+        dict lappend values arcs [list $arc [arc_tables $arc $measured \
             [dict get $cell slews] [dict get $cell loads]]]
     }
 

@@ -191,7 +191,8 @@ proc delay_deck {cell corner netlist arc state slew} {
     foreach edge {1 2} time [list $first $second] direction $directions kind $kinds {
         lappend edges [dict create edge $edge start $time direction $direction kind $kind]
     }
-    return [dict create text "[join $lines \n]\n" edges $edges ramp $ramp vdd $vdd loads $loads]
+    return [dict create text "[join $lines \n]\n" edges $edges ramp $ramp window $window vdd $vdd \
+        loads $loads]
 }
 
 # Disable arcs at every input slew at once, one instance each. The output is held at half VDD by

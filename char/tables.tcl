@@ -19,7 +19,7 @@ proc edge_values {results folder edge index load deck} {
     set input_middle [expr {($start + $ramp * $::delay_threshold) * 1e-9}]
     set delay [expr {($t50 - $input_middle) * 1e9}]
     set slew [expr {abs($t80 - $t20) * 1e9}]
-    set window [expr {[settle_ns [dict get $deck loads]] + $ramp}]
+    set window [dict get $deck window]
     set supplied [expr {-$q * $vdd}]
     set leaked [expr {-$il * $vdd * $window * 1e-9}]
     set energy [expr {$supplied - $leaked}]
@@ -46,11 +46,11 @@ proc slowest {candidates} {
     return $best
 }
 
-# Tables of one arc from its runs: measured is a dict of state to a list, one per slew, of deck
-# and results, and folders the same with the run's folder; returns a dict of table name to a list of rows (one per slew), each a list
+# Tables of one arc from its runs: measured is a dict of state to a list, one per slew, of deck,
+# results and folder. Returns a dict of table name to a list of rows (one per slew), each a list
 # of values (one per load). Each entry takes the slowest side state's delay, and that state's
 # slew and energy.
-proc arc_tables {arc measured folders slews loads} {
+proc arc_tables {arc measured slews loads} {
     set names [dict create rise {cell_rise rise_transition rise_power} \
         fall {cell_fall fall_transition fall_power}]
     set tables [dict create]
@@ -66,8 +66,7 @@ proc arc_tables {arc measured folders slews loads} {
             for {set column 0} {$column < [llength $loads]} {incr column} {
                 set candidates {}
                 foreach state [dict keys $measured] {
-                    lassign [lindex [dict get $measured $state] $row] deck results
-                    set folder [lindex [dict get $folders $state] $row]
+                    lassign [lindex [dict get $measured $state] $row] deck results folder
                     foreach edge [dict get $deck edges] {
                         if {[dict get $edge kind] eq [dict get $arc kind]
                                 && [dict get $edge direction] eq $direction} {
@@ -97,6 +96,54 @@ proc arc_tables {arc measured folders slews loads} {
             dict set tables $slew_name $slew_rows
             dict set tables $energy_name $energy_rows
         }
+    }
+    return $tables
+}
+
+# Tables of a disable arc from its runs, a list of {state deck results folder}. Each slew takes
+# the slowest of the side states that release the output from the same level.
+proc disable_tables {runs loads} {
+    set tables [dict create]
+    foreach level {0 1} delay_name {cell_rise cell_fall} slew_name {rise_transition fall_transition} {
+        set rows {}
+        foreach run $runs {
+            lassign $run state deck results folder
+            if {[dict get $state level] != $level} {
+                continue
+            }
+            set vdd [dict get $deck vdd]
+            set index 0
+            foreach slew [dict get $deck slews] {
+                incr index
+                foreach name {i0 t10 t20 t80 i1} {
+                    set $name [result $results $folder d_${index}_$name]
+                }
+                if {abs($i1) > 0.01 * abs($i0) || abs($i0) == 0} {
+                    error "$folder: instance $index still drives [number $i1] A of [number $i0] A after the disable"
+                }
+                set middle [expr {([dict get $deck edge] + [ramp_ns $slew] * $::delay_threshold) * 1e-9}]
+                set candidate [dict create delay [expr {($t10 - $middle) * 1e9}] \
+                    slew [expr {abs($t20 - $t80) * 1e9}] energy 0]
+                set position [expr {$index - 1}]
+                if {[llength $rows] <= $position} {
+                    lappend rows [list $candidate]
+                } else {
+                    lset rows $position [concat [lindex $rows $position] [list $candidate]]
+                }
+            }
+        }
+        if {![llength $rows]} {
+            continue
+        }
+        set delay_rows {}
+        set slew_rows {}
+        foreach candidates $rows {
+            set chosen [lindex $candidates [slowest $candidates]]
+            lappend delay_rows [lrepeat [llength $loads] [dict get $chosen delay]]
+            lappend slew_rows [lrepeat [llength $loads] [dict get $chosen slew]]
+        }
+        dict set tables $delay_name $delay_rows
+        dict set tables $slew_name $slew_rows
     }
     return $tables
 }

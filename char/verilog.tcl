@@ -4,7 +4,7 @@
 # of the fast, typical and slow corners; parameters are chosen per corner by a define.
 
 set here [file dirname [file normalize [info script]]]
-source [file join $here library.tcl]
+source [file join [file dirname $here] tools read.tcl]
 source [file join $here liberty.tcl]
 
 # The table entry that each specify delay takes: the second input slew and the second load.

@@ -154,7 +154,7 @@ Review of the revision after the first build
        README tells flows to read our Liberty with ``-lib`` and to keep our cells out of
        synthesis
      - tests/test_ro_model.tcl in Icarus on the generated model, with a constant-Y copy that must
-       fail; tests/test_char.tcl compares the attribute with the bench's period under
+       fail; tests/test_ro_bench.tcl compares the attribute with the bench's period under
        ``signoff sim`` and the model's default with the attribute
 
 Second reading of the plan

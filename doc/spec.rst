@@ -336,11 +336,12 @@ Checks of our own
 ~~~~~~~~~~~~~~~~~
 
 signoff's liberty and arcs checks judge the tables of cells with arcs. They leave out disable
-arcs, and for grrng_ro_x1 the ro bench stands in for arcs, so ``tests/test_char.tcl`` compares
-these figures at typ_1p20V_25C with a second simulation or a hand value. Each tolerance is
-tight enough to catch a factor of 2, and where rise and fall are compared they differ by more
-than twice the tolerance, so a swapped table shows. The figures below are those that the test
-printed in the CI run of the budget table (CI and budget).
+arcs, and for grrng_ro_x1 the ro bench stands in for arcs, so our tests compare these figures
+at typ_1p20V_25C with a second simulation or a hand value. ``tests/test_ro_bench.tcl`` holds
+the two figures that come from the ro bench, and ``tests/test_char.tcl`` the rest. Each
+tolerance is tight enough to catch a factor of 2, and where rise and fall are compared they
+differ by more than twice the tolerance, so a swapped table shows. The figures below are those
+that the tests printed in the CI run of the budget table (CI and budget).
 
 .. list-table::
    :header-rows: 1
@@ -390,9 +391,9 @@ capacitance, so the simulated value lies below the hand value. The running power
 the bench's because the bench's output stage also carries crowbar current into its load.
 
 ``tests/test_char_units.tcl`` holds the characteriser's table code to hand-made values: the
-slowest side state given in either order, the delay, slew and energy arithmetic of one edge,
-the arcs and side states of a NAND2 and a three-state buffer, the Liberty writer and reader,
-and which table entry each specify delay takes. ``tests/test_char.tcl`` also runs the
+slowest side state given in either order for delay and for disable tables, the delay, slew and
+energy arithmetic of one edge, the arcs and side states of a NAND2 and a three-state buffer,
+the Liberty writer and reader, and which table entry each specify delay takes. ``tests/test_char.tcl`` also runs the
 characteriser on cases that must fail: a missing netlist, an output that never switches (a
 failed measure), a device model that the kit lacks (an ngspice error), and a good run's logs
 with a result line garbled or removed.

@@ -3,9 +3,9 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tests common.tcl]
-foreach part {library liberty run} {
-    source [file join $root char $part.tcl]
-}
+source [file join $root tools read.tcl]
+source [file join $root tools ngspice.tcl]
+source [file join $root char liberty.tcl]
 cd $root
 set work [file join $root build tests char]
 set cases [file join $root tests cases char_runs]
@@ -177,11 +177,9 @@ compare "grrng_ro_x1 EN capacitance between 0.5 and 1.0 of gate area times oxide
 # leakage with EN low
 set cell_group [lindex [liberty_children $our_typical cell grrng_ro_x1] 0]
 set leakage_low ""
-set running ""
 foreach group [liberty_children $cell_group leakage_power] {
-    switch -- [liberty_attribute $group when] {
-        "!EN" { set leakage_low [liberty_attribute $group value] }
-        "EN" { set running [liberty_attribute $group value] }
+    if {[liberty_attribute $group when] eq "!EN"} {
+        set leakage_low [liberty_attribute $group value]
     }
 }
 set second [expr {-[dict get $found [file join $work leakage] current] * $vdd * 1e12}]
@@ -202,44 +200,6 @@ foreach level {low high} table_name {cell_rise cell_fall} {
 compare "disable from low and from high differ by more than 6 %, so a swap shows" \
     [expr {![near [dict get $disables low] [dict get $disables high] 0.06]}] \
     "from low [shown [dict get $disables low]] ns, from high [shown [dict get $disables high]] ns"
-
-# half period and running power against the ro bench as signoff runs it
-set bench_folder [file join $work ro_bench]
-lassign [run signoff sim signoff/grlib.toml ro --corner [dict get $corner name] --out $bench_folder] code output
-# signoff sim prints "ro CORNER: name=value, name=value, ..." and exits non-zero for the rows
-# of other corners, so only the figures are read.
-set figures [dict create]
-foreach line [split $output "\n"] {
-    if {[regexp "^ro [dict get $corner name]: (.*)$" $line -> pairs]} {
-        foreach pair [split $pairs ","] {
-            if {[regexp {^\s*(\w+)=(\S+)\s*$} $pair -> name value] && [string is double -strict $value]} {
-                dict set figures $name $value
-            }
-        }
-    }
-}
-if {![dict exists $figures ro_freq_ghz] || ![dict exists $figures ro_idd_on_ua]} {
-    compare "ro bench runs under signoff sim" 0 "exit $code: $output"
-} else {
-    set frequency [dict get $figures ro_freq_ghz]
-    set attribute [liberty_attribute $cell_group ro_half_period_ns]
-    compare "ro_half_period_ns within 0.5 % of half the bench's period" \
-        [near $attribute [expr {0.5 / $frequency}] 0.005] \
-        "Liberty $attribute ns, bench [shown [expr {0.5 / $frequency}]] ns from [shown $frequency] GHz"
-
-    # The bench drives 50 fF, which takes f C VDD^2 more than the unloaded ring.
-    set load_power [expr {$frequency * 1e9 * 50e-15 * $vdd * $vdd * 1e12}]
-    set bench_power [expr {[dict get $figures ro_idd_on_ua] * 1e-6 * $vdd * 1e12 - $load_power}]
-    compare "running power with EN high within 15 % of the bench's, less its load" \
-        [expr {$running ne "" && [near $running $bench_power 0.15]}] \
-        "Liberty $running pW, bench less load [shown $bench_power] pW"
-
-    # the generated model's default
-    regexp {`else\n\s*parameter real HALF_PERIOD = ([0-9.]+);} [read_text verilog/grrng_ro_x1.v] -> model
-    compare "the model's typical HALF_PERIOD is the attribute to 1 ps" \
-        [expr {[info exists model] && abs($model - $attribute) <= 0.0005}] \
-        "model [expr {[info exists model] ? $model : "none"}] ns, Liberty $attribute ns"
-}
 
 # runs that must fail
 proc characterise {description output args} {

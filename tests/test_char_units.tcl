@@ -3,9 +3,10 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tests common.tcl]
-foreach part {library logic decks run tables liberty} {
+foreach part {library logic decks tables liberty} {
     source [file join $root char $part.tcl]
 }
+source [file join $root tools ngspice.tcl]
 cd $root
 set cases [file join $root tests cases char]
 set work [file join $root build tests char_units]
@@ -64,7 +65,7 @@ set vdd 1.2
 set ramp 0.1
 set load 0.01
 set window 3.35
-set deck [dict create text "" ramp $ramp vdd $vdd loads [list $load] edges [list \
+set deck [dict create text "" ramp $ramp window $window vdd $vdd loads [list $load] edges [list \
     [dict create edge 1 start 1.0 direction fall kind combinational] \
     [dict create edge 2 start 4.35 direction rise kind combinational]]]
 
@@ -138,12 +139,10 @@ set arc [dict create kind combinational from A to Y sense negative_unate states 
 
 foreach order {{1 2} {2 1}} {
     set measured [dict create]
-    set folders [dict create]
     foreach state $order {
-        dict set measured $state [list [list $deck [expr {$state == 1 ? $first : $second}]]]
-        dict set folders $state [list state$state]
+        dict set measured $state [list [list $deck [expr {$state == 1 ? $first : $second}] state$state]]
     }
-    lassign [outcome {arc_tables $arc $measured $folders {0.06} [list $load]}] caught tables
+    lassign [outcome {arc_tables $arc $measured {0.06} [list $load]}] caught tables
     if {$caught} {
         check "arc tables take the slowest state, states in order $order" 0 $tables
         continue
@@ -158,6 +157,30 @@ foreach order {{1 2} {2 1}} {
     check "arc tables take the slowest state, states in order $order" [expr {![llength $wrong]}] \
         [join $wrong "; "]
 }
+
+# disable tables, both orders
+# One slew of 0.06 ns from an edge at 1 ns, so the input's middle is at 1.05 ns. Both states
+# release the output from high, which fills cell_fall, and the slower one must win.
+proc disable_run {name delay slew i1} {
+    set t10 [expr {(1.05 + $delay) * 1e-9}]
+    set results [dict create d_1_i0 1e-4 d_1_t10 $t10 d_1_t80 [expr {$t10 - $slew * 1e-9}] \
+        d_1_t20 $t10 d_1_i1 $i1]
+    set deck [dict create vdd 1.2 edge 1.0 slews {0.06}]
+    return [list [dict create A [expr {$name eq "slow"}] level 1] $deck $results $name]
+}
+set quick_run [disable_run quick 0.02 0.01 1e-8]
+set slow_run [disable_run slow 0.03 0.015 1e-8]
+foreach order [list [list $quick_run $slow_run] [list $slow_run $quick_run]] {
+    lassign [outcome {disable_tables $order {0.01 0.02}}] caught tables
+    set expected [dict create cell_fall {{0.03 0.03}} fall_transition {{0.015 0.015}}]
+    check "disable tables take the slower state, [lindex $order 0 3] first" \
+        [expr {!$caught && [lsort [dict keys $tables]] eq {cell_fall fall_transition}
+            && [near_rows [dict get $tables cell_fall] [dict get $expected cell_fall]]
+            && [near_rows [dict get $tables fall_transition] [dict get $expected fall_transition]]}] \
+        "got $tables"
+}
+check_fails "an output still driven after the disable fails" "still drives" \
+    {disable_tables [list [disable_run quick 0.02 0.01 2e-6]] {0.01}}
 
 # run results
 

@@ -1,38 +1,28 @@
 #!/usr/bin/env tclsh
-# Tests the ro bench's start-up and stop figures at typ_1p20V_25C against second estimates.
+# Tests the ro bench's figures at typ_1p20V_25C against second estimates, and the Liberty and model
+# figures taken from the bench.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tests common.tcl]
+source [file join $root tools ngspice.tcl]
+source [file join $root tools read.tcl]
+source [file join $root char liberty.tcl]
 set work [file join $root build tests ro_bench]
 set bench [file join $root benches grrng_ro.sp]
 set corner typ_1p20V_25C
 file delete -force $work
 file mkdir $work
 
-# Starts ngspice on each deck side by side, one thread each, and returns {deck log ...}.
-proc run_decks {decks} {
-    global env
-    set env(PDK) ihp-sg13g2
-    set spiceinit [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]
-    set jobs [exec nproc]
-    set results {}
-    set queue $decks
-    while {[llength $queue]} {
-        set batch [lrange $queue 0 [expr {$jobs - 1}]]
-        set queue [lrange $queue $jobs end]
-        set channels {}
-        foreach deck $batch {
-            set folder [file dirname $deck]
-            file copy -force $spiceinit [file join $folder .spiceinit]
-            set command "cd '$folder' && exec ngspice -b '[file tail $deck]' > '[file rootname $deck].log' 2>&1"
-            lappend channels $deck [open "|[list sh -c $command]" r]
-        }
-        foreach {deck channel} $channels {
-            catch {read $channel; close $channel}
-            lappend results $deck [read_text "[file rootname $deck].log"]
-        }
+# Runs decks given as {folder text ...} and returns {folder log ...}. A failed run leaves its log
+# to the checks, since some of the stand-in cells below must fail their measures.
+proc run_logs {jobs} {
+    run_decks $jobs [exec nproc]
+    set logs {}
+    foreach {folder text} $jobs {
+        set log [file join $folder run.log]
+        lappend logs $folder [expr {[file exists $log] ? [read_text $log] : ""}]
     }
-    return $results
+    return $logs
 }
 
 # Returns the value printed as "name = value", or "" when there is none.
@@ -59,16 +49,52 @@ foreach pair [split $listing ","] {
     }
 }
 set missing {}
-foreach key {ro_start_ns ro_stop_ns t_anchor t_first t_last} {
+foreach key {ro_start_ns ro_stop_ns t_anchor t_first t_last ro_freq_ghz ro_idd_on_ua} {
     if {![dict exists $figures $key]} {
         lappend missing $key
     }
 }
-check "ro bench prints start-up, stop and period figures" [expr {![llength $missing]}] "missing: $missing"
+check "ro bench prints start-up, stop, period and supply figures" [expr {![llength $missing]}] "missing: $missing"
 if {[llength $missing]} {
     finish
 }
 set run_folder [file join $sim_out spec ro $corner]
+
+# Liberty and model against the bench
+# The characteriser runs this bench for ro_half_period_ns and measures the unloaded ring's
+# power for its EN-high leakage. The bench drives 50 fF, which takes f C VDD^2 more than that.
+set vdd ""
+foreach entry [read_corners [file join $root signoff grlib.limits.toml]] {
+    if {[dict get $entry name] eq $corner} {
+        set vdd [dict get $entry vdd]
+    }
+}
+set library [liberty_parse [read_text [file join $root liberty grlib_$corner.lib]]]
+set cell_group [lindex [liberty_children $library cell grrng_ro_x1] 0]
+set running ""
+foreach group [liberty_children $cell_group leakage_power] {
+    if {[liberty_attribute $group when] eq "EN"} {
+        set running [liberty_attribute $group value]
+    }
+}
+set frequency [dict get $figures ro_freq_ghz]
+set attribute [liberty_attribute $cell_group ro_half_period_ns]
+set half_period [expr {0.5 / $frequency}]
+check "ro_half_period_ns within 0.5 % of half the bench's period" \
+    [expr {abs($attribute - $half_period) <= 0.005 * $half_period}] \
+    [format "Liberty %s ns, bench %.4f ns from %.4f GHz" $attribute $half_period $frequency]
+puts [format "     Liberty %s ns, bench %.4f ns from %.4f GHz" $attribute $half_period $frequency]
+set load_power [expr {$frequency * 1e9 * 50e-15 * $vdd * $vdd * 1e12}]
+set bench_power [expr {[dict get $figures ro_idd_on_ua] * 1e-6 * $vdd * 1e12 - $load_power}]
+check "running power with EN high within 15 % of the bench's, less its load" \
+    [expr {$running ne "" && abs($running - $bench_power) <= 0.15 * $bench_power}] \
+    [format "Liberty %s pW, bench less load %.4g pW" $running $bench_power]
+puts [format "     Liberty %s pW, bench less load %.4g pW" $running $bench_power]
+set model ""
+regexp {`else\n\s*parameter real HALF_PERIOD = ([0-9.]+);} \
+    [read_text [file join $root verilog grrng_ro_x1.v]] -> model
+check "the model's typical HALF_PERIOD is the attribute to 1 ps" \
+    [expr {$model ne "" && abs($model - $attribute) <= 0.0005}] "model '$model' ns, Liberty $attribute ns"
 
 # Header and cells of the bench's own run
 # The model lines, temperature and supply are taken from the deck that signoff wrote, so the
@@ -91,8 +117,7 @@ check "bench deck has a model header" [regexp -nocase {\.lib\s.*cornerMOSlv\.lib
 # extracted cell slower. Counting one half period too many (1.08 ns) or timing from the wrong
 # EN edge lands outside the band.
 set stage_folder [file join $work stages]
-file mkdir $stage_folder
-write_text [file join $stage_folder stages.sp] [string cat \
+set stage_deck [string cat \
     "* grrng_ro_x1 start-up path, one stage at a time, generated by tests/test_ro_bench.tcl\n" \
     $header "\n" {
 .subckt nand2 A B Y VDD VSS
@@ -168,11 +193,11 @@ print stage_sum_ns
 .endc
 .end
 }]
-set log [dict get [run_decks [list [file join $stage_folder stages.sp]]] [file join $stage_folder stages.sp]]
+set log [dict get [run_logs [list $stage_folder $stage_deck]] $stage_folder]
 set stage_sum [printed $log stage_sum_ns]
 set start [dict get $figures ro_start_ns]
 if {$stage_sum eq "" || $stage_sum <= 0} {
-    check "start-up against stage delays" 0 "no stage sum, see [file join $stage_folder stages.log]"
+    check "start-up against stage delays" 0 "no stage sum, see [file join $stage_folder run.log]"
 } else {
     set ratio [expr {$start / $stage_sum}]
     check "start-up against stage delays" [expr {$ratio > 0.7 && $ratio < 1.4}] \
@@ -187,17 +212,15 @@ if {$stage_sum eq "" || $stage_sum <= 0} {
 # equal the worst of those within two time steps, and lie within 10 % of the worst of all 24.
 set period [expr {([dict get $figures t_last] - [dict get $figures t_first]) / 10.0}]
 set anchor [dict get $figures t_anchor]
-set cells [read_text [file join $run_folder cells.spice]]
+set cells [file join $run_folder cells.spice]
 set decks {}
 for {set k 0} {$k < 24} {incr k} {
-    set folder [file join $work stop $k]
-    file mkdir $folder
     set fall [expr {$anchor + $k * $period / 24.0}]
-    write_text [file join $folder cells.spice] $cells
-    write_text [file join $folder stop.sp] [string map [list @HEADER@ $header @FALL@ $fall @END@ [expr {$fall + 3e-9}]] \
+    lappend decks [file join $work stop $k] [string map [list @HEADER@ $header @CELLS@ $cells \
+        @FALL@ $fall @END@ [expr {$fall + 3e-9}]] \
 {* grrng_ro_x1 stopped at one phase, generated by tests/test_ro_bench.tcl
 @HEADER@
-.include cells.spice
+.include @CELLS@
 xdut EN Y VDD VSS grrng_ro_x1
 vsupply VDD 0 {vdd}
 vground VSS 0 0
@@ -220,20 +243,19 @@ print y_low_share y_end_share y_last_ns
 .endc
 .end
 }]
-    lappend decks [file join $folder stop.sp]
 }
 set stops {}
 set unread {}
-foreach {deck log} [run_decks $decks] {
+foreach {folder log} [run_logs $decks] {
     set low [printed $log y_low_share]
     set end [printed $log y_end_share]
     set last [printed $log y_last_ns]
     if {$low eq "" || $end eq "" || $last eq ""} {
-        lappend unread [file rootname $deck].log
+        lappend unread [file join $folder run.log]
         continue
     }
     if {$end < 0.9} {
-        lappend unread "[file rootname $deck].log (Y ends below 0.9 VDD)"
+        lappend unread "[file join $folder run.log] (Y ends below 0.9 VDD)"
         continue
     }
     lappend stops [expr {$low >= 0.9 || $last < 0 ? 0.0 : $last}]
@@ -276,16 +298,14 @@ rhigh Y VDD 1k
 }
 set decks {}
 foreach {name cell} $stand_ins {
-    set folder [file join $work stand_in $name]
-    file mkdir $folder
-    write_text [file join $folder bench.sp] [string cat "* ro bench on a stand-in cell, generated by tests/test_ro_bench.tcl\n" \
+    lappend decks [file join $work stand_in $name] [string cat \
+        "* ro bench on a stand-in cell, generated by tests/test_ro_bench.tcl\n" \
         $header "\n" $cell "\n" $body "\n.end\n"]
-    lappend decks [file join $folder bench.sp]
 }
-set logs [run_decks $decks]
-set runs_on [printed [dict get $logs [file join $work stand_in runs_on bench.sp]] ro_stop_ns]
+set logs [run_logs $decks]
+set runs_on [printed [dict get $logs [file join $work stand_in runs_on]] ro_stop_ns]
 check "a ring that runs on fails the stop rows" [expr {$runs_on ne "" && $runs_on > 2.5}] "ro_stop_ns = '$runs_on'"
-set stuck_log [dict get $logs [file join $work stand_in stuck_high bench.sp]]
+set stuck_log [dict get $logs [file join $work stand_in stuck_high]]
 set stuck_start [printed $stuck_log ro_start_ns]
 set stuck_stop [printed $stuck_log ro_stop_ns]
 check "a stuck Y gives no start-up figure" [expr {$stuck_start eq ""}] "ro_start_ns = '$stuck_start'"

@@ -1,4 +1,4 @@
-# ngspice runs of the characteriser, many at once, one thread and one folder each.
+# ngspice runs in batch, many at once, one thread and one folder each, and their results.
 
 # Writes each job's deck into its folder with the kit's .spiceinit, then runs ngspice in batch
 # on all of them, at most count at a time. Returns a dict of folder to exit status, 0 on success.
