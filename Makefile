@@ -18,7 +18,7 @@ VERILOG := $(CELLS:%=build/verilog/%.v)
 KITREF_VERILOG := $(KITREF_CELLS:%=build/kitref/verilog/%.v)
 LAYOUT_LIB := $(wildcard layout/lib/*.tcl) layout/build.tcl
 
-.PHONY: all gds lef extract views char verilog kitref figures check signoff test update-views clean
+.PHONY: all gds lef extract views char verilog kitref block figures check signoff test update-views clean
 
 # Keep the raw LEF that Magic writes beside the GDS
 .SECONDARY:
@@ -78,6 +78,20 @@ build/kitref/liberty/done: $(CHAR) char/kitref.tcl $(KITREF_CELLS:%=build/extrac
 build/kitref/verilog/%.v: char/kit/%.v build/kitref/liberty/done
 	tclsh char/verilog.tcl $* $< 'build/kitref/liberty/kitref_%s.lib' signoff/grlib.limits.toml $@
 
+# seal_block through OpenROAD-flow-scripts into build/block, then timed at every corner
+block: build/block/timing/summary.md
+
+build/block/6_final.odb: $(wildcard block/*) $(GDS) $(LEF) lef/grlib_site.lef $(CORNERS:%=liberty/grlib_%.lib)
+	@test -n "$(FLOW_HOME)" || { echo "FLOW_HOME is not set"; exit 1; }
+	rm -rf build/block
+	mkdir -p build/block
+	$(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(ROOT)/block/config.mk \
+		WORK_HOME=$(ROOT)/build/block RESULTS_DIR=$(ROOT)/build/block NUM_CORES=$(JOBS) \
+		> build/block/flow.out 2>&1 || { tail -30 build/block/flow.out; exit 1; }
+
+build/block/timing/summary.md: build/block/6_final.odb block/timing.tcl block/sta_corner.tcl signoff/grlib.limits.toml
+	tclsh block/timing.tcl build/block build/block/timing
+
 # Copy rebuilt views over the committed ones, after a layout or characteriser change
 update-views: lef char verilog
 	cp $(LEF) lef/
@@ -89,7 +103,7 @@ figures: build/kit_ring/report.md
 build/kit_ring/report.md: benches/kit_ring.tcl tools/text.tcl tools/read.tcl tools/ngspice.tcl build/extracted/grrng_ro_x1.spice $(KIT_EXTRACTED) lef/grrng_ro_x1.lef
 	tclsh benches/kit_ring.tcl
 
-check: views extract char verilog kitref
+check: views extract char verilog kitref block
 	$(PYTHON_EXE) tests/test_frame.py
 	tclsh tests/test_lef_post.tcl
 	mkdir -p build/tests
@@ -101,8 +115,9 @@ check: views extract char verilog kitref
 	tclsh tests/test_ro_bench.tcl
 	tclsh tests/test_char_units.tcl
 	tclsh tests/test_char.tcl
+	tclsh tests/test_block.tcl
 
-signoff: views
+signoff: views block
 	signoff run signoff/grlib.toml
 
 # The whole check, stage by stage with times
@@ -112,6 +127,7 @@ test:
 	tools/stage.sh characterisation $(MAKE) char verilog
 	tools/stage.sh kit-calibration $(MAKE) kitref
 	tools/stage.sh kit-calibration-signoff signoff run signoff/kitref.toml
+	tools/stage.sh block $(MAKE) block
 	tools/stage.sh own-tests $(MAKE) check
 	tools/stage.sh figures $(MAKE) figures
 	tools/stage.sh signoff signoff run signoff/grlib.toml

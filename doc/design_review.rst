@@ -97,7 +97,8 @@ Findings R1 to R12
      - ring inverters with 0.28 gates and a two-stage output buffer (two fingers in the last
        stage); 50 fF is the stated load and Y's max_capacitance
      - spec rows ro_y_low and ro_y_high at every corner in ``make test``; max_capacitance with the
-       Liberty (``grlib:liberty``)
+       Liberty (``grlib:liberty``); in the routed block, where Y drives one kit flop, the block's
+       timing step finds no capacitance violation at any corner
 
 Review of the revision after the first build
 --------------------------------------------

@@ -424,6 +424,31 @@ These medians are the figures ``kit_median_error_CORNER_extracted_pct`` of
 ``signoff run signoff/kitref.toml`` in CI's run of the revision that added the characteriser,
 which passed every check of that configuration.
 
+The block
+---------
+
+seal_block places every row cell of the library beside kit cells and is routed by
+OpenROAD-flow-scripts, and signoff's routed check judges its DRC and LVS. Each row segment of
+our cells ends in grtap_dh on both sides. The README gives its ports, constraints and flow.
+
+Our timing step (block/timing.tcl) runs OpenSTA on the routed netlist and SPEF at each corner,
+with the kit's Liberty and ours, and must find:
+
+* a worst setup slack and a worst hold slack of at least 0 ns at every corner, with a 10 ns
+  system clock and 0.1 ns of clock uncertainty,
+* every driver's net annotated from the SPEF,
+* nothing that check_setup reports (unclocked registers, unconstrained endpoints, loops), and
+* no slew, capacitance or fanout violation.
+
+``tests/test_block.tcl`` checks the step's reading of written reports, with slack just below
+and at zero in both setup and hold, garbled and missing lines, an unannotated net and a
+violation. On the routed block, it checks that a missing Liberty or SPEF and a SPEF cut to one
+net fail. A clock uncertainty that leaves the slow corner's setup slack or the fast corner's
+hold slack 2 ps below zero must fail, and one that leaves it 2 ps above zero must pass. As a second run, the step is repeated with the platform's copy of the
+kit's Liberty, which the flow itself reads, and its typical setup and hold slacks must agree
+within 2 ps with the worst slacks in the flow's final report. The test also checks that the
+taps abut the ring on both sides on a double-height row.
+
 Parts not built yet
 -------------------
 

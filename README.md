@@ -21,7 +21,7 @@ Verilog generated from its behaviour and the Liberty, and its rows in the specif
 
 ```
 make          # build the GDS and LEF into build/
-make test     # the whole check: layout, extraction, characterisation, our tests, figures and sign-off
+make test     # the whole check: layout, extraction, characterisation, block, our tests, figures and sign-off
 ```
 
 `make char verilog` characterises the cells (char/char.tcl) into build/liberty/ and generates
@@ -46,7 +46,12 @@ initialize_floorplan ... -site CoreSite -additional_sites GrDoubleSite
 ```
 
 In OpenROAD-flow-scripts this is `ADDITIONAL_SITES = GrDoubleSite`, with our LEF, Liberty and
-GDS in `ADDITIONAL_LEFS`, `ADDITIONAL_LIBS` and `ADDITIONAL_GDS`.
+GDS in `ADDITIONAL_LEFS`, `ADDITIONAL_LIBS` and `ADDITIONAL_GDS`. The ihp-sg13g2 platform builds
+its corner lists from `ADDITIONAL_TYP_LIBS`, `ADDITIONAL_SLOW_LIBS` and `ADDITIONAL_FAST_LIBS`,
+so our Liberty goes into those as well. Set `FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2`, because
+the kit's decap cells break M1.b beside other cells. grtap_dh drives no net, and the floorplan
+step's dead-logic removal drops it unless it is marked with `set_dont_touch` first.
+block/config.mk is a worked example.
 
 For simulation, verilog/grrng_ro_x1.v is a behavioural oscillator. Y is 1 while EN is low and
 toggles every `HALF_PERIOD` ns while EN is high. The half period is the typical corner's from
@@ -57,14 +62,65 @@ the Liberty, and a define selects another corner's (`+define+GRLIB_SLOW_1P08V_12
 grrng_ro_x1 #(.HALF_PERIOD(0.696)) ring (.EN(enable), .Y(random_clock), .VDD(), .VSS());
 ```
 
+## The block
+
+seal_block (block/seal_block.v) is a small entropy block that a payload reads, built from every
+row cell of the library beside the kit's flops. It is also the routed block that signoff's
+`routed` check judges. A register drives the ring's EN from the payload's enable. Two kit flops
+sample the ring's output on the system clock, and each sample is shifted into a 16-bit
+register. ready is asserted once 16 samples have entered since the last read.
+
+| port | direction | function |
+|---|---|---|
+| clock | input | system clock |
+| reset_n | input | asynchronous reset, active low |
+| enable | input | runs the ring while high, through a register |
+| read | input | clears the sample count |
+| random[15:0] | output | the last 16 samples, newest in bit 0 |
+| ready | output | 16 samples have entered since the last read |
+
+The constraints (block/seal_block.sdc) give the system clock a 10 ns period with 0.1 ns of
+uncertainty and put the payload's ports at a fifth of the period. The ring's output is declared
+as a clock of its own, asynchronous to the system clock, so the path into the first sampling
+flop is not timed.
+
+`make block` runs OpenROAD-flow-scripts on the ihp-sg13g2 platform (block/config.mk) into
+build/block/, with the LEF and GDS of our cells as built in build/ and the committed Liberty,
+on a 140 by 140 um die with `OR_SEED = 1`. Nothing that it writes is committed. The flow's own
+placer placed the ring. Global placement put it among the flops, and detailed placement
+legalised it on a GrDoubleSite row at an even row boundary, in MX, so no explicit placement was
+needed. Three small hooks put in the taps. They are marked dont_touch before the floorplan,
+because they have no nets. Before detailed placement the ring is padded by two sites on each
+side, and after it the taps are moved into those sites, one at each end of the ring, and
+check_placement runs again. signoff's routed check reads build/block/6_final.odb and
+build/block/6_final.gds.
+
+Magic's LEF lists GatPoly shapes in EN's pin besides the Metal1 ones. The router reached EN and
+Y through Via1 on Metal1, and the routed DEF has no GatPoly wire.
+
+block/timing.tcl times the routed netlist in OpenSTA at each corner, with the kit's Liberty and
+ours. The flow extracts one typical RC corner (the platform's rules have no other), so every
+corner reads the same SPEF. The step fails on a negative slack, an unannotated net, an
+unclocked or unconstrained path, or a slew, capacitance or fanout violation. The table comes
+from the `make block` stage of CI's run of the revision that added the block.
+
+TIMING_TABLE
+
+The worst setup paths are the reset's recovery checks and the output ports, where the 2 ns of
+port delay dominates. The worst hold path runs between the two sampling flops. signoff's routed
+check times nothing and checks neither antennas nor density. The flow's antenna check found no
+violation, and the block has no metal fill, so density was not checked.
+
 ## Tools
 
 The project needs Magic 8.3, KLayout with its Python module (named by `PYTHON_EXE`), ngspice 45,
-netgen, Icarus Verilog, OpenSTA (`sta`), tclsh, GNU make, patch, the ihp-sg13g2 kit under
+netgen, Icarus Verilog, OpenSTA (`sta`), OpenROAD, Yosys, OpenROAD-flow-scripts (its flow
+folder named by `FLOW_HOME`), GNU time, tclsh, GNU make, patch, the ihp-sg13g2 kit under
 `PDK_ROOT`, and the sign-off command `signoff`. `make test` runs `signoff run
 signoff/grlib.toml`, which judges the kit's DRC and LVS, extraction, LEF, abutment with kit
-cells, originality, logic, Liberty against fresh ngspice runs, the specification's bench rows
-and the committed views, and `signoff run signoff/kitref.toml` for the kit calibration. Only a
+cells, originality, logic, Liberty against fresh ngspice runs, the specification's bench rows,
+the committed views and the routed block, and `signoff run signoff/kitref.toml` for the kit
+calibration. Only a
 run whose last line is SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has every
 failing item on signoff/pending with its reason.
 
