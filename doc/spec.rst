@@ -341,7 +341,7 @@ at typ_1p20V_25C with a second simulation or a hand value. ``tests/test_ro_bench
 the two figures that come from the ro bench, and ``tests/test_char.tcl`` the rest. Each
 tolerance is tight enough to catch a factor of 2, and where rise and fall are compared they
 differ by more than twice the tolerance, so a swapped table shows. The figures below are those
-that the tests printed in the CI run of the budget table (CI and budget).
+that the tests printed in CI's run of the revision that added the characteriser.
 
 .. list-table::
    :header-rows: 1
@@ -484,9 +484,10 @@ CI and budget
 
 The budget is kept in processor minutes, so that it holds on a 2-core machine as well as on an
 8-core one, and CI prints the wall and processor time of each stage of ``make test``. The
-measured column comes from ``.ci/run`` on a clean clone of the revision that added the
-characteriser, on an 8-core machine with an empty HOME, which ended in SIGNOFF OPEN after 204 s
-of wall time. Stages that do not exist yet have no measured figure.
+measured column comes from ``.ci/run`` on a clean clone of the revision that added the block,
+on an 8-core machine with an empty HOME. It took 213 s of wall time, and both signoff runs ended
+in SIGNOFF PASS (lock was not applicable, because the clone had no ../shared beside it).
+Stages that do not exist yet have no measured figure.
 
 .. list-table::
    :header-rows: 1
@@ -502,20 +503,20 @@ of wall time. Stages that do not exist yet have no measured figure.
      - 0.9
    * - kit calibration (``make kitref`` and ``signoff run signoff/kitref.toml``)
      -
-     - 5.6
-   * - block through OpenROAD-flow-scripts
+     - 4.4
+   * - block through OpenROAD-flow-scripts and its timing (``make block``)
      - 8
-     -
+     - 1.8
    * - own tests and figures (frame, LEF post-pass, layout guards, kit ring, ring model, ring
-       bench, characteriser)
+       bench, characteriser, block)
      - 3
-     - 2.6
+     - 2.1
    * - signoff run
      - 15
-     - 1.5
+     - 1.6
    * - total
      - 45
-     - 10.8
+     - 11.0
 
 The kit calibration had no line in the plan. Most of its time goes to the delay tables of the
 three kit cells, which take nearly all of its 222 ngspice runs over the three corners.

@@ -86,25 +86,29 @@ flop is not timed.
 
 `make block` runs OpenROAD-flow-scripts on the ihp-sg13g2 platform (block/config.mk) into
 build/block/, with the LEF and GDS of our cells as built in build/ and the committed Liberty,
-on a 140 by 140 um die with `OR_SEED = 1`. Nothing that it writes is committed. The flow's own
-placer placed the ring. Global placement put it among the flops, and detailed placement
-legalised it on a GrDoubleSite row at an even row boundary, in MX, so no explicit placement was
-needed. Three small hooks put in the taps. They are marked dont_touch before the floorplan,
-because they have no nets. Before detailed placement the ring is padded by two sites on each
-side, and after it the taps are moved into those sites, one at each end of the ring, and
-check_placement runs again. signoff's routed check reads build/block/6_final.odb and
-build/block/6_final.gds.
+on a 140 by 140 um die with `OR_SEED = 1`. Nothing that it writes is committed. signoff's
+routed check reads build/block/6_final.odb and build/block/6_final.gds.
 
-Magic's LEF lists GatPoly shapes in EN's pin besides the Metal1 ones. The router reached EN and
-Y through Via1 on Metal1, and the routed DEF has no GatPoly wire.
+The flow's own placer placed the ring, so no explicit placement was needed. In CI's run of the
+revision that added the block, global placement put it at (45.16, 50.91) um, and detailed
+placement moved it down onto the GrDoubleSite row at y = 45.36 um, an even row boundary, in MX.
+Three small hooks put in the taps. They are marked dont_touch before the floorplan, because
+they have no nets. Before detailed placement the ring is padded by two sites on each side, and
+after it the taps are moved into those sites, one at each end of the ring, and check_placement
+runs again. Magic's LEF lists GatPoly shapes in EN's pin besides the Metal1 ones. In that run
+the router reached EN through Via1 on Metal1, and the routed DEF has no GatPoly wire.
 
 block/timing.tcl times the routed netlist in OpenSTA at each corner, with the kit's Liberty and
 ours. The flow extracts one typical RC corner (the platform's rules have no other), so every
 corner reads the same SPEF. The step fails on a negative slack, an unannotated net, an
 unclocked or unconstrained path, or a slew, capacitance or fanout violation. The table comes
-from the `make block` stage of CI's run of the revision that added the block.
+from the `make block` stage of the same CI run.
 
-TIMING_TABLE
+| corner | worst setup slack (ns) | worst hold slack (ns) |
+|---|---|---|
+| typ_1p20V_25C | 7.321 | 0.095 |
+| slow_1p08V_125C | 7.018 | 0.206 |
+| fast_1p32V_m40C | 7.525 | 0.029 |
 
 The worst setup paths are the reset's recovery checks and the output ports, where the 2 ns of
 port delay dominates. The worst hold path runs between the two sampling flops. signoff's routed
