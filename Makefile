@@ -81,7 +81,10 @@ build/kitref/verilog/%.v: char/kit/%.v build/kitref/liberty/done
 # seal_block through OpenROAD-flow-scripts into build/block, then timed at every corner
 block: build/block/timing/summary.md
 
-build/block/6_final.odb: $(wildcard block/*) $(GDS) $(LEF) lef/grlib_site.lef $(CORNERS:%=liberty/grlib_%.lib)
+BLOCK_FLOW := block/config.mk block/seal_block.v block/seal_block.sdc block/keep_taps.tcl \
+	block/reserve_tap_sites.tcl block/place_taps.tcl
+
+build/block/6_final.odb: $(BLOCK_FLOW) $(GDS) $(LEF) lef/grlib_site.lef $(CORNERS:%=liberty/grlib_%.lib)
 	@test -n "$(FLOW_HOME)" || { echo "FLOW_HOME is not set"; exit 1; }
 	rm -rf build/block
 	mkdir -p build/block

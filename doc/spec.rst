@@ -486,8 +486,8 @@ The budget is kept in processor minutes, so that it holds on a 2-core machine as
 8-core one, and CI prints the wall and processor time of each stage of ``make test``. The
 measured column comes from ``.ci/run`` on a clean clone of the revision that added the block,
 on an 8-core machine with an empty HOME. It took 213 s of wall time, and both signoff runs ended
-in SIGNOFF PASS (lock was not applicable, because the clone had no ../shared beside it).
-Stages that do not exist yet have no measured figure.
+in SIGNOFF PASS. signoff's lock check was not applicable there, because the clone stood outside
+the workspace that holds the locked copy. Stages that do not exist yet have no measured figure.
 
 .. list-table::
    :header-rows: 1

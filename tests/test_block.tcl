@@ -69,14 +69,18 @@ check "routed block meets timing at every corner" [expr {$status == 0 && [dict s
 set metrics [read_text [glob build/block/logs/*/seal_block/base/6_report.json]]
 set platform_liberty [file join $env(FLOW_HOME) platforms ihp-sg13g2 lib sg13g2_stdcell_%s.lib]
 lassign [timing_run [block_copy platform] --kit-liberty $platform_liberty] status output
-set typical [dict get [slacks $output] typ_1p20V_25C]
+set typical {{} {}}
+if {[dict exists [slacks $output] typ_1p20V_25C]} {
+  set typical [dict get [slacks $output] typ_1p20V_25C]
+}
 foreach {kind index} {setup 0 hold 1} {
   if {![regexp "\"finish__timing__${kind}__ws\": (\[-0-9.e\]+)" $metrics -> flow]} {
     check "flow's $kind slack found" 0 "no finish__timing__${kind}__ws"
     continue
   }
   set ours [lindex $typical $index]
-  check "typical $kind slack agrees with the flow's report" [expr {abs($ours - $flow) <= 0.002}] \
+  check "typical $kind slack agrees with the flow's report" \
+    [expr {[string is double -strict $ours] && abs($ours - $flow) <= 0.002}] \
     "ours $ours ns, flow $flow ns"
 }
 
@@ -107,9 +111,13 @@ if {![regexp {set_clock_uncertainty (\S+) clock\n} $sdc -> uncertainty]} {
       "set_clock_uncertainty $uncertainty clock\n$added"] $sdc]
     lassign [timing_run [block_copy $name [list 6_final.sdc $text]]] status output
     set got [expr {$status == 0 ? "pass" : "fail"}]
-    set reported [lindex [dict get [slacks $output] $corner] [expr {$kind eq "hold"}]]
+    set reported ""
+    if {[dict exists [slacks $output] $corner]} {
+      set reported [lindex [dict get [slacks $output] $corner] [expr {$kind eq "hold"}]]
+    }
     check "$kind slack [format %+.3f [expr {-$step}]] ns at $corner: $expect" \
-      [expr {$got eq $expect && abs($reported + $step) < 0.0015}] "$got, reported $reported ns"
+      [expr {$got eq $expect && [string is double -strict $reported] && abs($reported + $step) < 0.0015}] \
+      "$got, reported '$reported' ns"
   }
 }
 
