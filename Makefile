@@ -20,7 +20,7 @@ VERILOG := $(CELLS:%=build/verilog/%.v)
 KITREF_VERILOG := $(KITREF_CELLS:%=build/kitref/verilog/%.v)
 LAYOUT_LIB := $(wildcard layout/lib/*.tcl) layout/build.tcl
 
-.PHONY: all gds lef extract views char verilog kitref block figures check signoff test update-views clean
+.PHONY: all gds lef extract views char verilog kitref block figures check signoff test update-views trim-study clean
 
 # Keep the raw LEF that Magic writes beside the GDS
 .SECONDARY:
@@ -122,10 +122,16 @@ check: views extract char verilog kitref block
 	tclsh tests/test_puf_power.tcl
 	tclsh tests/test_puf_upset.tcl
 	tclsh tests/test_puf_repeat.tcl
+	tclsh tests/test_mlatch.tcl
 	tclsh tests/test_char_units.tcl
 	tclsh tests/test_char.tcl
 	tclsh tests/test_block.tcl
 	tclsh tests/test_block_identity.tcl
+
+# The entropy latch's trim study on its schematic, which writes doc/trim_study.rst. It takes about
+# 40 processor minutes, so CI does not run it.
+trim-study:
+	tclsh study/grrng_trim_study.tcl doc/trim_study.rst build/trim_study --jobs $(JOBS)
 
 signoff: views block
 	signoff run signoff/grlib.toml

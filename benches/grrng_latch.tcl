@@ -1,0 +1,177 @@
+# Shared parts of the grrng_mlatch_x1 benches: the probe copy of the cell, the trim code and the
+# offset bisection on a differential source between the nodes.
+
+set latch_bits 10
+set latch_ports "RESET [join [lmap bit {0 1 2 3 4 5 6 7 8 9} {string cat TRIM\[$bit\]}]] Q VDD VSS"
+set bracket_volts 0.13
+set bisection_steps 16
+
+# The benches reach a and b through a copy of the cell with both as ports. The precharge devices'
+# VDD terminal becomes pre_a and pre_b, so that a source between those two ports holds the
+# nodes apart by a known voltage until release. Returns the copy's text.
+proc latch_probe {netlist} {
+    global latch_ports
+    if {![file readable $netlist]} {
+        error "netlist $netlist is missing or unreadable"
+    }
+    lassign [subckt_body $netlist grrng_mlatch_x1] ports body
+    if {[string toupper [join $ports]] ne [string toupper $latch_ports]} {
+        error "netlist $netlist gives grrng_mlatch_x1 the ports '$ports', not $latch_ports"
+    }
+    set found [dict create a 0 b 0]
+    set nets {}
+    set lines {}
+    foreach line $body {
+        set fields [regexp -all -inline {\S+} $line]
+        if {![llength $fields] || [regexp {^[*.$]} [lindex $fields 0]]} {
+            lappend lines $line
+            continue
+        }
+        set terminals [lrange [lsearch -all -inline -not $fields *=*] 1 end-1]
+        foreach net $terminals {
+            dict set nets [string tolower $net] 1
+        }
+        set model [lindex [lsearch -all -inline -not $fields *=*] end]
+        lassign $terminals drain gate source
+        if {[string equal -nocase $model sg13_lv_pmos] && [string match -nocase release* $gate]} {
+            foreach node {a b} {
+                foreach {here there index} [list $drain $source 3 $source $drain 1] {
+                    if {[string equal -nocase $here $node] && [string equal -nocase $there VDD]} {
+                        lset fields $index pre_$node
+                        dict incr found $node
+                    }
+                }
+            }
+        }
+        lappend lines [join $fields " "]
+    }
+    foreach node {a b} {
+        if {![dict exists $nets $node]} {
+            error "netlist $netlist has no net $node inside grrng_mlatch_x1"
+        }
+        if {[dict get $found $node] != 1} {
+            error "netlist $netlist has [dict get $found $node] precharge devices from VDD to $node, not 1"
+        }
+    }
+    return ".subckt grrng_mlatch_probe $latch_ports a b pre_a pre_b\n[join $lines \n]\n.ends\n"
+}
+
+# The cell's CDL as ngspice reads it, its devices being the kit's subcircuits.
+proc spice_from_cdl {path} {
+    set lines {}
+    foreach line [split [read_text $path] "\n"] {
+        if {[regexp {^[Mm]} $line]} {
+            set line "X$line"
+        }
+        lappend lines $line
+    }
+    return [join $lines "\n"]
+}
+
+# The TRIM levels of a code, bit 0 first, as 0 or 1.
+proc code_bits {code} {
+    global latch_bits
+    if {![string is integer -strict $code] || $code < 0 || $code >= (1 << $latch_bits)} {
+        error "trim code '$code' is not a whole number from 0 to [expr {(1 << $latch_bits) - 1}]"
+    }
+    return [lmap bit [lsearch -all [lrepeat $latch_bits x] x] {expr {($code >> $bit) & 1}}]
+}
+
+# The instance and the sources that every latch deck shares. The differential source sits between
+# pre_a and pre_b, half on each side of VDD.
+proc latch_instance {vdd} {
+    global latch_bits
+    set trims [join [lmap bit [lsearch -all [lrepeat $latch_bits x] x] {string cat trim$bit}] " "]
+    set text "xdut RESET $trims Q VDD VSS a b pre_a pre_b grrng_mlatch_probe\n"
+    append text "vsupply VDD 0 $vdd\nvground VSS 0 0\n"
+    append text "vpre_a pre_a 0 $vdd\nvpre_b pre_b 0 $vdd\n"
+    for {set bit 0} {$bit < $latch_bits} {incr bit} {
+        append text "vtrim$bit trim$bit 0 0\n"
+    }
+    return $text
+}
+
+# Control lines that set the TRIM sources to a code.
+proc code_lines {code vdd} {
+    set lines {}
+    set bit 0
+    foreach level [code_bits $code] {
+        lappend lines "alter vtrim$bit dc = [expr {$level * $vdd}]"
+        incr bit
+    }
+    return [join $lines "\n"]
+}
+
+# Control lines that bisect the offset at the code already set. A release whose a ends above b
+# counts as a high; the offset is the source, a above b, at which the latch turns from low to
+# high. Both ends of the bracket are released first and printed, so that the judge can refuse a
+# bracket that holds no sign change.
+proc bisection_lines {name vdd tran} {
+    global bracket_volts bisection_steps
+    return [string map [list @NAME@ $name @VDD@ $vdd @TRAN@ $tran @BRACKET@ $bracket_volts \
+        @STEPS@ $bisection_steps] {
+set low = -@BRACKET@
+set high = @BRACKET@
+let level_a = @VDD@ + $low / 2
+let level_b = @VDD@ - $low / 2
+alter vpre_a dc = level_a
+alter vpre_b dc = level_b
+tran @TRAN@
+let end_low = v(a)[length(time) - 1] - v(b)[length(time) - 1]
+echo result @NAME@_low_end $&end_low
+let level_a = @VDD@ + $high / 2
+let level_b = @VDD@ - $high / 2
+alter vpre_a dc = level_a
+alter vpre_b dc = level_b
+tran @TRAN@
+let end_high = v(a)[length(time) - 1] - v(b)[length(time) - 1]
+echo result @NAME@_high_end $&end_high
+set step = 0
+while $step lt @STEPS@
+  let middle = ($low + $high) / 2
+  set middle = "$&middle"
+  let level_a = @VDD@ + $middle / 2
+  let level_b = @VDD@ - $middle / 2
+  alter vpre_a dc = level_a
+  alter vpre_b dc = level_b
+  tran @TRAN@
+  let end_middle = v(a)[length(time) - 1] - v(b)[length(time) - 1]
+  if end_middle gt 0
+    set high = "$middle"
+  else
+    set low = "$middle"
+  end
+  let next = $step + 1
+  set step = "$&next"
+end
+let offset_mv = ($low + $high) / 2 * 1000
+echo result @NAME@_offset_mv $&offset_mv
+alter vpre_a dc = @VDD@
+alter vpre_b dc = @VDD@
+}]
+}
+# A bisection's offset in mV. Its bracket must hold a sign change: low at the negative end and
+# high at the positive one.
+proc bisected_offset {results name} {
+    foreach key {low_end high_end offset_mv} {
+        if {![dict exists $results ${name}_$key]} {
+            error "no result ${name}_$key"
+        }
+    }
+    set low [dict get $results ${name}_low_end]
+    set high [dict get $results ${name}_high_end]
+    if {!($low < 0 && $high > 0)} {
+        error [format "%s: the bracket of plus and minus %g mV holds no sign change (a - b ends at %g V and %g V)" \
+            $name [expr {$::bracket_volts * 1000}] $low $high]
+    }
+    return [dict get $results ${name}_offset_mv]
+}
+
+# The value of an environment variable that signoff sets, which must be there.
+proc signoff_env {name} {
+    global env
+    if {![info exists env($name)] || $env($name) eq ""} {
+        error "$name is not set"
+    }
+    return $env($name)
+}

@@ -1,0 +1,114 @@
+* grrng_mlatch_x1 with TRIM[9] missing from its ports, for the probe test
+
+.SUBCKT grrng_mlatch_x1 RESET TRIM[0] TRIM[1] TRIM[2] TRIM[3] TRIM[4] TRIM[5] TRIM[6] TRIM[7] TRIM[8] Q VDD VSS
+*.PININFO RESET:I TRIM[0]:I TRIM[1]:I TRIM[2]:I TRIM[3]:I TRIM[4]:I TRIM[5]:I TRIM[6]:I TRIM[7]:I TRIM[8]:I TRIM[9]:I Q:O VDD:B VSS:B
+
+* release: low while RESET is high, so the precharge devices hold a and b at VDD and the footer is off
+XMN0 release RESET VSS VSS sg13_lv_nmos w=310.00n l=130.00n m=2
+XMP0 release RESET VDD VDD sg13_lv_pmos w=680.00n l=130.00n m=2
+
+* footer, pair and precharge
+XMN1 tail release VSS VSS sg13_lv_nmos w=310.00n l=130.00n m=8
+XMN2 a b tail VSS sg13_lv_nmos w=310.00n l=130.00n m=4
+XMN3 b a tail VSS sg13_lv_nmos w=310.00n l=130.00n m=4
+XMP1 a b VDD VDD sg13_lv_pmos w=680.00n l=130.00n m=2
+XMP2 b a VDD VDD sg13_lv_pmos w=680.00n l=130.00n m=2
+XMP3 a release VDD VDD sg13_lv_pmos w=680.00n l=130.00n m=2
+XMP4 b release VDD VDD sg13_lv_pmos w=680.00n l=130.00n m=2
+* tail precharge, so that every release starts from the same state
+XMP32 tail release VDD VDD sg13_lv_pmos w=680.00n l=130.00n m=1
+
+* Q is a inverted, low while the nodes are precharged; b carries the same inverter unused
+XMN4 Q a VSS VSS sg13_lv_nmos w=310.00n l=130.00n m=1
+XMP5 Q a VDD VDD sg13_lv_pmos w=310.00n l=130.00n m=1
+XMN5 dummy_q b VSS VSS sg13_lv_nmos w=310.00n l=130.00n m=1
+XMP6 dummy_q b VDD VDD sg13_lv_pmos w=310.00n l=130.00n m=1
+
+* coarse trim on a: TRIM[5+k] low joins 2^k load units to a through their switches, whose gates
+* are driven from the buffers below
+XMP7 a trim_c0 coarse_a0 VDD sg13_lv_pmos w=150.00n l=130.00n m=1
+XMP8 a trim_c1 coarse_a1 VDD sg13_lv_pmos w=150.00n l=130.00n m=2
+XMP9 a trim_c2 coarse_a2 VDD sg13_lv_pmos w=150.00n l=130.00n m=4
+XMP10 a trim_c3 coarse_a3 VDD sg13_lv_pmos w=150.00n l=130.00n m=8
+XMP11 a trim_c4 coarse_a4 VDD sg13_lv_pmos w=150.00n l=130.00n m=16
+XMN6 VSS coarse_a0 VSS VSS sg13_lv_nmos w=150.00n l=130.00n m=1
+XMN7 VSS coarse_a1 VSS VSS sg13_lv_nmos w=150.00n l=130.00n m=2
+XMN8 VSS coarse_a2 VSS VSS sg13_lv_nmos w=150.00n l=130.00n m=4
+XMN9 VSS coarse_a3 VSS VSS sg13_lv_nmos w=150.00n l=130.00n m=8
+XMN10 VSS coarse_a4 VSS VSS sg13_lv_nmos w=150.00n l=130.00n m=16
+
+* coarse mirror on b, held at the middle code: all but the largest unit joined
+XMP12 b VSS coarse_b0 VDD sg13_lv_pmos w=150.00n l=130.00n m=1
+XMP13 b VSS coarse_b1 VDD sg13_lv_pmos w=150.00n l=130.00n m=2
+XMP14 b VSS coarse_b2 VDD sg13_lv_pmos w=150.00n l=130.00n m=4
+XMP15 b VSS coarse_b3 VDD sg13_lv_pmos w=150.00n l=130.00n m=8
+XMP16 b VDD coarse_b4 VDD sg13_lv_pmos w=150.00n l=130.00n m=16
+XMN11 VSS coarse_b0 VSS VSS sg13_lv_nmos w=150.00n l=130.00n m=1
+XMN12 VSS coarse_b1 VSS VSS sg13_lv_nmos w=150.00n l=130.00n m=2
+XMN13 VSS coarse_b2 VSS VSS sg13_lv_nmos w=150.00n l=130.00n m=4
+XMN14 VSS coarse_b3 VSS VSS sg13_lv_nmos w=150.00n l=130.00n m=8
+XMN15 VSS coarse_b4 VSS VSS sg13_lv_nmos w=150.00n l=130.00n m=16
+
+* fine trim on a: a coupling capacitor to fine_a, which is held at VSS while RESET is high and
+* then carries the units that TRIM[k] low joins, 2^k of them
+XMN16 fine_a a fine_a VSS sg13_lv_nmos w=310.00n l=170.00n m=3
+XMN17 fine_a RESET VSS VSS sg13_lv_nmos w=150.00n l=130.00n m=1
+XMN18 fine_a trim_n0 fine_a0 VSS sg13_lv_nmos w=150.00n l=130.00n m=1
+XMN19 fine_a trim_n1 fine_a1 VSS sg13_lv_nmos w=150.00n l=130.00n m=2
+XMN20 fine_a trim_n2 fine_a2 VSS sg13_lv_nmos w=150.00n l=130.00n m=4
+XMN21 fine_a trim_n3 fine_a3 VSS sg13_lv_nmos w=150.00n l=130.00n m=8
+XMN22 fine_a trim_n4 fine_a4 VSS sg13_lv_nmos w=150.00n l=130.00n m=16
+XMP17 VDD fine_a0 VDD VDD sg13_lv_pmos w=150.00n l=130.00n m=1
+XMP18 VDD fine_a1 VDD VDD sg13_lv_pmos w=150.00n l=130.00n m=2
+XMP19 VDD fine_a2 VDD VDD sg13_lv_pmos w=150.00n l=130.00n m=4
+XMP20 VDD fine_a3 VDD VDD sg13_lv_pmos w=150.00n l=130.00n m=8
+XMP21 VDD fine_a4 VDD VDD sg13_lv_pmos w=150.00n l=130.00n m=16
+
+* fine mirror on b, all units joined as at the middle code
+XMN23 fine_b b fine_b VSS sg13_lv_nmos w=310.00n l=170.00n m=3
+XMN24 fine_b RESET VSS VSS sg13_lv_nmos w=150.00n l=130.00n m=1
+XMN25 fine_b VDD fine_b0 VSS sg13_lv_nmos w=150.00n l=130.00n m=1
+XMN26 fine_b VDD fine_b1 VSS sg13_lv_nmos w=150.00n l=130.00n m=2
+XMN27 fine_b VDD fine_b2 VSS sg13_lv_nmos w=150.00n l=130.00n m=4
+XMN28 fine_b VDD fine_b3 VSS sg13_lv_nmos w=150.00n l=130.00n m=8
+XMN29 fine_b VDD fine_b4 VSS sg13_lv_nmos w=150.00n l=130.00n m=16
+XMP22 VDD fine_b0 VDD VDD sg13_lv_pmos w=150.00n l=130.00n m=1
+XMP23 VDD fine_b1 VDD VDD sg13_lv_pmos w=150.00n l=130.00n m=2
+XMP24 VDD fine_b2 VDD VDD sg13_lv_pmos w=150.00n l=130.00n m=4
+XMP25 VDD fine_b3 VDD VDD sg13_lv_pmos w=150.00n l=130.00n m=8
+XMP26 VDD fine_b4 VDD VDD sg13_lv_pmos w=150.00n l=130.00n m=16
+
+* fine bit inverters, each sized to its switches
+XMN30 trim_n0 TRIM[0] VSS VSS sg13_lv_nmos w=150.00n l=130.00n m=1
+XMP27 trim_n0 TRIM[0] VDD VDD sg13_lv_pmos w=150.00n l=130.00n m=1
+XMN31 trim_n1 TRIM[1] VSS VSS sg13_lv_nmos w=150.00n l=130.00n m=2
+XMP28 trim_n1 TRIM[1] VDD VDD sg13_lv_pmos w=150.00n l=130.00n m=2
+XMN32 trim_n2 TRIM[2] VSS VSS sg13_lv_nmos w=150.00n l=130.00n m=4
+XMP29 trim_n2 TRIM[2] VDD VDD sg13_lv_pmos w=150.00n l=130.00n m=4
+XMN33 trim_n3 TRIM[3] VSS VSS sg13_lv_nmos w=150.00n l=130.00n m=8
+XMP30 trim_n3 TRIM[3] VDD VDD sg13_lv_pmos w=150.00n l=130.00n m=8
+XMN34 trim_n4 TRIM[4] VSS VSS sg13_lv_nmos w=150.00n l=130.00n m=16
+XMP31 trim_n4 TRIM[4] VDD VDD sg13_lv_pmos w=150.00n l=130.00n m=16
+
+* coarse bit buffers, the second stage sized to its switches
+XMN35 trim_c_n0 TRIM[5] VSS VSS sg13_lv_nmos w=150.00n l=130.00n m=1
+XMP33 trim_c_n0 TRIM[5] VDD VDD sg13_lv_pmos w=150.00n l=130.00n m=1
+XMN36 trim_c0 trim_c_n0 VSS VSS sg13_lv_nmos w=150.00n l=130.00n m=1
+XMP34 trim_c0 trim_c_n0 VDD VDD sg13_lv_pmos w=150.00n l=130.00n m=1
+XMN37 trim_c_n1 TRIM[6] VSS VSS sg13_lv_nmos w=150.00n l=130.00n m=1
+XMP35 trim_c_n1 TRIM[6] VDD VDD sg13_lv_pmos w=150.00n l=130.00n m=1
+XMN38 trim_c1 trim_c_n1 VSS VSS sg13_lv_nmos w=150.00n l=130.00n m=2
+XMP36 trim_c1 trim_c_n1 VDD VDD sg13_lv_pmos w=150.00n l=130.00n m=2
+XMN39 trim_c_n2 TRIM[7] VSS VSS sg13_lv_nmos w=150.00n l=130.00n m=1
+XMP37 trim_c_n2 TRIM[7] VDD VDD sg13_lv_pmos w=150.00n l=130.00n m=1
+XMN40 trim_c2 trim_c_n2 VSS VSS sg13_lv_nmos w=150.00n l=130.00n m=4
+XMP38 trim_c2 trim_c_n2 VDD VDD sg13_lv_pmos w=150.00n l=130.00n m=4
+XMN41 trim_c_n3 TRIM[8] VSS VSS sg13_lv_nmos w=150.00n l=130.00n m=1
+XMP39 trim_c_n3 TRIM[8] VDD VDD sg13_lv_pmos w=150.00n l=130.00n m=1
+XMN42 trim_c3 trim_c_n3 VSS VSS sg13_lv_nmos w=150.00n l=130.00n m=8
+XMP40 trim_c3 trim_c_n3 VDD VDD sg13_lv_pmos w=150.00n l=130.00n m=8
+XMN43 trim_c_n4 TRIM[9] VSS VSS sg13_lv_nmos w=150.00n l=130.00n m=1
+XMP41 trim_c_n4 TRIM[9] VDD VDD sg13_lv_pmos w=150.00n l=130.00n m=1
+XMN44 trim_c4 trim_c_n4 VSS VSS sg13_lv_nmos w=150.00n l=130.00n m=16
+XMP42 trim_c4 trim_c_n4 VDD VDD sg13_lv_pmos w=150.00n l=130.00n m=16
+.ENDS

@@ -1,0 +1,142 @@
+#!/usr/bin/env tclsh
+# Tests the grrng_mlatch_x1 benches: their judges on made-up results, the probe copy, and the
+# noise model against the normal distribution on the schematic.
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tests common.tcl]
+foreach script {grrng_trim grrng_release grrng_share} {
+    source [file join $root benches $script.tcl]
+}
+set cases [file join $root tests cases mlatch]
+set work [file join $root build tests mlatch]
+file delete -force $work
+file mkdir $work
+
+proc fails {script} {
+    return [catch {uplevel 1 $script}]
+}
+
+# trim codes
+check "code 0 is all low" [expr {[code_bits 0] eq [lrepeat 10 0]}] [code_bits 0]
+check "code 1023 is all high" [expr {[code_bits 1023] eq [lrepeat 10 1]}] [code_bits 1023]
+check "code 5 sets bits 0 and 2" [expr {[code_bits 5] eq {1 0 1 0 0 0 0 0 0 0}}] [code_bits 5]
+check "code 1024 fails" [fails {code_bits 1024}]
+check "code -1 fails" [fails {code_bits -1}]
+check "a garbled code fails" [fails {code_bits 5x}]
+
+# bisection judge
+set good [dict create x_low_end -1.19 x_high_end 1.19 x_offset_mv 0.25]
+check "a bracket with a sign change gives its offset" [expr {[bisected_offset $good x] == 0.25}]
+check "a bracket low at both ends fails" [fails {bisected_offset [dict replace $good x_high_end -0.01] x}]
+check "a bracket high at both ends fails" [fails {bisected_offset [dict replace $good x_low_end 0.01] x}]
+check "a bisection with no offset fails" [fails {bisected_offset [dict remove $good x_offset_mv] x}]
+
+# trim figures
+set offsets [dict create 0 -69.2 512 0.3 513 0.36 1023 105.1]
+set figures [trim_figures $offsets]
+check "the step is the rise from 512 to 513" [expr {[dict get $figures mlatch_step_mid_mv] == 0.06}] $figures
+check "a fall from 512 to 513 stays negative" \
+    [expr {[dict get [trim_figures [dict replace $offsets 513 0.2]] mlatch_step_mid_mv] < 0}]
+check "a missing end code fails" [fails {trim_figures [dict remove $offsets 1023]}]
+
+# best code, unequal shares in both orders
+check "the share nearer one half wins, lower code first" [expr {[best_code {504 0.45 505 0.62}] == 504}]
+check "the share nearer one half wins, upper code first" [expr {[best_code {504 0.62 505 0.45}] == 505}]
+check "shares equally near keep the lower code" [expr {[best_code {504 0.75 505 0.25}] == 504}]
+check "no share fails" [fails {best_code {}}]
+check "a garbled share fails" [fails {best_code {504 x 505 0.5}}]
+check "a share just past 1 fails" [fails {best_code {504 1.0001 505 0.5}}]
+
+# share figures
+set results [dict create end_0 1.2 end_1023 -1.2 boundary 505 capacitance_a 2.2e-14 \
+    capacitance_b 2.2e-14 gain 0.8 charge_a 1.1e-17 charge_b 1.1e-17 upper_ones 90 upper_open 0 \
+    lower_ones 130 lower_open 0]
+set figures [share_figures $results 200]
+check "share figures keep the nearer code" \
+    [expr {[dict get $figures mlatch_best_code] == 505 && [dict get $figures mlatch_share] == 0.45}] $figures
+check "one open release fails" [fails {share_figures [dict replace $results lower_open 1] 200}]
+check "a count just past the releases fails" [fails {share_figures [dict replace $results upper_ones 201] 200}]
+check "a zero capacitance fails" [fails {share_figures [dict replace $results capacitance_b 0] 200}]
+check "a gain just under 0.5 fails" [fails {share_figures [dict replace $results gain 0.4999] 200}]
+check "a gain just over 1.1 fails" [fails {share_figures [dict replace $results gain 1.1001] 200}]
+check "a missing count fails" [fails {share_figures [dict remove $results lower_ones] 200}]
+
+# release figures
+set results [dict create balance_low_end -1.2 balance_high_end 1.2 balance_offset_mv 0.27]
+foreach side {plus minus} before {0 1} settle {0 0.38} {
+    dict set results ${side}_first_high 0
+    dict set results ${side}_second_high 0.001
+    dict set results ${side}_before_reset $before
+    dict set results ${side}_settle_ns $settle
+    dict set results ${side}_restored_a 0.999
+    dict set results ${side}_restored_b 0.998
+}
+set figures [release_figures $results]
+check "release figures take the worst side" [expr {[dict get $figures mlatch_settle_ns] == 0.38 \
+    && [dict get $figures mlatch_restored_frac] == 0.998}] $figures
+check "Q high with a above balance fails" [fails {release_figures [dict replace $results plus_before_reset 1]}]
+check "Q low with a below balance fails" [fails {release_figures [dict replace $results minus_before_reset 0]}]
+check "a missing settle time fails" [fails {release_figures [dict remove $results minus_settle_ns]}]
+
+# probe copy
+set schematic [file join $work schematic.spice]
+write_text $schematic [spice_from_cdl [file join $root cells grrng_mlatch_x1.cdl]]
+set probe [latch_probe $schematic]
+check "the probe splits both precharge devices" \
+    [expr {[regexp -line {^XMP3 a release pre_a VDD } $probe] && [regexp -line {^XMP4 b release pre_b VDD } $probe]}]
+check "a netlist with no precharge device fails" [fails {latch_probe [file join $cases no_precharge.spice]}]
+check "a netlist short of a port fails" [fails {latch_probe [file join $cases short_ports.spice]}]
+check "a missing netlist fails" [fails {latch_probe [file join $cases missing.spice]}]
+
+# bench with no inputs
+lassign [run env -u SIGNOFF_HEADER [info nameofexecutable] [file join $root benches grrng_share.tcl]] code output
+check "the share bench fails with no header" [expr {$code != 0}] $output
+
+# noise model against the normal distribution
+# At code 512 with no mismatch, the source holds a one noise sigma below balance, and noise is
+# on. The share of ones must be Phi(1) = 0.8413 within three counting sigmas of 400 releases.
+# A noise twice or half as large gives 0.69 or 0.98.
+set releases 400
+set header [typical_header [file join $work header.spice]]
+set probe_path [file join $work probe.spice]
+write_text $probe_path $probe
+set deck [share_circuit $header $schematic $probe_path 1.2]
+append deck ".control\nset num_threads=1\n[code_lines 512 1.2]\n[capacitance_lines 1.2]\n"
+append deck [gain_lines 1.2 [code_lines 512 1.2]]
+append deck [string map [list @K@ $boltzmann] {
+let sigma = sqrt(@K@ * 298.15 * (1 / $capacitance_a + 1 / $capacitance_b))
+echo result sigma_mv $&sigma
+let imbalance = $plain_offset / 1000 - sigma
+let charge_a = sqrt(@K@ * 298.15 * $capacitance_a) / $gain
+let charge_b = sqrt(@K@ * 298.15 * $capacitance_b) / $gain
+let level_a = 1.2 + imbalance / 2
+let level_b = 1.2 - imbalance / 2
+set level_a = "$&level_a"
+set level_b = "$&level_b"
+alterparam charge_a = $&charge_a
+alterparam charge_b = $&charge_b
+reset
+alter vpre_a dc = $level_a
+alter vpre_b dc = $level_b
+}]
+append deck [code_lines 512 1.2]\n[count_lines noisy $releases 1.2]
+append deck ".endc\n.end\n"
+set folder [file join $work noise]
+set status [dict get [run_decks [list $folder $deck] 1] $folder]
+if {[catch {run_results $folder $status} results]} {
+    check "the noise run ends" 0 $results
+    finish
+}
+set gain [result $results $folder gain]
+lassign $gain_limits least greatest
+check "the injection gain $gain lies within $least to $greatest" [expr {$gain >= $least && $gain <= $greatest}]
+set ones [result $results $folder noisy_ones]
+set open [result $results $folder noisy_open]
+set share [expr {double($ones) / $releases}]
+set expected 0.8413
+set band [expr {3 * sqrt($expected * (1 - $expected) / $releases)}]
+check [format "one sigma (%.3f mV) below balance gives %.4f ones, %.4f within %.4f" \
+    [expr {[result $results $folder sigma_mv] * 1000}] $share $expected $band] \
+    [expr {abs($share - $expected) <= $band && $open == 0}] "$ones of $releases, $open open"
+
+finish
