@@ -129,7 +129,7 @@ check: views extract char verilog kitref block
 	tclsh tests/test_block_identity.tcl
 
 # The entropy latch's trim study on its schematic, which writes doc/trim_study.rst. It takes about
-# 40 processor minutes, so CI does not run it.
+# six processor hours, so CI does not run it.
 trim-study:
 	tclsh study/grrng_trim_study.tcl doc/trim_study.rst build/trim_study --jobs $(JOBS)
 

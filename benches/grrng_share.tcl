@@ -12,9 +12,9 @@ source [file join $root benches grrng_latch.tcl]
 # Each release period precharges for 0.6 ns and resolves for 1.0 ns, and the decision is read
 # 20 ps before RESET rises. The noise charge goes in over 10 ps that start 20 ps after RESET
 # falls through half VDD, when the precharge devices have just turned off. A charge put there
-# moves the offset by less than the charge over the precharged node capacitance, 0.73 to 0.88 of
-# it over the corners, so each run measures that gain with a fixed charge of C times 1 mV and
-# divides its draws by it. The node then holds the voltage sigma of kT/C at release.
+# moves the offset by less than the charge over the precharged node capacitance, so each run
+# measures that gain with a fixed charge of C times 1 mV and divides its draws by it. The node
+# then holds the voltage sigma of kT/C at release.
 set precharge_ns 0.6
 set resolve_ns 1.0
 set edge_ps 20
@@ -55,8 +55,8 @@ proc share_circuit {header netlist probe vdd} {
 }
 
 # Control lines that measure both nodes' capacitance with RESET high at the code already set.
-proc capacitance_lines {vdd} {
-    return [string map [list @VDD@ $vdd] {
+proc capacitance_lines {} {
+    return {
 alter iprobe_a ac = 1
 ac lin 1 100meg 100meg
 let capacitance_a = imag(1 / v(a)) / (2 * pi * 1e8)
@@ -69,7 +69,7 @@ set capacitance_b = "$&capacitance_b"
 alter iprobe_b ac = 0
 echo result capacitance_a $capacitance_a
 echo result capacitance_b $capacitance_b
-}]
+}
 }
 
 # Control lines that release count times and print how many ended with a below b, that is Q high,
@@ -121,13 +121,13 @@ proc gain_lines {vdd code_lines} {
 # The deck of one sample. It searches the code at which the noise-free latch turns from high to
 # low, counts ones with noise there and one code below, and prints both.
 proc share_deck {header netlist probe vdd temp count} {
-    global boltzmann bisection_steps latch_bits
+    global boltzmann latch_bits
     set single [expr {[period_ns] * 1e-9}]
     set text [share_circuit $header $netlist $probe $vdd]
     append text ".control\nset num_threads=1\n"
     append text [string map [list @VDD@ $vdd @SINGLE@ $single @TOP@ [expr {(1 << $latch_bits) - 1}] \
         @BITS@ $latch_bits] {
-* noise-free search: code 0 must end high and the top code low for a boundary to exist
+* noise-free search for the code where the latch turns from high to low
 set low_code = 0
 set high_code = @TOP@
 foreach end 0 @TOP@
@@ -156,11 +156,8 @@ echo result boundary $high_code
     # both codes, noise on, the capacitance taken at the boundary code
     # A reset, which the new noise level needs, takes the sources back to the netlist's levels,
     # so the code is set again after it.
-    append text [string map [list @VDD@ $vdd @BITS@ $latch_bits @TEMP@ $temp @K@ $boltzmann] {
-let code = $high_code
-@SET code@
-}]
-    append text [capacitance_lines $vdd]
+    append text "let code = \$high_code\n@SET code@\n"
+    append text [capacitance_lines]
     append text [gain_lines $vdd "let code = \$high_code\n@SET code@"]
     append text [string map [list @TEMP@ $temp @K@ $boltzmann] {
 let charge_a = sqrt(@K@ * (@TEMP@ + 273.15) * $capacitance_a) / $gain
@@ -174,10 +171,7 @@ let code = $high_code
 @SET code@
 }]
     append text [count_lines upper $count $vdd]
-    append text [string map [list @VDD@ $vdd @BITS@ $latch_bits] {
-let code = $high_code - 1
-@SET code@
-}]
+    append text "let code = \$high_code - 1\n@SET code@\n"
     append text [count_lines lower $count $vdd]
     append text ".endc\n.end\n"
     return [string map [list "@SET code@" [set_code_lines code $vdd] \

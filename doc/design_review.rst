@@ -46,7 +46,7 @@ Findings R1 to R12
      - random, oscillating and unreachable outputs give signoff no edge to time
      - medium
      - for the ring, no EN to Y arc and no function for Y, with the ro bench standing in (R5);
-       the latch and glitch parts come with their cells
+       the latch's start and vectors come with its Liberty, and the glitch part with its cell
      - the ro bench's rows in ``make test``; the Liberty that char/char.tcl writes, with no
        function and no arc on Y, in signoff's liberty check; the latch and detector with their
        cells
@@ -87,8 +87,12 @@ Findings R1 to R12
    * - R10
      - the entropy latch's offset is about twenty times its noise
      - medium to high
-     - target from these numbers, offset and bias per instance reported, trim planned
-     - not built; the entropy latch step (``plan:cell:grrng_mlatch_x1``), see also C3
+     - a ten-bit offset trim in the latch; offset bisected over plus and minus 130 mV; each
+       sample's share of ones at its best code, with noise, held to 0.4 to 0.6
+     - on the schematic: the trim, release and share benches (rows mlatch_offset_low,
+       mlatch_offset_mid, mlatch_offset_high, mlatch_step_mid and mlatch_share, eight samples
+       at tt) and the Entropy latch trim study page; the layout is the next step
+       (``plan:cell:grrng_mlatch_x1``)
    * - R11
      - a near-minimum PUF pair has less critical charge than the kit's latch
      - medium
@@ -136,10 +140,12 @@ Review of the revision after the first build
      - neither switched load nor a footer finger gives a trim step near 0.7 mV (the smallest
        load step gave 4.8 mV)
      - high
-     - switched load for the coarse bits, a capacitive divider or a release-time skew for the
-       fine bits, chosen by a sweep on the extracted layout; the block's loop may dither
-       between two codes; a step that misses is listed with its numbers
-     - not built; the latch study and cell steps (``plan:cell:grrng_mlatch_x1``)
+     - switched load for the five coarse bits and a capacitive divider for the five fine bits,
+       chosen by a sweep of every code at tt, ss and ff on the schematic, where the release
+       skew fell at some codes and corners; the block's loop may dither between two codes; a
+       step that misses is listed with its numbers
+     - the Entropy latch trim study page (``make trim-study``) and the row mlatch_step_mid;
+       the sweep on the extracted layout comes with the layout (``plan:cell:grrng_mlatch_x1``)
    * - R16
      - ``trnoise`` does not repeat under a fixed seed, and a 1 ms power-up ramp with noise
        costs about 5 processor hours
@@ -148,9 +154,10 @@ Review of the revision after the first build
        by a second simulation, 1 ms ramps only in ``make mc``, the budget redone with measured
        times
      - the repeat bench on grpuf_sram_x1 (spec row puf_repeatability, eight samples at tt,
-       1 us ramps); tests/test_puf_repeat.tcl for two runs with one seed; temperature, supply,
-       1 ms ramps and the latch are still to come (``plan:study:puf_repeatability``,
-       ``plan:study:monte_carlo``, ``plan:budget``)
+       1 us ramps); tests/test_puf_repeat.tcl for two runs with one seed; the latch's share
+       bench, one seeded kT/C charge draw a node and release, held to the normal distribution
+       by tests/test_mlatch.tcl; temperature, supply and 1 ms ramps are still to come
+       (``plan:study:puf_repeatability``, ``plan:study:monte_carlo``, ``plan:budget``)
    * - R17
      - the ring's Verilog period has no Liberty source, and a plain Yosys ``read_liberty``
        stops on an output with no function
@@ -198,7 +205,8 @@ description in the specification, and the case has its row on signoff/pending.
        taken from the same estimate accepts that
      - the offset trim comes into the Release 1 latch, and the limit is on each instance's bias
        after trimming, set from the noise
-     - ``plan:cell:grrng_mlatch_x1``
+     - ``grlib:spec:mlatch_share`` (held on the schematic until the layout exists) and
+       ``plan:cell:grrng_mlatch_x1``
    * - C4
      - a deep droop delays the previous cycle's falling edge in the sensing chain past the next
        race, so the latch sees an early edge and ALARM stays low

@@ -532,6 +532,296 @@ The figures in this section come from the spec check of ``signoff run signoff/gr
 CI's run of the revision that added the cell, read from its spec/values.csv and each bench's
 log, and the wiring capacitance from the netlist that the same run extracted.
 
+grrng_mlatch_x1
+---------------
+
+A metastable-latch entropy bit with a ten-bit offset trim, built so far as a schematic. The
+latch is a sense amplifier with no input. While RESET is high, the inverted line release is low,
+so two PMOS devices hold the nodes a and b at VDD, a third holds the pair's common source (tail)
+at VDD, and the footer is off. When RESET falls the footer turns on, the precharge devices turn
+off, and the cross-coupled pair regenerates from the equal state on noise and the trimmed
+mismatch. Q is a inverted, so it is low while the nodes are precharged and rises when a loses.
+Node b carries the same inverter, unused, so that neither node is favoured by its load.
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - port
+     - direction
+     - function
+   * - RESET
+     - input
+     - high precharges both nodes, falling releases the latch
+   * - TRIM[9:0]
+     - input
+     - binary trim code. A higher code moves the offset up, and the middle code 512 leaves a
+       latch with no mismatch within 1 mV of balance.
+   * - Q
+     - output
+     - low while RESET is high; after release, 1 when a has fallen
+   * - VDD, VSS
+     - supply
+     -
+
+.. list-table:: Devices
+   :header-rows: 1
+
+   * - stage
+     - NMOS
+     - PMOS
+   * - release inverter (RESET to release)
+     - 2 x 0.31 / 0.13
+     - 2 x 0.68 / 0.13
+   * - footer
+     - 8 x 0.31 / 0.13
+     -
+   * - pair (a from b, b from a)
+     - 4 x 0.31 / 0.13
+     - 2 x 0.68 / 0.13
+   * - precharge of a and of b
+     -
+     - 2 x 0.68 / 0.13 each
+   * - precharge of tail
+     -
+     - 0.68 / 0.13
+   * - output inverter on a, unused copy on b
+     - 0.31 / 0.13
+     - 0.31 / 0.13
+   * - coarse unit (TRIM[9:5], 2^k units a bit, on a)
+     - load, gate 0.15 / 0.13
+     - switch from a, 0.15 / 0.13
+   * - fine coupling device (on a)
+     - 3 x 0.31 / 0.17, gate on a
+     -
+   * - fine unit (TRIM[4:0], 2^k units a bit, on the island)
+     - switch from the island, 0.15 / 0.13
+     - load, gate 0.15 / 0.13
+   * - island reset
+     - 0.15 / 0.13, gate RESET
+     -
+   * - trim drivers
+     - one inverter a fine bit and two a coarse bit, the last stage 2^k x 0.15 / 0.13
+     - as the NMOS
+
+The trim loads node a. Each coarse bit that is low joins 2^k units to a through their switches,
+and each unit is a gate capacitance. The fine bits use a capacitive divider. The coupling device
+ties a to an island, which RESET holds at VSS during precharge, and each fine bit that is low
+joins 2^k units to the island. The island's load then sets how much of the coupling capacitance
+a sees, so a fine unit moves a's load by a small fraction of its own capacitance. Node b carries
+copies of every coarse and fine unit, held at code 512 (coarse 10000, fine 00000), so that a
+latch with no mismatch balances there at every corner. The switch gates come from drivers
+inside the cell, sized to their switches, so the TRIM pins are plain gate inputs and the weights
+do not depend on the driver outside.
+
+Three parts of this schematic came from the benches. The precharge devices are 2 x 0.68 because
+a single 0.31 device left a at 0.83 V 0.6 ns after RESET rose. The tail has its own precharge
+device because without it the tail started the first release at 1.04 V and later ones at
+0.76 V, which moved one mismatch sample's offset by 0.29 mV between its first and twentieth
+release. The fine drivers are sized to their switches because with minimum inverters the 16
+units of TRIM[4] moved the offset less than the 15 units of TRIM[3:0], so the code fell from
+527 to 528.
+
+Noise model
+~~~~~~~~~~~
+
+PSP gives no transient noise, so the share bench injects it. Each release, each node gets one
+Gaussian draw of its kT/C charge, sqrt(kTC), from a seeded ``trrandom`` source (which repeats
+under a fixed seed, unlike ``trnoise``). The charge goes in over 10 ps that start 20 ps after
+RESET falls through half VDD, when the precharge devices have just turned off. C is the node's
+capacitance with RESET high, from the imaginary part of its admittance at 100 MHz.
+
+A charge put in there moves the latch less than the same charge held on the node at release.
+Each run therefore bisects the offset with and without a fixed charge of C times 1 mV on a and
+divides its draws by the shift in mV, which we call the gain. The gain was 0.813 at tt in the
+noise test below and 0.813 to 0.845 in the share runs. The node then holds a differential noise
+sigma of sqrt(kT (1/Ca + 1/Cb)) at release.
+
+We checked the model once against the normal distribution. At code 512 with no mismatch, the
+differential source holds the nodes one noise sigma (0.596 mV) below balance and noise is on.
+The share of ones must then be Phi(1) = 0.8413, and a noise twice or half as large would give
+0.69 or 0.98. In CI's run of commit c4fa68f, tests/test_mlatch.tcl measured 0.8575 over 400
+releases, within the three counting sigmas of 0.055 that it allows. The same test compares the
+node capacitance by AC with the charge that a slow ramp on the precharge supply draws, and
+checks that releases 0.02 mV either side of a bisected offset end on either side.
+
+Trim
+~~~~
+
+The study page, Entropy latch trim study, holds the sweep. ``make trim-study`` ran on the
+schematic and scripts of commit c4fa68f. It bisected the offset at every code at tt, ss and ff
+and the rival release skew at the fine codes, and it took the node capacitance and 20 mismatch
+samples at code 512. The page was then written again from those runs with ``--read-only``,
+which adds a column.
+
+We chose switched loads for the five coarse bits and the divider for the five fine bits. The
+trim is monotonic over all 1024 codes at all three corners. Its range runs from -64.78 to
+96.95 mV at tt, -54.26 to 79.04 mV at ss and -77.76 to 118.48 mV at ff, so at every corner it
+reaches past four sigmas of the mismatch run (4 x 12.86 = 51.4 mV) on both sides of code 512.
+The rival release skew failed on both counts. At tt its 31 fine steps ranged over only 0.06 mV
+and 16 of them fell, and at ss the fine field ran backwards by 2.0 mV.
+
+The steps are not even. Over all codes and corners a step within a fine field is 0.028 to
+0.76 mV, the largest at the top of the range, where node a carries the least load. Where the
+fine bits roll over into the next coarse code, the fine field covers a little less than one
+coarse step, which leaves a larger step there. At code 512 that step is 0.53 mV at tt, 0.87 mV
+at ss and 0.23 mV at ff, and it grows towards the top of the range. Within four sigmas of code
+512 the greatest step is 0.786 mV at tt (code 800), 1.273 mV at ss (code 864) and 0.587 mV at
+ff (code 767), so the first two exceed the specification's 0.7 mV. An instance whose offset
+falls in such a step can miss the bias window, and the miss is on signoff/pending. A larger
+fine field would close these steps at tt and ss but turn the trim back at ff, where the divider
+moves the offset most against the coarse units. That is why we sized it short of one coarse
+step.
+
+Half the noise sigma is 0.298 mV at tt, 0.345 mV at ss and 0.263 mV at ff, and 902, 987 and
+780 of the 1023 steps are no larger. We did not sweep a nine-bit trim. With four fine bits the
+fine step would double, and with four coarse bits the range would halve.
+
+Rows
+~~~~
+
+The rows hold at every corner, except the share of ones, which holds at typ_1p20V_25C on eight
+mismatch samples. Until the layout exists, signoff holds the schematic to each row, and each row
+is on signoff/pending.
+
+.. list-table:: Entropy latch rows
+   :header-rows: 1
+
+   * - row
+     - figure
+     - min
+     - max
+   * - mlatch_q_reset
+     - highest Q while RESET is high, before the first release and from 0.4 ns after RESET
+       rises again, both outcomes (of VDD)
+     -
+     - 0.1
+   * - mlatch_restored
+     - lower of a and b 0.59 ns after RESET rises, both outcomes (of VDD)
+     - 0.98
+     -
+   * - mlatch_settle
+     - RESET falling through half VDD to Q within 10 % of VDD of its final level for good, the
+       nodes 1 mV from balance either way (ns)
+     -
+     - 1
+   * - mlatch_offset_mid
+     - offset at code 512 (mV)
+     - -2
+     - 2
+   * - mlatch_offset_low
+     - offset at code 0 (mV)
+     -
+     - -50
+   * - mlatch_offset_high
+     - offset at code 1023 (mV)
+     - 50
+     -
+   * - mlatch_step_mid
+     - rise in offset from code 512 to 513 (mV)
+     -
+     - 0.7
+   * - mlatch_share
+     - share of ones at the sample's best code, with noise, over 200 releases
+     - 0.4
+     - 0.6
+
+The end-code limits are four offset sigmas of the mismatch run, rounded up. The step limit is
+the specification's 0.7 mV. The share bench finds each sample's code by a noise-free search for
+the code at which the latch turns from 0 to 1, counts ones over 200 noisy releases there and one
+code below, and keeps the share nearer one half. Each release precharges for 0.6 ns and resolves
+for 1.0 ns, and a release whose nodes are less than a tenth of VDD apart when it is read fails
+the run.
+
+.. list-table:: Entropy latch figures on the schematic
+   :header-rows: 1
+
+   * - row
+     - typ_1p20V_25C
+     - slow_1p08V_125C
+     - fast_1p32V_m40C
+   * - mlatch_q_reset
+     - 0
+     - 0.0003
+     - 0
+   * - mlatch_restored
+     - 0.9993
+     - 0.9989
+     - 0.9993
+   * - mlatch_settle (ns)
+     - 0.3912
+     - 0.6715
+     - 0.2446
+   * - mlatch_offset_mid (mV)
+     - 0.609
+     - 0.466
+     - 0.831
+   * - mlatch_offset_low (mV)
+     - -64.776
+     - -54.263
+     - -77.757
+   * - mlatch_offset_high (mV)
+     - 96.954
+     - 79.038
+     - 118.485
+   * - mlatch_step_mid (mV)
+     - 0.0476
+     - 0.0357
+     - 0.0635
+
+.. list-table:: Share of ones at typ_1p20V_25C
+   :header-rows: 1
+
+   * - sample
+     - best code
+     - share at the best code
+     - share at the other code
+     - gain
+   * - 1
+     - 469
+     - 0.540
+     - 0.430
+     - 0.825
+   * - 2
+     - 504
+     - 0.480
+     - 0.415
+     - 0.837
+   * - 3
+     - 671
+     - 0.560
+     - 0.285
+     - 0.821
+   * - 4
+     - 471
+     - 0.445
+     - 0.395
+     - 0.841
+   * - 5
+     - 439
+     - 0.480
+     - 0.405
+     - 0.829
+   * - 6
+     - 520
+     - 0.565
+     - 0.430
+     - 0.821
+   * - 7
+     - 285
+     - 0.470
+     - 0.705
+     - 0.845
+   * - 8
+     - 577
+     - 0.510
+     - 0.435
+     - 0.813
+
+Every sample's share at its best code lies within 0.4 to 0.6. Eight samples is a small draw,
+and none of them fell in one of the larger steps above. The figures in this section come from
+the spec check of ``signoff run signoff/grlib.toml`` in CI's run of commit c4fa68f on a clean
+clone, read from its spec/values.csv and each share run's log.
+
 Liberty and Verilog
 -------------------
 
@@ -817,7 +1107,8 @@ from 1 us to 1 ms, and at most 10 % of its bits may differ from its own response
 **grrng_mlatch_x1.** The Release 1 latch carries the offset trim. The limit is on each
 instance's bias after trimming: its share of ones lies between 0.4 and 0.6, which needs a
 residual offset within 0.25 noise sigma (about 0.36 mV against 1.4 mV of noise), so the trim
-step is at most 0.7 mV.
+step is at most 0.7 mV. The schematic, its trim study and its rows are built (see the
+grrng_mlatch_x1 section above); the layout, views and the sweep on the extracted layout are not.
 
 **grtmp_shield_x1.** CHK is a toggling stimulus, not an enable. The mesh is driven to each
 level in turn and checked at both, and ALARM rises when CHK has not toggled within 1 ms. The

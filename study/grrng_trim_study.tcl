@@ -137,18 +137,36 @@ proc table {header rows} {
 
 proc main {argv} {
     global root samples codes_per_run boltzmann
-    if {[llength $argv] != 2 && [llength $argv] != 4} {
-        error "usage: tclsh study/grrng_trim_study.tcl OUTPUT_RST WORK_FOLDER ?--jobs N?"
+    set usage "usage: tclsh study/grrng_trim_study.tcl OUTPUT_RST WORK_FOLDER ?--jobs N? ?--read-only?"
+    if {[llength $argv] < 2} {
+        error $usage
     }
-    lassign $argv output work option jobs
-    if {$option eq ""} {
-        set jobs 1
-    } elseif {$option ne "--jobs" || ![string is integer -strict $jobs] || $jobs < 1} {
-        error "--jobs takes a whole number of at least 1"
+    lassign $argv output work
+    set jobs 1
+    set read_only 0
+    set options [lrange $argv 2 end]
+    while {[llength $options]} {
+        set options [lassign $options option]
+        if {$option eq "--read-only"} {
+            set read_only 1
+        } elseif {$option eq "--jobs"} {
+            set options [lassign $options jobs]
+            if {![string is integer -strict $jobs] || $jobs < 1} {
+                error "--jobs takes a whole number of at least 1"
+            }
+        } else {
+            error $usage
+        }
     }
+
+    # A read-only pass writes the page again from the runs already in the work folder.
     set work [file normalize $work]
-    file delete -force $work
-    file mkdir $work
+    if {!$read_only} {
+        file delete -force $work
+        file mkdir $work
+    } elseif {![file isdirectory $work]} {
+        error "no work folder $work to read"
+    }
     set corners [read_corners [file join $root signoff grlib.limits.toml]]
 
     # netlists and probes
@@ -189,7 +207,14 @@ proc main {argv} {
         lappend decks $folder [trim_deck $header $netlist(design) $probe(design) [dict get $typical vdd] {512}]
         lappend plan [list sample $seed design $folder {512}]
     }
-    set status [run_decks $decks $jobs]
+    if {$read_only} {
+        set status [dict create]
+        foreach {folder deck} $decks {
+            dict set status $folder 0
+        }
+    } else {
+        set status [run_decks $decks $jobs]
+    }
 
     # results
     set offsets [dict create]
@@ -220,6 +245,7 @@ proc main {argv} {
 proc study_page {corners offsets capacitance sample_offsets} {
     global samples boltzmann
     set names [lmap corner $corners {dict get $corner name}]
+    lassign [mean_sigma $sample_offsets] mean sigma
     set text "Entropy latch trim study\n========================\n\n"
     append text "This page is written by ``study/grrng_trim_study.tcl`` (``make trim-study``) from the\n"
     append text "schematic in ``cells/grrng_mlatch_x1.cdl`` and the rival netlist in\n"
@@ -247,17 +273,26 @@ proc study_page {corners offsets capacitance sample_offsets} {
     append text "Offset of the chosen design\n---------------------------\n\n"
     append text "Every code from 0 to 1023 at each corner. A step is the rise in offset from one code to\n"
     append text "the next, and a trim is monotonic when no step falls.\n\n"
+    append text "The last column takes only the codes whose offset lies within four sigmas of the\n"
+    append text "mismatch run below (4 x [format %.2f $sigma] mV) of the offset at code 512, where\n"
+    append text "instances balance.\n\n"
     set rows {}
     foreach name $names {
         set design [dict get $offsets $name design]
         lassign [adjacent_steps $design] least greatest falling
-        lappend rows [list $name [format %.2f [dict get $design 0]] [format %.3f [dict get $design 512]] \
+        set middle [dict get $design 512]
+        set near [dict filter $design script {code value} {
+            expr {abs($value - $middle) <= 4 * $sigma}
+        }]
+        lassign [adjacent_steps $near] - near_greatest
+        lappend rows [list $name [format %.2f [dict get $design 0]] [format %.3f $middle] \
             [format %.2f [dict get $design 1023]] \
-            [format %.4f [expr {[dict get $design 513] - [dict get $design 512]}]] \
-            [format "%.4f (code %d)" {*}$least] [format "%.4f (code %d)" {*}$greatest] $falling]
+            [format %.4f [expr {[dict get $design 513] - $middle}]] \
+            [format "%.4f (code %d)" {*}$least] [format "%.4f (code %d)" {*}$greatest] $falling \
+            [format "%.4f (code %d)" {*}$near_greatest]]
     }
     append text [table {corner "code 0 (mV)" "code 512 (mV)" "code 1023 (mV)" "step 512 to 513 (mV)" \
-        "least step (mV)" "greatest step (mV)" "falling steps"} $rows]
+        "least step (mV)" "greatest step (mV)" "falling steps" "greatest step within four sigmas (mV)"} $rows]
 
     append text "Coarse codes, with the fine bits at 0.\n\n"
     set rows {}
@@ -301,11 +336,10 @@ proc study_page {corners offsets capacitance sample_offsets} {
     append text [table {mechanism corner "least step (mV)" "greatest step (mV)" "range (mV)" "falling steps"} $rows]
 
     # mismatch
-    lassign [mean_sigma $sample_offsets] mean sigma
     set sorted [lsort -real $sample_offsets]
     append text "Mismatch run\n------------\n\n"
     append text "Offset at code 512 of $samples mismatch samples at [lindex $names 0] (seeds 1 to $samples).\n\n"
-    append text [table {mean (mV) "sigma (mV)" "least (mV)" "greatest (mV)"} \
+    append text [table {"mean (mV)" "sigma (mV)" "least (mV)" "greatest (mV)"} \
         [list [list [format %.2f $mean] [format %.2f $sigma] [format %.2f [lindex $sorted 0]] \
         [format %.2f [lindex $sorted end]]]]]
     set rows {}

@@ -92,16 +92,61 @@ check "a missing netlist fails" [fails {latch_probe [file join $cases missing.sp
 lassign [run env -u SIGNOFF_HEADER [info nameofexecutable] [file join $root benches grrng_share.tcl]] code output
 check "the share bench fails with no header" [expr {$code != 0}] $output
 
+# node capacitance and offset, each against a second simulation
+# With RESET high, a ramp of 0.1 V in 10 ns on pre_a draws the node's charge through the
+# precharge devices, and its current over the slope must give the AC capacitance within 10 %. Two
+# releases 0.02 mV either side of the bisected offset must end on either side.
+set header [typical_header [file join $work header.spice]]
+set probe_path [file join $work probe.spice]
+write_text $probe_path $probe
+set deck [share_circuit $header $schematic $probe_path 1.2]
+append deck ".control\nset num_threads=1\n[code_lines 512 1.2]\n[capacitance_lines]\n"
+append deck [bisection_lines plain 1.2 "5p [period_ns]n"]
+append deck {set plain = "$&offset_mv"
+foreach side 1 -1
+  let imbalance = ($plain + $side * 0.02) / 1000
+  let level_a = 1.2 + imbalance / 2
+  let level_b = 1.2 - imbalance / 2
+  alter vpre_a dc = level_a
+  alter vpre_b dc = level_b
+  tran 5p 1.6n
+  let end_side = v(a)[length(time) - 1] - v(b)[length(time) - 1]
+  echo result side_$side $&end_side
+end
+.endc
+.end
+}
+set ramp_deck "* node capacitance by a ramp on pre_a\n.include $header\n.include $schematic\n.include $probe_path\n"
+append ramp_deck [string map {"vpre_a pre_a 0 1.2" "vpre_a pre_a ramp_a 1.2\nvramp ramp_a 0 pwl(0 0 1n 0 11n -0.1)"} \
+    [latch_instance 1.2]]
+append ramp_deck "vreset RESET 0 1.2\n.control\nset num_threads=1\n[code_lines 512 1.2]\ntran 10p 11n\n"
+append ramp_deck "meas tran ramp_current avg i(vpre_a) from=5n to=10n\n"
+append ramp_deck "let ramp_capacitance = abs(ramp_current) / 1e7\necho result ramp_capacitance \$&ramp_capacitance\n.endc\n.end\n"
+set folders [list [file join $work second] [file join $work ramp]]
+set status [run_decks [list [lindex $folders 0] $deck [lindex $folders 1] $ramp_deck] 2]
+if {[catch {
+    set results [run_results [lindex $folders 0] [dict get $status [lindex $folders 0]]]
+    set ramp_results [run_results [lindex $folders 1] [dict get $status [lindex $folders 1]]]
+} message]} {
+    check "the second-simulation runs end" 0 $message
+} else {
+    set folder [lindex $folders 0]
+    set ac [result $results $folder capacitance_a]
+    set ramp [result $ramp_results [lindex $folders 1] ramp_capacitance]
+    check [format "node a: %.2f fF by AC, %.2f fF by the ramp, within 10 %%" [expr {$ac * 1e15}] \
+        [expr {$ramp * 1e15}]] [expr {abs($ramp / $ac - 1) <= 0.1}]
+    check "releases 0.02 mV either side of the offset end either side" \
+        [expr {[result $results $folder side_1] > 0 && [result $results $folder side_-1] < 0}] \
+        "[result $results $folder side_1] V and [result $results $folder side_-1] V"
+}
+
 # noise model against the normal distribution
 # At code 512 with no mismatch, the source holds a one noise sigma below balance, and noise is
 # on. The share of ones must be Phi(1) = 0.8413 within three counting sigmas of 400 releases.
 # A noise twice or half as large gives 0.69 or 0.98.
 set releases 400
-set header [typical_header [file join $work header.spice]]
-set probe_path [file join $work probe.spice]
-write_text $probe_path $probe
 set deck [share_circuit $header $schematic $probe_path 1.2]
-append deck ".control\nset num_threads=1\n[code_lines 512 1.2]\n[capacitance_lines 1.2]\n"
+append deck ".control\nset num_threads=1\n[code_lines 512 1.2]\n[capacitance_lines]\n"
 append deck [gain_lines 1.2 [code_lines 512 1.2]]
 append deck [string map [list @K@ $boltzmann] {
 let sigma = sqrt(@K@ * 298.15 * (1 / $capacitance_a + 1 / $capacitance_b))

@@ -17,6 +17,7 @@ Verilog generated from its behaviour and the Liberty, and its rows in the specif
 | grtap_dh | double-height tap: ptap at both VSS rails, ntap under VDD | VDD, VSS | 0.96 x 7.56 |
 | grrng_ro_x1 | enabled five-stage ring oscillator with a buffered output, Y toggling while EN is high and high while EN is low | EN, Y, VDD, VSS | 8.64 x 7.56 |
 | grpuf_sram_x1 | power-up PUF bit: a cross-coupled pair with no reset and no write, read onto the three-state Z while RE is high | RE, Z, VDD, VSS | 8.64 x 7.56 |
+| grrng_mlatch_x1 | metastable-latch entropy bit with a ten-bit offset trim, Q low while RESET is high; schematic only, with no layout, LEF, Liberty or Verilog yet | RESET, TRIM[9:0], Q, VDD, VSS | not drawn |
 
 ## Use
 
@@ -30,6 +31,8 @@ their Verilog into build/verilog/, and `make kitref` runs the same characteriser
 cells, which `signoff run signoff/kitref.toml` then holds to the kit's own Liberty. `make test`
 prints the wall and processor time of each stage. After a layout or characteriser change,
 `make update-views` copies the rebuilt LEF, Liberty and Verilog over the committed files.
+`make trim-study` runs the entropy latch's trim study on its schematic and rewrites
+doc/trim_study.rst. It takes about six processor hours, so CI does not run it.
 
 ## Using the cells in a flow
 
