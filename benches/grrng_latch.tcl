@@ -8,7 +8,8 @@ set bisection_steps 16
 
 # The benches reach a and b through a copy of the cell with both as ports. The precharge devices'
 # VDD terminal becomes pre_a and pre_b, so that a source between those two ports holds the
-# nodes apart by a known voltage until release. Returns the copy's text.
+# nodes apart by a known voltage until release. A device drawn as fingers may come out of
+# extraction as several, and each is split. Returns the copy's text.
 proc latch_probe {netlist} {
     global latch_ports
     if {![file readable $netlist]} {
@@ -49,8 +50,8 @@ proc latch_probe {netlist} {
         if {![dict exists $nets $node]} {
             error "netlist $netlist has no net $node inside grrng_mlatch_x1"
         }
-        if {[dict get $found $node] != 1} {
-            error "netlist $netlist has [dict get $found $node] precharge devices from VDD to $node, not 1"
+        if {[dict get $found $node] < 1} {
+            error "netlist $netlist has no precharge device from VDD to $node"
         }
     }
     return ".subckt grrng_mlatch_probe $latch_ports a b pre_a pre_b\n[join $lines \n]\n.ends\n"
@@ -102,54 +103,47 @@ proc code_lines {code vdd} {
     return [join $lines "\n"]
 }
 
+# Control lines that hold the nodes apart by the value of an expression in volts, a above b.
+proc source_lines {vdd value} {
+    return [join [list "let level_a = $vdd + $value / 2" "let level_b = $vdd - $value / 2" \
+        "alter vpre_a dc = level_a" "alter vpre_b dc = level_b"] "\n"]
+}
+
+# Control lines that release once and keep a - b at the end in a vector.
+proc release_lines {tran vector} {
+    return "tran $tran\nlet $vector = v(a)\[length(time) - 1\] - v(b)\[length(time) - 1\]"
+}
+
 # Control lines that bisect the offset at the code already set. A release whose a ends above b
 # counts as a high; the offset is the source, a above b, at which the latch turns from low to
 # high. Both ends of the bracket are released first and printed, so that the judge can refuse a
 # bracket that holds no sign change.
 proc bisection_lines {name vdd tran} {
     global bracket_volts bisection_steps
-    return [string map [list @NAME@ $name @VDD@ $vdd @TRAN@ $tran @BRACKET@ $bracket_volts \
-        @STEPS@ $bisection_steps] {
-set low = -@BRACKET@
-set high = @BRACKET@
-let level_a = @VDD@ + $low / 2
-let level_b = @VDD@ - $low / 2
-alter vpre_a dc = level_a
-alter vpre_b dc = level_b
-tran @TRAN@
-let end_low = v(a)[length(time) - 1] - v(b)[length(time) - 1]
-echo result @NAME@_low_end $&end_low
-let level_a = @VDD@ + $high / 2
-let level_b = @VDD@ - $high / 2
-alter vpre_a dc = level_a
-alter vpre_b dc = level_b
-tran @TRAN@
-let end_high = v(a)[length(time) - 1] - v(b)[length(time) - 1]
-echo result @NAME@_high_end $&end_high
-set step = 0
-while $step lt @STEPS@
-  let middle = ($low + $high) / 2
-  set middle = "$&middle"
-  let level_a = @VDD@ + $middle / 2
-  let level_b = @VDD@ - $middle / 2
-  alter vpre_a dc = level_a
-  alter vpre_b dc = level_b
-  tran @TRAN@
-  let end_middle = v(a)[length(time) - 1] - v(b)[length(time) - 1]
-  if end_middle gt 0
-    set high = "$middle"
-  else
-    set low = "$middle"
-  end
-  let next = $step + 1
-  set step = "$&next"
+    set text "set low = -$bracket_volts\nset high = $bracket_volts\n"
+    foreach end {low high} {
+        append text [source_lines $vdd \$$end] "\n" [release_lines $tran end_$end] "\n"
+        append text "echo result ${name}_${end}_end \$&end_$end\n"
+    }
+    append text "set step = 0\nwhile \$step lt $bisection_steps\n"
+    append text "let middle = (\$low + \$high) / 2\nset middle = \"\$&middle\"\n"
+    append text [source_lines $vdd \$middle] "\n" [release_lines $tran end_middle] "\n"
+    append text [string map [list @NAME@ $name @VDD@ $vdd] {if end_middle gt 0
+  set high = "$middle"
+else
+  set low = "$middle"
+end
+let next = $step + 1
+set step = "$&next"
 end
 let offset_mv = ($low + $high) / 2 * 1000
 echo result @NAME@_offset_mv $&offset_mv
 alter vpre_a dc = @VDD@
 alter vpre_b dc = @VDD@
 }]
+    return $text
 }
+
 # A bisection's offset in mV. Its bracket must hold a sign change: low at the negative end and
 # high at the positive one.
 proc bisected_offset {results name} {

@@ -24,13 +24,11 @@ proc release_deck {header netlist probe vdd} {
     append text [bisection_lines balance $vdd "5p 1.2n"]
     append text "set balance = \"\$&offset_mv\"\n"
     foreach side {plus minus} sign {1 -1} {
-        append text [string map [list @VDD@ $vdd @MV@ [expr {$sign * $imbalance_mv}] @SIDE@ $side] {
+        append text [string map [list @VDD@ $vdd @MV@ [expr {$sign * $imbalance_mv}] @SIDE@ $side \
+            @SOURCES@ [source_lines $vdd imbalance]] {
 * nodes @MV@ mV from balance
 let imbalance = ($balance + @MV@) / 1000
-let level_a = @VDD@ + imbalance / 2
-let level_b = @VDD@ - imbalance / 2
-alter vpre_a dc = level_a
-alter vpre_b dc = level_b
+@SOURCES@
 tran 5p 3.2n
 let fraction = v(Q) / @VDD@
 meas tran first_high max fraction from=0.1n to=0.6n

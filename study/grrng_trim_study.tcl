@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
 # Trim study of grrng_mlatch_x1 on its schematic: the offset at every code at each corner, the
 # rival fine mechanism, the node capacitance and noise, and a mismatch run at the middle code.
-# It writes the study page that doc/trim_study.rst is copied from.
+# It writes the study page, which make trim-study puts at doc/trim_study.rst.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tools text.tcl]
@@ -9,6 +9,7 @@ source [file join $root tools read.tcl]
 source [file join $root tools ngspice.tcl]
 source [file join $root benches grrng_latch.tcl]
 source [file join $root benches grrng_trim.tcl]
+source [file join $root benches grrng_share.tcl]
 
 set boltzmann 1.380649e-23
 set samples 20
@@ -36,15 +37,7 @@ proc capacitance_deck {header netlist probe vdd} {
     append text ".include $header\n.include $netlist\n.include $probe\n\n"
     append text [latch_instance $vdd]
     append text "vreset RESET 0 $vdd\niprobe_a 0 a dc 0 ac 0\niprobe_b 0 b dc 0 ac 0\n\n"
-    append text ".control\nset num_threads=1\n[code_lines 512 $vdd]\n"
-    foreach node {a b} {
-        set other [expr {$node eq "a" ? "b" : "a"}]
-        append text "alter iprobe_$node ac = 1\nalter iprobe_$other ac = 0\n"
-        append text "ac lin 1 100meg 100meg\n"
-        append text "let capacitance_$node = imag(1 / v($node)) / (2 * pi * 1e8)\n"
-        append text "echo result capacitance_$node \$&capacitance_$node\n"
-    }
-    append text ".endc\n.end\n"
+    append text ".control\nset num_threads=1\n[code_lines 512 $vdd]\n[capacitance_lines].endc\n.end\n"
     return $text
 }
 
@@ -65,27 +58,7 @@ proc range_list {from to} {
 }
 
 # Steps between successive codes of a dict of code to offset: the least and greatest with the
-# codes above them, and the number that do not rise.
-proc step_summary {offsets codes} {
-    set least ""
-    set greatest ""
-    set falling 0
-    foreach code [lrange $codes 1 end] previous [lrange $codes 0 end-1] {
-        set step [expr {[dict get $offsets $code] - [dict get $offsets $previous]}]
-        if {$step <= 0} {
-            incr falling
-        }
-        if {$least eq "" || $step < [lindex $least 0]} {
-            set least [list $step $code]
-        }
-        if {$greatest eq "" || $step > [lindex $greatest 0]} {
-            set greatest [list $step $code]
-        }
-    }
-    return [list $least $greatest $falling]
-}
-
-# The step summary over the pairs of successive codes that the study bisected.
+# codes above them, and the number that do not rise. Codes with a gap between them are skipped.
 proc adjacent_steps {offsets} {
     set least ""
     set greatest ""
@@ -328,7 +301,8 @@ proc study_page {corners offsets capacitance sample_offsets} {
     foreach design {design skew} label {divider skew} {
         foreach name $names {
             set values [dict get $offsets $name $design]
-            lassign [step_summary $values [range_list 512 543]] least greatest falling
+            set field [dict filter $values script {code value} {expr {$code >= 512 && $code <= 543}}]
+            lassign [adjacent_steps $field] least greatest falling
             lappend rows [list $label $name [format %.4f [lindex $least 0]] [format %.4f [lindex $greatest 0]] \
                 [format %.3f [expr {[dict get $values 543] - [dict get $values 512]}]] $falling]
         }

@@ -7,6 +7,7 @@ source [file join $root tests common.tcl]
 foreach script {grrng_trim grrng_release grrng_share} {
     source [file join $root benches $script.tcl]
 }
+source [file join $root study grrng_trim_study.tcl]
 set cases [file join $root tests cases mlatch]
 set work [file join $root build tests mlatch]
 file delete -force $work
@@ -78,6 +79,27 @@ check "Q high with a above balance fails" [fails {release_figures [dict replace 
 check "Q low with a below balance fails" [fails {release_figures [dict replace $results minus_before_reset 0]}]
 check "a missing settle time fails" [fails {release_figures [dict remove $results minus_settle_ns]}]
 
+# study summaries, unequal steps in both orders
+lassign [adjacent_steps {0 0.0 1 0.5 2 0.6 3 1.4}] least greatest falling
+check "the least and greatest steps, least last" \
+    [expr {[lindex $least 1] == 2 && [lindex $greatest 1] == 3 && $falling == 0}] "$least $greatest"
+lassign [adjacent_steps {0 0.0 1 0.9 2 1.0 3 1.4}] least greatest falling
+check "the least and greatest steps, greatest first" \
+    [expr {[lindex $least 1] == 2 && [lindex $greatest 1] == 1 && $falling == 0}] "$least $greatest"
+lassign [adjacent_steps {0 0.0 1 0.5 2 0.49 3 1.0}] least greatest falling
+check "a step just under zero counts as falling" [expr {$falling == 1 && [lindex $least 1] == 2}]
+lassign [adjacent_steps {0 0.0 1 0.5 5 9.0}] least greatest falling
+check "codes with a gap between them give no step" [expr {[lindex $greatest 0] == 0.5}] $greatest
+lassign [mean_sigma {1 2 3 4}] mean sigma
+check "mean and sample sigma of 1 to 4" [expr {$mean == 2.5 && abs($sigma - 1.2909944) < 1e-6}] "$mean $sigma"
+check "a sigma of one value fails" [fails {mean_sigma {3}}]
+lassign [run [info nameofexecutable] [file join $root study grrng_trim_study.tcl] \
+    [file join $work page.rst] [file join $work no_study] --read-only] code output
+check "a read-only study with no runs fails" [expr {$code != 0}] $output
+lassign [run [info nameofexecutable] [file join $root study grrng_trim_study.tcl] \
+    [file join $work page.rst] [file join $work no_study] --jobs 0] code output
+check "a study with no jobs fails" [expr {$code != 0}] $output
+
 # probe copy
 set schematic [file join $work schematic.spice]
 write_text $schematic [spice_from_cdl [file join $root cells grrng_mlatch_x1.cdl]]
@@ -102,20 +124,17 @@ write_text $probe_path $probe
 set deck [share_circuit $header $schematic $probe_path 1.2]
 append deck ".control\nset num_threads=1\n[code_lines 512 1.2]\n[capacitance_lines]\n"
 append deck [bisection_lines plain 1.2 "5p [period_ns]n"]
-append deck {set plain = "$&offset_mv"
+append deck [string map [list @SOURCES@ [source_lines 1.2 imbalance]] {set plain = "$&offset_mv"
 foreach side 1 -1
   let imbalance = ($plain + $side * 0.02) / 1000
-  let level_a = 1.2 + imbalance / 2
-  let level_b = 1.2 - imbalance / 2
-  alter vpre_a dc = level_a
-  alter vpre_b dc = level_b
+@SOURCES@
   tran 5p 1.6n
   let end_side = v(a)[length(time) - 1] - v(b)[length(time) - 1]
   echo result side_$side $&end_side
 end
 .endc
 .end
-}
+}]
 set ramp_deck "* node capacitance by a ramp on pre_a\n.include $header\n.include $schematic\n.include $probe_path\n"
 append ramp_deck [string map {"vpre_a pre_a 0 1.2" "vpre_a pre_a ramp_a 1.2\nvramp ramp_a 0 pwl(0 0 1n 0 11n -0.1)"} \
     [latch_instance 1.2]]
