@@ -82,8 +82,9 @@ Findings R1 to R12
      - CI cannot end within 60 minutes on 2 cores at the planned run counts
      - high
      - processor-minute budget per stage, printed by CI; cheaper benches
-     - ``make test`` prints each stage's times; Release 3 stages are not measured yet
-       (``plan:budget``)
+     - ``make test`` prints each stage's times; the check takes 67.4 processor minutes against
+       the planned 45, most of the excess in the latch's share bench, and Release 3 stages are
+       not measured yet (``plan:budget``)
    * - R10
      - the entropy latch's offset is about twenty times its noise
      - medium to high

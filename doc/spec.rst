@@ -558,7 +558,7 @@ Node b carries the same inverter, unused, so that neither node is favoured by it
        latch with no mismatch within 1 mV of balance.
    * - Q
      - output
-     - low while RESET is high; after release, 1 when a has fallen
+     - low while RESET is high, and after release 1 when a has fallen
    * - VDD, VSS
      - supply
      -
@@ -609,7 +609,7 @@ ties a to an island, which RESET holds at VSS during precharge, and each fine bi
 joins 2^k units to the island. The island's load then sets how much of the coupling capacitance
 a sees, so a fine unit moves a's load by a small fraction of its own capacitance. Node b carries
 copies of every coarse and fine unit, held at code 512 (coarse 10000, fine 00000), so that a
-latch with no mismatch balances there at every corner. The switch gates come from drivers
+latch with no mismatch sits within 1 mV of balance there at every corner. The switch gates come from drivers
 inside the cell, sized to their switches, so the TRIM pins are plain gate inputs and the weights
 do not depend on the driver outside.
 
@@ -639,10 +639,11 @@ sigma of sqrt(kT (1/Ca + 1/Cb)) at release.
 We checked the model once against the normal distribution. At code 512 with no mismatch, the
 differential source holds the nodes one noise sigma (0.596 mV) below balance and noise is on.
 The share of ones must then be Phi(1) = 0.8413, and a noise twice or half as large would give
-0.69 or 0.98. In CI's run of commit c4fa68f, tests/test_mlatch.tcl measured 0.8575 over 400
-releases, within the three counting sigmas of 0.055 that it allows. The same test compares the
-node capacitance by AC with the charge that a slow ramp on the precharge supply draws, and
-checks that releases 0.02 mV either side of a bisected offset end on either side.
+0.69 or 0.98. In CI's run of commit 9c00520, tests/test_mlatch.tcl measured 0.8575 over 400
+releases, within the three counting sigmas of 0.055 that it allows. The same run compared the
+node capacitance by AC, 23.15 fF, with the 24.80 fF that a slow ramp on the precharge supply
+draws through the precharge devices, whose own junctions it also charges, and found releases
+0.02 mV either side of a bisected offset ending on either side.
 
 Trim
 ~~~~
@@ -819,8 +820,9 @@ the run.
 
 Every sample's share at its best code lies within 0.4 to 0.6. Eight samples is a small draw,
 and none of them fell in one of the larger steps above. The figures in this section come from
-the spec check of ``signoff run signoff/grlib.toml`` in CI's run of commit c4fa68f on a clean
-clone, read from its spec/values.csv and each share run's log.
+the spec check of ``signoff run signoff/grlib.toml`` in CI's runs of commits c4fa68f and 9c00520
+on clean clones, which gave the same figures, read from their spec/values.csv and each share
+run's log.
 
 Liberty and Verilog
 -------------------
@@ -1120,10 +1122,10 @@ CI and budget
 
 The budget is kept in processor minutes, so that it holds on a 2-core machine as well as on an
 8-core one, and CI prints the wall and processor time of each stage of ``make test``. The
-measured column comes from ``.ci/run`` on a clean clone of the revision that added
-grpuf_sram_x1, on an 8-core machine with an empty HOME. It took 428 s of wall time.
-``signoff run signoff/kitref.toml`` ended in SIGNOFF PASS, and ``signoff run
-signoff/grlib.toml`` in SIGNOFF OPEN, its one failing item being the repeatability row on
+measured column comes from ``.ci/run`` on a clean clone of commit 9c00520, which added the
+entropy latch's schematic and benches, on an 8-core machine with an empty HOME and nothing else
+running. It took 917 s of wall time. ``signoff run signoff/kitref.toml`` ended in SIGNOFF PASS,
+and ``signoff run signoff/grlib.toml`` in SIGNOFF OPEN, with every failing item on
 signoff/pending. signoff's lock check was not applicable there, because the clone stood outside
 the workspace that holds the locked copy. Stages that do not exist yet have no measured figure.
 
@@ -1135,32 +1137,41 @@ the workspace that holds the locked copy. Stages that do not exist yet have no m
      - measured (processor minutes)
    * - install, layout, extraction (our cells and the kit cells)
      - 4
-     - 0.3
+     - 0.2
    * - characterisation of our cells (``make char verilog``)
      - 15
-     - 4.2
+     - 5.7
    * - kit calibration (``make kitref`` and ``signoff run signoff/kitref.toml``)
      -
-     - 5.0
+     - 5.9
    * - block through OpenROAD-flow-scripts and its timing (``make block``)
      - 8
-     - 4.7
+     - 6.0
    * - own tests and figures (frame, LEF post-pass, layout guards, kit ring, ring and PUF
-       models, ring and PUF benches, characteriser, block, identity read)
+       models, ring, PUF and latch benches, characteriser, block, identity read)
      - 3
-     - 4.8
+     - 7.8
    * - signoff run
      - 15
-     - 7.3
+     - 41.8
    * - total
      - 45
-     - 26.3
+     - 67.4
 
-In CI's run of the revision that added the block, characterisation took 0.9 processor minutes,
-the block 1.8, our own tests and figures 2.1 and the signoff run 1.6. grpuf_sram_x1 raised the
-characterisation most, because its enable runs settle for 80 ns per pF of the largest load,
-where the other cells need 25. The block grew by its 32 bits, their capture flops and the wider
-core, the tests by the PUF bench tests, and the signoff run by the four PUF benches.
+The total is over the plan, and nearly all of the excess is in the signoff run. The entropy
+latch's share bench costs most of it: a ``signoff sim`` run of that bench on two samples took
+5.8 processor minutes, so its eight samples take about 23. On a 2-core machine the whole check
+would take at least 34 minutes, within CI's hour, and the overrun is on signoff/pending.
+
+In CI's run of the revision that added grpuf_sram_x1 (bcf6d9b, 428 s of wall time),
+characterisation took 4.2 processor minutes, the kit calibration 5.0, the block 4.7, our own
+tests and figures 4.8 and the signoff run 7.3, 26.3 in all. In CI's run of the revision that
+added the block, characterisation took 0.9 processor minutes, the block 1.8, our own tests and
+figures 2.1 and the signoff run 1.6. grpuf_sram_x1 raised the characterisation most, because
+its enable runs settle for 80 ns per pF of the largest load, where the other cells need 25.
+The latch added its bench test, which took about 4 processor minutes when we ran it alone, and
+its three benches to the signoff run. The characterisation, the kit calibration and the block
+did not change in this revision, and their figures moved by up to 36 % between these runs.
 
 The kit calibration had no line in the plan. Most of its time goes to the delay tables of the
 three kit cells, which take nearly all of its 222 ngspice runs over the three corners.
