@@ -113,6 +113,10 @@ check "a missing netlist fails" [fails {latch_probe [file join $cases missing.sp
 # bench with no inputs
 lassign [run env -u SIGNOFF_HEADER [info nameofexecutable] [file join $root benches grrng_share.tcl]] code output
 check "the share bench fails with no header" [expr {$code != 0}] $output
+foreach releases {0 1.5} {
+    lassign [run [info nameofexecutable] [file join $root benches grrng_share.tcl] --releases $releases] code output
+    check "the share bench refuses $releases releases" [expr {$code != 0 && [string match *--releases* $output]}] $output
+}
 
 # node capacitance and offset, each against a second simulation
 # With RESET high, a ramp of 0.1 V in 10 ns on pre_a draws the node's charge through the
