@@ -103,6 +103,37 @@ proc code_lines {code vdd} {
     return [join $lines "\n"]
 }
 
+# Control lines that set the TRIM sources to the code held in a vector.
+proc set_code_lines {vector vdd} {
+    global latch_bits
+    set sources [lmap bit [lsearch -all [lrepeat $latch_bits x] x] {string cat vtrim $bit}]
+    return [string map [list @VECTOR@ $vector @VDD@ $vdd @SOURCES@ $sources] {let bit = 0
+foreach source @SOURCES@
+  let level = @VDD@ * (floor(@VECTOR@ / 2 ^ bit) - 2 * floor(@VECTOR@ / 2 ^ (bit + 1)))
+  alter $source dc = level
+  let bit = bit + 1
+end}]
+}
+
+# Control lines that measure both nodes' capacitance with RESET high at the code already set.
+# The deck must hold the sources iprobe_a and iprobe_b, at 0 A into a and b.
+proc capacitance_lines {} {
+    return {
+alter iprobe_a ac = 1
+ac lin 1 100meg 100meg
+let capacitance_a = imag(1 / v(a)) / (2 * pi * 1e8)
+set capacitance_a = "$&capacitance_a"
+alter iprobe_a ac = 0
+alter iprobe_b ac = 1
+ac lin 1 100meg 100meg
+let capacitance_b = imag(1 / v(b)) / (2 * pi * 1e8)
+set capacitance_b = "$&capacitance_b"
+alter iprobe_b ac = 0
+echo result capacitance_a $capacitance_a
+echo result capacitance_b $capacitance_b
+}
+}
+
 # Control lines that hold the nodes apart by the value of an expression in volts, a above b.
 proc source_lines {vdd value} {
     return [join [list "let level_a = $vdd + $value / 2" "let level_b = $vdd - $value / 2" \

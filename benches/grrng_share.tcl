@@ -54,24 +54,6 @@ proc share_circuit {header netlist probe vdd} {
     return $text
 }
 
-# Control lines that measure both nodes' capacitance with RESET high at the code already set.
-proc capacitance_lines {} {
-    return {
-alter iprobe_a ac = 1
-ac lin 1 100meg 100meg
-let capacitance_a = imag(1 / v(a)) / (2 * pi * 1e8)
-set capacitance_a = "$&capacitance_a"
-alter iprobe_a ac = 0
-alter iprobe_b ac = 1
-ac lin 1 100meg 100meg
-let capacitance_b = imag(1 / v(b)) / (2 * pi * 1e8)
-set capacitance_b = "$&capacitance_b"
-alter iprobe_b ac = 0
-echo result capacitance_a $capacitance_a
-echo result capacitance_b $capacitance_b
-}
-}
-
 # Control lines that release count times and print how many ended with a below b, that is Q high,
 # and how many ended with the nodes less than a tenth of VDD apart. A pair that has decided is
 # further apart than that 20 ps before RESET rises, though its high node may still be recovering.
@@ -176,18 +158,6 @@ let code = $high_code
     append text ".endc\n.end\n"
     return [string map [list "@SET code@" [set_code_lines code $vdd] \
         "@SET middle@" [set_code_lines middle $vdd]] $text]
-}
-
-# Control lines that set the TRIM sources to the code held in a vector.
-proc set_code_lines {vector vdd} {
-    global latch_bits
-    set sources [lmap bit [lsearch -all [lrepeat $latch_bits x] x] {string cat vtrim $bit}]
-    return [string map [list @VECTOR@ $vector @VDD@ $vdd @SOURCES@ $sources] {let bit = 0
-foreach source @SOURCES@
-  let level = @VDD@ * (floor(@VECTOR@ / 2 ^ bit) - 2 * floor(@VECTOR@ / 2 ^ (bit + 1)))
-  alter $source dc = level
-  let bit = bit + 1
-end}]
 }
 
 # The code whose share of ones lies nearest one half, from a dict of code to share. Of two equally

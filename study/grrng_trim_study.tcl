@@ -9,7 +9,6 @@ source [file join $root tools read.tcl]
 source [file join $root tools ngspice.tcl]
 source [file join $root benches grrng_latch.tcl]
 source [file join $root benches grrng_trim.tcl]
-source [file join $root benches grrng_share.tcl]
 
 set boltzmann 1.380649e-23
 set samples 20
