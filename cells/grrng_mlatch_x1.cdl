@@ -16,7 +16,7 @@ MP2 b a VDD VDD sg13_lv_pmos w=680.00n l=130.00n m=2
 MP3 a release VDD VDD sg13_lv_pmos w=680.00n l=130.00n m=2
 MP4 b release VDD VDD sg13_lv_pmos w=680.00n l=130.00n m=2
 * tail precharge, so that every release starts from the same state
-MP32 tail release VDD VDD sg13_lv_pmos w=680.00n l=130.00n m=1
+MP32 tail release VDD VDD sg13_lv_pmos w=340.00n l=130.00n m=2
 
 * Q is a inverted, low while the nodes are precharged; b carries the same inverter unused
 MN4 Q a VSS VSS sg13_lv_nmos w=310.00n l=130.00n m=1
@@ -78,37 +78,38 @@ MP24 VDD fine_b2 VDD VDD sg13_lv_pmos w=150.00n l=130.00n m=4
 MP25 VDD fine_b3 VDD VDD sg13_lv_pmos w=150.00n l=130.00n m=8
 MP26 VDD fine_b4 VDD VDD sg13_lv_pmos w=150.00n l=130.00n m=16
 
-* fine bit inverters, each sized to its switches
+* fine bit inverters, each as wide in all as its switches, in fingers of up to 0.30 (NMOS) and
+* 0.60 (PMOS)
 MN30 trim_n0 TRIM[0] VSS VSS sg13_lv_nmos w=150.00n l=130.00n m=1
 MP27 trim_n0 TRIM[0] VDD VDD sg13_lv_pmos w=150.00n l=130.00n m=1
-MN31 trim_n1 TRIM[1] VSS VSS sg13_lv_nmos w=150.00n l=130.00n m=2
-MP28 trim_n1 TRIM[1] VDD VDD sg13_lv_pmos w=150.00n l=130.00n m=2
-MN32 trim_n2 TRIM[2] VSS VSS sg13_lv_nmos w=150.00n l=130.00n m=4
-MP29 trim_n2 TRIM[2] VDD VDD sg13_lv_pmos w=150.00n l=130.00n m=4
-MN33 trim_n3 TRIM[3] VSS VSS sg13_lv_nmos w=150.00n l=130.00n m=8
-MP30 trim_n3 TRIM[3] VDD VDD sg13_lv_pmos w=150.00n l=130.00n m=8
-MN34 trim_n4 TRIM[4] VSS VSS sg13_lv_nmos w=150.00n l=130.00n m=16
-MP31 trim_n4 TRIM[4] VDD VDD sg13_lv_pmos w=150.00n l=130.00n m=16
+MN31 trim_n1 TRIM[1] VSS VSS sg13_lv_nmos w=300.00n l=130.00n m=1
+MP28 trim_n1 TRIM[1] VDD VDD sg13_lv_pmos w=300.00n l=130.00n m=1
+MN32 trim_n2 TRIM[2] VSS VSS sg13_lv_nmos w=300.00n l=130.00n m=2
+MP29 trim_n2 TRIM[2] VDD VDD sg13_lv_pmos w=600.00n l=130.00n m=1
+MN33 trim_n3 TRIM[3] VSS VSS sg13_lv_nmos w=300.00n l=130.00n m=4
+MP30 trim_n3 TRIM[3] VDD VDD sg13_lv_pmos w=600.00n l=130.00n m=2
+MN34 trim_n4 TRIM[4] VSS VSS sg13_lv_nmos w=300.00n l=130.00n m=8
+MP31 trim_n4 TRIM[4] VDD VDD sg13_lv_pmos w=600.00n l=130.00n m=4
 
-* coarse bit buffers, the second stage sized to its switches
+* coarse bit buffers, the second stage as wide in all as its switches, in the same fingers
 MN35 trim_c_n0 TRIM[5] VSS VSS sg13_lv_nmos w=150.00n l=130.00n m=1
 MP33 trim_c_n0 TRIM[5] VDD VDD sg13_lv_pmos w=150.00n l=130.00n m=1
 MN36 trim_c0 trim_c_n0 VSS VSS sg13_lv_nmos w=150.00n l=130.00n m=1
 MP34 trim_c0 trim_c_n0 VDD VDD sg13_lv_pmos w=150.00n l=130.00n m=1
 MN37 trim_c_n1 TRIM[6] VSS VSS sg13_lv_nmos w=150.00n l=130.00n m=1
 MP35 trim_c_n1 TRIM[6] VDD VDD sg13_lv_pmos w=150.00n l=130.00n m=1
-MN38 trim_c1 trim_c_n1 VSS VSS sg13_lv_nmos w=150.00n l=130.00n m=2
-MP36 trim_c1 trim_c_n1 VDD VDD sg13_lv_pmos w=150.00n l=130.00n m=2
+MN38 trim_c1 trim_c_n1 VSS VSS sg13_lv_nmos w=300.00n l=130.00n m=1
+MP36 trim_c1 trim_c_n1 VDD VDD sg13_lv_pmos w=300.00n l=130.00n m=1
 MN39 trim_c_n2 TRIM[7] VSS VSS sg13_lv_nmos w=150.00n l=130.00n m=1
 MP37 trim_c_n2 TRIM[7] VDD VDD sg13_lv_pmos w=150.00n l=130.00n m=1
-MN40 trim_c2 trim_c_n2 VSS VSS sg13_lv_nmos w=150.00n l=130.00n m=4
-MP38 trim_c2 trim_c_n2 VDD VDD sg13_lv_pmos w=150.00n l=130.00n m=4
+MN40 trim_c2 trim_c_n2 VSS VSS sg13_lv_nmos w=300.00n l=130.00n m=2
+MP38 trim_c2 trim_c_n2 VDD VDD sg13_lv_pmos w=600.00n l=130.00n m=1
 MN41 trim_c_n3 TRIM[8] VSS VSS sg13_lv_nmos w=150.00n l=130.00n m=1
 MP39 trim_c_n3 TRIM[8] VDD VDD sg13_lv_pmos w=150.00n l=130.00n m=1
-MN42 trim_c3 trim_c_n3 VSS VSS sg13_lv_nmos w=150.00n l=130.00n m=8
-MP40 trim_c3 trim_c_n3 VDD VDD sg13_lv_pmos w=150.00n l=130.00n m=8
+MN42 trim_c3 trim_c_n3 VSS VSS sg13_lv_nmos w=300.00n l=130.00n m=4
+MP40 trim_c3 trim_c_n3 VDD VDD sg13_lv_pmos w=600.00n l=130.00n m=2
 MN43 trim_c_n4 TRIM[9] VSS VSS sg13_lv_nmos w=150.00n l=130.00n m=1
 MP41 trim_c_n4 TRIM[9] VDD VDD sg13_lv_pmos w=150.00n l=130.00n m=1
-MN44 trim_c4 trim_c_n4 VSS VSS sg13_lv_nmos w=150.00n l=130.00n m=16
-MP42 trim_c4 trim_c_n4 VDD VDD sg13_lv_pmos w=150.00n l=130.00n m=16
+MN44 trim_c4 trim_c_n4 VSS VSS sg13_lv_nmos w=300.00n l=130.00n m=8
+MP42 trim_c4 trim_c_n4 VDD VDD sg13_lv_pmos w=600.00n l=130.00n m=4
 .ENDS

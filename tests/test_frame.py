@@ -18,7 +18,7 @@ sys.dont_write_bytecode = True
 sys.path.insert(0, str(CHECKER.parent))
 import frame_check  # noqa: E402
 
-TAP, RING, PUF = "grtap_dh", "grrng_ro_x1", "grpuf_sram_x1"
+TAP, RING, PUF, LATCH = "grtap_dh", "grrng_ro_x1", "grpuf_sram_x1", "grrng_mlatch_x1"
 STEP = 0.005
 
 # case name -> reason it is allowed to misbehave for now
@@ -331,7 +331,7 @@ def main():
         scratch = Path(scratch)
 
         # built cells
-        for cell in (TAP, RING, PUF):
+        for cell in (TAP, RING, PUF, LATCH):
             judge(f"{cell} as built", None, lambda cell=cell: run_check(args.table, *built(cell), cell, site))
 
         # damaged layouts

@@ -42,6 +42,13 @@ case "NMOS finger at 0.315" "exceeds the frame's 0.31" {gr::mos 0 n 1.0 0.315 0.
 case "PMOS finger at 0.68" "" {gr::mos 0 p 1.0 0.68 0.13}
 case "PMOS finger at 0.685" "exceeds the frame's 0.68" {gr::mos 0 p 1.0 0.685 0.13}
 
+# A narrow device's dogbone must come out where gr::mos expects it, and an off-centre device must
+# keep its gate inside the hole's band (0.48 to 0.79 for NMOS).
+case "narrow NMOS, two fingers" "" {gr::mos 0 n 1.0 0.15 0.13 2}
+case "narrow PMOS, two fingers" "" {gr::mos 0 p 1.0 0.15 0.13 2}
+case "narrow NMOS at the band's lower edge" "" {gr::mos 0 n 1.0 0.15 0.13 1 0.555}
+case "narrow NMOS 5 nm below the band" "leaves the frame's band" {gr::mos 0 n 1.0 0.15 0.13 1 0.550}
+
 # Ring contact gap: the ring side's contact is at 0.335, and a crossing that ends at x2 puts
 # the next contact at x2 + 0.18 + 0.13.
 case "ring contacts 0.995 apart" "" {
@@ -54,15 +61,26 @@ case "ring contacts 1.005 apart" "more than 1.00 apart" {
 }
 
 # Contact bar between two crossings with no source strap: 0.5625 of length meets the
-# 0.09 um2 area rule at 0.16 wide.
+# 0.09 um2 area rule at 0.16 wide, and a shorter bar grows in height up to the strip's 0.30,
+# which a bar of 0.30 of length just reaches.
 case "contact bar 0.565 long" "" {
     gr::crossing 0 {n p} 2.00 2.16
     gr::crossing 0 {n p} 3.085 3.245
     gr::strip_fill 0 4.80
 }
-case "contact bar 0.555 long" "under the Metal1 area rule" {
+case "contact bar 0.555 long, grown" "" {
     gr::crossing 0 {n p} 2.00 2.16
     gr::crossing 0 {n p} 3.075 3.235
+    gr::strip_fill 0 4.80
+}
+case "contact bar 0.305 long, grown to the strip" "" {
+    gr::crossing 0 {n p} 2.00 2.16
+    gr::crossing 0 {n p} 2.825 2.985
+    gr::strip_fill 0 4.80
+}
+case "contact bar 0.295 long" "under the Metal1 area rule" {
+    gr::crossing 0 {n p} 2.00 2.16
+    gr::crossing 0 {n p} 2.815 2.975
     gr::strip_fill 0 4.80
 }
 case "short bar joined by a source strap" "" {

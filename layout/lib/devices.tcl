@@ -8,6 +8,12 @@ namespace eval gr {
     # generator geometry, measured on its output
     variable sd_length 0.34
     variable sd_inner 0.38
+
+    # Under 0.30 um the generator widens the diffusion to 0.30 round each contact (a dogbone),
+    # which lengthens the source and drain regions and puts one contact in each column.
+    variable dogbone 0.30
+    variable narrow_sd_length 0.37
+    variable narrow_sd_inner 0.44
     variable gate_extension 0.18
     variable pmos_well_margin 0.31
     variable column_inset 0.02
@@ -31,7 +37,8 @@ namespace eval gr {
 }
 
 # Place one device with its active's left edge at x. Returns a dict in cell coordinates.
-proc gr::mos {row kind x w l {nf 1}} {
+# A device may sit off its hole's usual centre (row-local), where a cell needs the room.
+proc gr::mos {row kind x w l {nf 1} {middle {}}} {
     variable sd_length
     variable sd_inner
     variable gate_extension
@@ -56,19 +63,39 @@ proc gr::mos {row kind x w l {nf 1}} {
     if {$w > $limit + 1e-9} {
         error "$kind finger width $w exceeds the frame's $limit"
     }
+    if {$middle ne {}} {
+        if {abs($middle - $centre) + $w / 2.0 > $limit / 2.0 + 1e-9} {
+            error "$kind device of width $w at $middle leaves the frame's band"
+        }
+        set centre $middle
+    }
 
     # active box, row-local then cell
-    set length [expr {2 * $sd_length + $nf * $l + ($nf - 1) * $sd_inner}]
+    set narrow [gr::narrow $w]
+    set end_length $sd_length
+    set inner_length $sd_inner
+    if {$narrow} {
+        variable narrow_sd_length
+        variable narrow_sd_inner
+        variable dogbone
+        set end_length $narrow_sd_length
+        set inner_length $narrow_sd_inner
+    }
+    set length [gr::active_length $l $nf $w]
     set bottom [expr {$centre - $w / 2.0}]
     set ya [gr::y $row $bottom]
     set yb [gr::y $row [expr {$bottom + $w}]]
     set active_bottom [expr {min($ya, $yb)}]
     set active_top [expr {max($ya, $yb)}]
 
-    # generator origin is its bounding box corner
+    # Generator origin is its bounding box corner. A narrow PMOS's well margin is taken from
+    # its dogbone, which is centred on the channel.
     if {$kind eq "n"} {
         set origin_x $x
         set origin_y [expr {$active_bottom - $gate_extension}]
+    } elseif {$narrow} {
+        set origin_x [expr {$x - $pmos_well_margin}]
+        set origin_y [expr {($active_bottom + $active_top - $dogbone) / 2.0 - $pmos_well_margin}]
     } else {
         set origin_x [expr {$x - $pmos_well_margin}]
         set origin_y [expr {$active_bottom - $pmos_well_margin}]
@@ -89,7 +116,7 @@ proc gr::mos {row kind x w l {nf 1}} {
         set expect_y [expr {$w + 2 * $gate_extension}]
     } else {
         set expect_x [expr {$length + 2 * $pmos_well_margin}]
-        set expect_y [expr {$w + 2 * $pmos_well_margin}]
+        set expect_y [expr {($narrow ? $dogbone : $w) + 2 * $pmos_well_margin}]
     }
     if {abs(($bx2 - $bx1) - $expect_x) > 0.003 || abs(($by2 - $by1) - $expect_y) > 0.003} {
         error "generator box [list $bx1 $by1 $bx2 $by2] is not $expect_x by $expect_y"
@@ -98,30 +125,40 @@ proc gr::mos {row kind x w l {nf 1}} {
     # gates and contact columns
     set gates {}
     set columns {}
-    set gx [expr {$x + $sd_length}]
+    set gx [expr {$x + $end_length}]
     lappend columns [list [expr {$x + $column_inset}] [expr {$x + $column_inset + $column_width}]]
     for {set k 0} {$k < $nf} {incr k} {
         lappend gates [list $gx [expr {$gx + $l}]]
         set gx [expr {$gx + $l}]
         if {$k < $nf - 1} {
-            set centre_x [expr {$gx + $sd_inner / 2.0}]
+            set centre_x [expr {$gx + $inner_length / 2.0}]
             lappend columns [list [expr {$centre_x - $column_width / 2.0}] \
                                  [expr {$centre_x + $column_width / 2.0}]]
-            set gx [expr {$gx + $sd_inner}]
+            set gx [expr {$gx + $inner_length}]
         }
     }
     set right [expr {$x + $length}]
     lappend columns [list [expr {$right - $column_inset - $column_width}] [expr {$right - $column_inset}]]
 
+    # A narrow device's column Metal1 is its one contact's, 0.16 tall.
+    if {$narrow} {
+        set contact_y [expr {($active_bottom + $active_top) / 2.0}]
+        set column_bottom [expr {$contact_y - 0.08}]
+        set column_top [expr {$contact_y + 0.08}]
+    } else {
+        set column_bottom [expr {$active_bottom + 0.07}]
+        set column_top [expr {$active_top - 0.07}]
+    }
     return [dict create row $row kind $kind left $x right $right \
                 bottom $active_bottom top $active_top w $w l $l gates $gates columns $columns \
-                column_bottom [expr {$active_bottom + 0.07}] column_top [expr {$active_top - 0.07}]]
+                column_bottom $column_bottom column_top $column_top narrow $narrow]
 }
 
-# Poly arm from the listed gates to a pad beside the active, with its contact and Metal1.
+# Poly arm from the listed gates to a pad beside the active, with its contact and Metal1. An
+# extra gap moves the pad out, to leave room for a strip contact beside its line.
 # NMOS arms run on the rail side of the active and PMOS arms on the VDD strip side, so both
 # pads stay clear of the rails and the ring contacts. Returns the pad's Metal1 box.
-proc gr::gate_pad {dev side {which {}}} {
+proc gr::gate_pad {dev side {which {}} {extra 0}} {
     variable pad
     variable pad_gap
     variable nmos_pad_y
@@ -138,10 +175,10 @@ proc gr::gate_pad {dev side {which {}}} {
 
     # pad x
     if {$side eq "left"} {
-        set pad_x2 [expr {[dict get $dev left] - $pad_gap}]
+        set pad_x2 [expr {[dict get $dev left] - $pad_gap - $extra}]
         set pad_x1 [expr {$pad_x2 - $pad}]
     } else {
-        set pad_x1 [expr {[dict get $dev right] + $pad_gap}]
+        set pad_x1 [expr {[dict get $dev right] + $pad_gap + $extra}]
         set pad_x2 [expr {$pad_x1 + $pad}]
     }
 
@@ -176,7 +213,12 @@ proc gr::arm {dev x1 x2} {
     variable nmos_centre
     variable pmos_centre
 
+    # a narrow device's arm keeps its gap from the dogbone
+    variable dogbone
     set w [dict get $dev w]
+    if {[dict exists $dev narrow] && [dict get $dev narrow]} {
+        set w $dogbone
+    }
     if {[dict get $dev kind] eq "n"} {
         set edge [expr {$nmos_centre - $w / 2.0}]
         set y1 [expr {$edge - $arm_gap - $arm}]
@@ -216,8 +258,18 @@ proc gr::gate_link {first k second j} {
 }
 
 # Active length of a device of nf fingers
-proc gr::active_length {l nf} {
+proc gr::active_length {l nf {w 1.0}} {
+    if {[gr::narrow $w]} {
+        variable narrow_sd_length
+        variable narrow_sd_inner
+        return [expr {2 * $narrow_sd_length + $nf * $l + ($nf - 1) * $narrow_sd_inner}]
+    }
     variable sd_length
     variable sd_inner
     return [expr {2 * $sd_length + $nf * $l + ($nf - 1) * $sd_inner}]
+}
+
+proc gr::narrow {w} {
+    variable dogbone
+    return [expr {$w < $dogbone - 1e-9}]
 }

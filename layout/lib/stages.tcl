@@ -184,6 +184,7 @@ proc gr::strip_fill_one {row kind width symmetric} {
     variable contact
     variable ptap_inner
     variable ntap_inner
+    variable grid
 
     set side_centre [expr {$ring_inset + $ring_width / 2.0}]
     set start [expr {$side_centre - $contact / 2.0}]
@@ -268,11 +269,16 @@ proc gr::strip_fill_one {row kind width symmetric} {
                 }
             }
         }
+        # A short lone bar grows in height, up to the strip's own, to meet the area rule.
+        set bar_half $half
         if {!$joined && ($bar_x2 - $bar_x1) * $contact < $metal1_area - 1e-9} {
-            error [format "row %d %s ring: contact bar at %.3f is under the Metal1 area rule" \
-                       $row $kind $bar_x1]
+            set bar_half [expr {ceil($metal1_area / ($bar_x2 - $bar_x1) / 2.0 / $grid - 1e-6) * $grid}]
+            if {2 * $bar_half > $ring_width + 1e-9} {
+                error [format "row %d %s ring: contact bar at %.3f is under the Metal1 area rule" \
+                           $row $kind $bar_x1]
+            }
         }
-        gr::m1 $row $bar_x1 [expr {$y - $half}] $bar_x2 [expr {$y + $half}]
+        gr::m1 $row $bar_x1 [expr {$y - $bar_half}] $bar_x2 [expr {$y + $bar_half}]
         foreach x $here {
             gr::contact $type $x [gr::y $row $y]
         }

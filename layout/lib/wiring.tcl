@@ -109,3 +109,34 @@ proc gr::m2_path {points} {
             [expr {max($xa, $xb) + $h}] [expr {max($ya, $yb) + $h}]
     }
 }
+
+# Via2 centred at (x, y), with Metal2 and Metal3 endcaps along the given direction
+proc gr::via2 {x y {along y}} {
+    variable via
+    set h [expr {$via / 2.0}]
+    set across 0.105
+    set along_half 0.145
+    gr::rect via2 [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+    if {$along eq "y"} {
+        set dx $across
+        set dy $along_half
+    } else {
+        set dx $along_half
+        set dy $across
+    }
+    foreach layer {metal2 metal3} {
+        gr::rect $layer [expr {$x - $dx}] [expr {$y - $dy}] [expr {$x + $dx}] [expr {$y + $dy}]
+    }
+}
+
+# Metal3 path through a list of points, as boxes of the Metal3 width
+proc gr::m3_path {points} {
+    set h 0.105
+    foreach {xa ya} [lrange $points 0 end-2] {xb yb} [lrange $points 2 end] {
+        if {$xb eq ""} {
+            break
+        }
+        gr::rect metal3 [expr {min($xa, $xb) - $h}] [expr {min($ya, $yb) - $h}] \
+            [expr {max($xa, $xb) + $h}] [expr {max($ya, $yb) + $h}]
+    }
+}
