@@ -114,8 +114,9 @@ proc cell_values {cell corner jobs statuses lef} {
     if {[dict exists $results capacitance]} {
         lassign [dict get $results capacitance] deck found folder
         foreach pin [dict get $deck pins] {
-            set rise [expr {abs([result $found $folder c_${pin}_rise]) / $vdd * 1e12}]
-            set fall [expr {abs([result $found $folder c_${pin}_fall]) / $vdd * 1e12}]
+            set label [spice_name $pin]
+            set rise [expr {abs([result $found $folder c_${label}_rise]) / $vdd * 1e12}]
+            set fall [expr {abs([result $found $folder c_${label}_fall]) / $vdd * 1e12}]
             dict set values capacitance $pin [list $rise $fall]
         }
     }

@@ -59,9 +59,10 @@ proc instance_line {name cell ports nodes} {
     return "$line $cell"
 }
 
-# Nodes of every port of one instance: those given, then each other input by its value in the
-# state (on the high or low node, where %s stands for the pin, and low where the state leaves
-# the pin out), and each output on a node of its own ending in the suffix.
+# Nodes of every port of one instance: those given, then each static input on VDD's or VSS's
+# node, each other input by its value in the state (on the high or low node, where %s stands
+# for the pin, and low where the state leaves the pin out), and each output on a node of its own
+# ending in the suffix.
 proc instance_nodes {cell given state high low suffix} {
     set nodes $given
     foreach pin [dict get $cell order] {
@@ -69,10 +70,15 @@ proc instance_nodes {cell given state high low suffix} {
             continue
         }
         if {[dict get $cell pins $pin direction] eq "input"} {
+            set static [dict get $cell pins $pin static]
+            if {$static ne ""} {
+                dict set nodes $pin [dict get $nodes [expr {$static ? "VDD" : "VSS"}]]
+                continue
+            }
             set value [expr {[dict exists $state $pin] ? [dict get $state $pin] : 0}]
-            dict set nodes $pin [string map [list %s $pin] [expr {$value ? $high : $low}]]
+            dict set nodes $pin [string map [list %s [spice_name $pin]] [expr {$value ? $high : $low}]]
         } else {
-            dict set nodes $pin out_$pin$suffix
+            dict set nodes $pin out_[spice_name $pin]$suffix
         }
     }
     return $nodes
@@ -84,7 +90,8 @@ proc side_sources {cell state from vdd} {
     set inputs [input_pins $cell]
     dict for {pin value} $state {
         if {$pin in $inputs && $pin ne $from} {
-            lappend lines "vside_$pin side_$pin 0 [expr {$value * $vdd}]"
+            set name [spice_name $pin]
+            lappend lines "vside_$name side_$name 0 [expr {$value * $vdd}]"
         }
     }
     return $lines
@@ -125,10 +132,10 @@ proc check_stored_nets {cell netlist} {
 }
 
 # The stored nets and their levels for the variable's value in a side state, or for Liberty's
-# state 0 where the side state leaves the variable out.
+# state 0 where the side state leaves the variable out. A state that presets or clears has none.
 proc stored_levels {cell state} {
     set stored [dict get $cell state]
-    if {$stored eq ""} {
+    if {$stored eq "" || [state_forced $cell $state]} {
         return {}
     }
     set name [dict get $stored name]
@@ -244,12 +251,23 @@ proc delay_deck {cell corner netlist arc state slew} {
     set window [expr {$ramp + [settle_ns $cell]}]
     set from [dict get $arc from]
     set to [dict get $arc to]
+    set output out_[spice_name $to]
     set function [dict get $cell pins $to function]
 
     # input steps and output directions
     set first $::lead_ns
     set pulled ""
-    if {[dict get $arc kind] eq "combinational"} {
+    set holds 1
+    if {[dict get $arc kind] in {preset clear}} {
+        # The rise of the pin rewrites the stored state, so it is the only edge, and the stored
+        # nets end at no level that could be held.
+        set start 0
+        set steps [list $first 1]
+        set directions [expr {[dict get $arc kind] eq "preset" ? "rise" : "fall"}]
+        set kinds [list [dict get $arc kind]]
+        set initial ""
+        set holds 0
+    } elseif {[dict get $arc kind] eq "combinational"} {
         set start 0
         set steps [list $first 1 [expr {$first + $window}] 0]
         set after_rise [function_value $function [dict merge $state [dict create $from 1]]]
@@ -280,8 +298,8 @@ proc delay_deck {cell corner netlist arc state slew} {
             set initial ""
         }
     }
-    set second [expr {$first + $window}]
-    set stop [expr {$second + $window}]
+    set times [lrange [list $first [expr {$first + $window}]] 0 [llength $kinds]-1]
+    set stop [expr {[lindex $times end] + $window}]
 
     check_stored_nets $cell $netlist
     set lines [list [deck_header "$name, $from to $to, slew $slew ns" $corner $netlist]]
@@ -304,31 +322,36 @@ proc delay_deck {cell corner netlist arc state slew} {
             side_%s side_%s _$index]
         lappend lines "vsupply_$index supply_$index 0 {vdd}"
         lappend lines [instance_line $index $name $ports $nodes]
-        lappend lines "cload_$index out_${to}_$index 0 ${load}p"
+        lappend lines "cload_$index ${output}_$index 0 ${load}p"
         if {$initial ne ""} {
-            lappend lines ".ic v(out_${to}_$index)=[expr {$initial * $vdd}]"
+            lappend lines ".ic v(${output}_$index)=[expr {$initial * $vdd}]"
         }
         if {$pulled ne ""} {
-            lappend lines "bpull_$index out_${to}_$index 0\
-                i=v(pull)*(v(out_${to}_$index)-[expr {$pulled * $vdd}])"
+            lappend lines "bpull_$index ${output}_$index 0\
+                i=v(pull)*(v(${output}_$index)-[expr {$pulled * $vdd}])"
         }
         lappend lines {*}[stored_start $cell $state $index .ic $vdd]
-        foreach edge {1 2} time [list $first $second] direction $directions kind $kinds {
+        set edge 0
+        foreach time $times direction $directions kind $kinds {
+            incr edge
             if {$kind eq "three_state_disable"} {
                 continue
             }
-            lappend measures {*}[edge_measures e${edge}_$index out_${to}_$index vsupply_$index \
+            lappend measures {*}[edge_measures e${edge}_$index ${output}_$index vsupply_$index \
                 $direction $time [expr {$time + $window}] $vdd]
         }
-        lassign [stored_measures $cell $state $index [expr {$stop - 0.01}]] stored_lines stored_held
-        lappend measures {*}$stored_lines
-        lappend held {*}$stored_held
+        if {$holds} {
+            lassign [stored_measures $cell $state $index [expr {$stop - 0.01}]] stored_lines stored_held
+            lappend measures {*}$stored_lines
+            lappend held {*}$stored_held
+        }
     }
     lappend lines $::solver_options ".tran [format %gp $::step_ps] [format_time $stop] 0 [format %gp $::largest_step_ps]"
     lappend lines ".control" "set num_threads=1" "run" {*}$measures ".endc" ".end"
     set edges {}
-    foreach edge {1 2} time [list $first $second] direction $directions kind $kinds {
-        lappend edges [dict create edge $edge start $time direction $direction kind $kind]
+    set edge 0
+    foreach time $times direction $directions kind $kinds {
+        lappend edges [dict create edge [incr edge] start $time direction $direction kind $kind]
     }
     return [dict create text "[join $lines \n]\n" edges $edges ramp $ramp window $window vdd $vdd \
         loads $loads held $held]
@@ -343,12 +366,12 @@ proc disable_deck {cell corner netlist arc state slews} {
     set ports [netlist_ports $netlist $name]
     set vdd [dict get $corner vdd]
     set from [dict get $arc from]
-    set to [dict get $arc to]
+    set output out_[spice_name [dict get $arc to]]
     set enabling [dict get $arc enabling]
     set edge $::lead_ns
     set window [expr {[ramp_ns [tcl::mathfunc::max {*}$slews]] + $::settle_ns}]
     check_stored_nets $cell $netlist
-    set lines [list [deck_header "$name, $from to $to disabled" $corner $netlist]]
+    set lines [list [deck_header "$name, $from to [dict get $arc to] disabled" $corner $netlist]]
     lappend lines {*}[side_sources $cell $state $from $vdd]
     set measures {}
     set held {}
@@ -362,7 +385,7 @@ proc disable_deck {cell corner netlist arc state slews} {
             $state side_%s side_%s _$index]
         lappend lines "vsupply_$index supply_$index 0 {vdd}"
         lappend lines [instance_line $index $name $ports $nodes]
-        lappend lines "vhold_$index out_${to}_$index 0 {vdd/2}"
+        lappend lines "vhold_$index ${output}_$index 0 {vdd/2}"
         lappend lines {*}[stored_start $cell $state $index .ic $vdd]
         set before [expr {$edge - 0.05}]
         set end [expr {$edge + $window}]
@@ -394,7 +417,9 @@ proc disable_deck {cell corner netlist arc state slews} {
 # first load of the grid. Three-state outputs are measured the same way with the output disabled.
 # Each capacitance is the source's charge from the edge's start, over VDD. The charge is averaged
 # over the window's last part, because a pin that starts an oscillator keeps exchanging charge
-# with it, and the value at one instant then depends on the phase.
+# with it, and the value at one instant then depends on the phase. A static input has no arc, so
+# the other inputs are low. The pin that presets or clears a stored state rewrites it, and the
+# stored nets of its instance are not held.
 proc capacitance_deck {cell corner netlist slew} {
     set name [dict get $cell name]
     set ports [netlist_ports $netlist $name]
@@ -427,27 +452,32 @@ proc capacitance_deck {cell corner netlist slew} {
             continue
         }
         lappend pins $pin
-        set nodes [instance_nodes $cell [dict create VDD vdd VSS 0 $pin drive_$pin] $state vdd 0 _$pin]
+        set label [spice_name $pin]
+        set nodes [instance_nodes $cell [dict create VDD vdd VSS 0 $pin drive_$label] $state vdd 0 _$label]
         foreach other [dict get $cell order] {
             if {$other ne $pin && [dict get $cell pins $other direction] eq "output"} {
-                lappend lines "cload_${other}_$pin out_${other}_$pin 0 ${load}p"
+                set other [spice_name $other]
+                lappend lines "cload_${other}_$label out_${other}_$label 0 ${load}p"
             }
         }
-        lappend lines [instance_line $pin $name $ports $nodes]
-        lappend lines {*}[stored_start $cell $state $pin .ic $vdd]
-        lappend lines [pwl_source drive_$pin drive_$pin 0 [list $first 1 $second 0] $ramp $vdd]
-        lappend measures "let charge_$pin = integ(i(vdrive_$pin))"
+        lappend lines [instance_line $label $name $ports $nodes]
+        lappend lines {*}[stored_start $cell $state $label .ic $vdd]
+        lappend lines [pwl_source drive_$label drive_$label 0 [list $first 1 $second 0] $ramp $vdd]
+        lappend measures "let charge_$label = integ(i(vdrive_$label))"
         foreach edge {rise fall} time [list $first $second] {
             set end [expr {$time + $window}]
-            lappend measures "meas tran c_${pin}_${edge}_start find charge_$pin at=[format_time $time]"
-            lappend measures "meas tran c_${pin}_${edge}_end avg charge_$pin from=[format_time\
+            lappend measures "meas tran c_${label}_${edge}_start find charge_$label at=[format_time $time]"
+            lappend measures "meas tran c_${label}_${edge}_end avg charge_$label from=[format_time\
                 [expr {$end - $::capacitance_average_ns}]] to=[format_time $end]"
-            lappend measures "let c_${pin}_$edge = c_${pin}_${edge}_end - c_${pin}_${edge}_start"
-            lappend measures "echo result c_${pin}_$edge \$&c_${pin}_$edge"
+            lappend measures "let c_${label}_$edge = c_${label}_${edge}_end - c_${label}_${edge}_start"
+            lappend measures "echo result c_${label}_$edge \$&c_${label}_$edge"
         }
-        lassign [stored_measures $cell $state $pin [expr {$stop - 0.01}]] stored_lines stored_held
-        lappend measures {*}$stored_lines
-        lappend held {*}$stored_held
+        set stored [dict get $cell state]
+        if {$stored eq "" || [dict get $stored pin] ne $pin} {
+            lassign [stored_measures $cell $state $label [expr {$stop - 0.01}]] stored_lines stored_held
+            lappend measures {*}$stored_lines
+            lappend held {*}$stored_held
+        }
     }
     lappend lines "vsupply vdd 0 {vdd}"
     lappend lines $::solver_options ".tran [format %gp $::step_ps] [format_time $stop] 0 [format %gp $::largest_step_ps]"
@@ -466,7 +496,8 @@ proc disabled_state {cell expression} {
 }
 
 # Leakage in every input state, and each stored state, by an operating point, one instance and
-# supply each. An oscillator's running state is left out here and measured by running_deck.
+# supply each. An oscillator's running state is left out here and measured by running_deck. While
+# a preset or clear pin is high it forces the stored value, so that state leaves the variable out.
 proc leakage_deck {cell corner netlist} {
     set name [dict get $cell name]
     set ports [netlist_ports $netlist $name]
@@ -503,7 +534,12 @@ proc leakage_states {cell} {
         if {$running ne "" && $state eq $running} {
             continue
         }
-        lappend states $state
+        if {[state_forced $cell $state]} {
+            set state [dict remove $state [dict get $cell state name]]
+        }
+        if {$state ni $states} {
+            lappend states $state
+        }
     }
     return $states
 }
@@ -519,7 +555,7 @@ proc running_deck {cell corner netlist} {
     set output ""
     foreach pin [dict get $cell order] {
         if {[dict get $cell pins $pin direction] eq "output"} {
-            set output out_$pin
+            set output out_[spice_name $pin]
         }
     }
     set lines [list [deck_header "$name, running" $corner $netlist]]

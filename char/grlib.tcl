@@ -23,3 +23,18 @@ cell grpuf_sram_x1 {
     loads [merged {0.001 0.0234 0.039 0.0648 0.108} $::added_loads]
     settle 80
 }
+
+# RESET high holds a, b and tail at VDD and Q low, and when RESET falls Q takes the pair's
+# decision, which no table can give. Liberty's state 0 is signoff's start (a low, b high), which
+# reads as Q = 1, and RESET presets the state, so RESET to Q is a clear arc. The trim bits only
+# shift the balance. They are held low, where every trim unit loads a and Q falls slowest. Q
+# comes from an inverter with a 0.31 um NMOS, and its loads stop at 0.108 pF as the PUF bit's do.
+cell grrng_mlatch_x1 {
+    input RESET
+    foreach bit {0 1 2 3 4 5 6 7 8 9} {
+        input TRIM\[$bit\] -static 0
+    }
+    output Q -function "!IQ" -max_capacitance 0.108
+    state IQ {a 0 b 1} -preset RESET
+    loads [merged {0.001 0.0234 0.039 0.0648 0.108} $::added_loads]
+}

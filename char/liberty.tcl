@@ -80,7 +80,7 @@ proc liberty_header {library corner grids attributes generator} {
 }
 
 # A stored state as a latch that is never enabled, so that the output's function can read its
-# variable and the state keeps its power-up value.
+# variable and the state keeps its power-up value until a preset or clear pin sets it.
 proc state_group {cell} {
     set stored [dict get $cell state]
     if {$stored eq ""} {
@@ -90,6 +90,9 @@ proc state_group {cell} {
     set text "    latch ($name, ${name}N) \{\n"
     append text "      enable : \"0\";\n"
     append text "      data_in : \"$name\";\n"
+    if {[dict get $stored pin] ne ""} {
+        append text "      [expr {[dict get $stored level] ? "preset" : "clear"}] : \"[dict get $stored pin]\";\n"
+    }
     append text "    \}\n"
     return $text
 }
@@ -97,8 +100,6 @@ proc state_group {cell} {
 # One cell. values holds area, leakage (a list of {condition power}), capacitance (pin to
 # {rise fall}), arcs (a list of {arc tables}) and attributes (name to value).
 proc liberty_cell {cell values template} {
-    set slews [dict get $cell slews]
-    set loads [dict get $cell loads]
     set text "  cell ([dict get $cell name]) \{\n"
     append text "    area : [number [dict get $values area]];\n"
     set leakage [dict get $values leakage]
@@ -125,64 +126,110 @@ proc liberty_cell {cell values template} {
     append text "    pg_pin (VDD) \{\n      voltage_name : VDD;\n      pg_type : primary_power;\n    \}\n"
     append text "    pg_pin (VSS) \{\n      voltage_name : VSS;\n      pg_type : primary_ground;\n    \}\n"
     append text [state_group $cell]
+    set buses {}
     foreach pin [dict get $cell order] {
-        set spec [dict get $cell pins $pin]
-        append text "    pin ($pin) \{\n"
-        append text "      direction : [dict get $spec direction];\n"
-        append text "      related_power_pin : VDD;\n"
-        append text "      related_ground_pin : VSS;\n"
-        if {[dict exists $values capacitance $pin]} {
-            lassign [dict get $values capacitance $pin] rise fall
-            append text "      capacitance : [number [expr {($rise + $fall) / 2}]];\n"
-            append text "      rise_capacitance : [number $rise];\n"
-            append text "      fall_capacitance : [number $fall];\n"
+        if {![regexp {^(.*)\[[0-9]+\]$} $pin -> bus]} {
+            append text [pin_text $cell $values $template $pin]
+        } elseif {$bus ni $buses} {
+            lappend buses $bus
+            append text [bus_text $cell $values $template $bus]
         }
-        if {[dict get $spec direction] eq "output"} {
-            if {[dict get $spec function] ne ""} {
-                append text "      function : \"[dict get $spec function]\";\n"
-            }
-            if {[dict get $spec three_state] ne ""} {
-                append text "      three_state : \"[dict get $spec three_state]\";\n"
-            }
-            if {[dict get $spec max_capacitance] ne ""} {
-                append text "      max_capacitance : [number [dict get $spec max_capacitance]];\n"
-            }
-            foreach item [dict get $values arcs] {
-                lassign $item arc tables
-                if {[dict get $arc to] ne $pin} {
-                    continue
-                }
-                append text "      timing () \{\n"
-                append text "        related_pin : \"[dict get $arc from]\";\n"
-                append text "        timing_sense : [dict get $arc sense];\n"
-                append text "        timing_type : [dict get $arc kind];\n"
-                foreach table {cell_rise rise_transition cell_fall fall_transition} {
-                    if {[dict exists $tables $table]} {
-                        append text [table_text 8 $table delay_$template $slews $loads \
-                            [dict get $tables $table]]
-                    }
-                }
-                append text "      \}\n"
-            }
-            foreach item [dict get $values arcs] {
-                lassign $item arc tables
-                if {[dict get $arc to] ne $pin || ![dict exists $tables rise_power]} {
-                    continue
-                }
-                append text "      internal_power () \{\n"
-                append text "        related_pin : \"[dict get $arc from]\";\n"
-                foreach table {rise_power fall_power} {
-                    if {[dict exists $tables $table]} {
-                        append text [table_text 8 $table energy_$template $slews $loads \
-                            [dict get $tables $table]]
-                    }
-                }
-                append text "      \}\n"
-            }
-        }
-        append text "    \}\n"
     }
     append text "  \}\n"
+    return $text
+}
+
+# The bits of a bus (TRIM[0] and on) in a bus group of their own type, each bit's pin group
+# inside it.
+proc bus_text {cell values template bus} {
+    set bits {}
+    set pins {}
+    foreach pin [dict get $cell order] {
+        if {[regexp {^(.*)\[([0-9]+)\]$} $pin -> name bit] && $name eq $bus} {
+            lappend bits $bit
+            lappend pins $pin
+        }
+    }
+    set high [tcl::mathfunc::max {*}$bits]
+    set low [tcl::mathfunc::min {*}$bits]
+    set text "    type (${bus}_bus) \{\n"
+    append text "      base_type : array;\n"
+    append text "      data_type : bit;\n"
+    append text "      bit_width : [llength $bits];\n"
+    append text "      bit_from : $high;\n"
+    append text "      bit_to : $low;\n"
+    append text "      downto : true;\n"
+    append text "    \}\n"
+    append text "    bus ($bus) \{\n"
+    append text "      bus_type : ${bus}_bus;\n"
+    append text "      direction : [dict get $cell pins [lindex $pins 0] direction];\n"
+    foreach pin $pins {
+        append text [regsub -all -line {^(?=.)} [pin_text $cell $values $template $pin] "  "]
+    }
+    append text "    \}\n"
+    return $text
+}
+
+# One pin's group, with its timing and power where it is an output.
+proc pin_text {cell values template pin} {
+    set slews [dict get $cell slews]
+    set loads [dict get $cell loads]
+    set spec [dict get $cell pins $pin]
+    set text "    pin ($pin) \{\n"
+    append text "      direction : [dict get $spec direction];\n"
+    append text "      related_power_pin : VDD;\n"
+    append text "      related_ground_pin : VSS;\n"
+    if {[dict exists $values capacitance $pin]} {
+        lassign [dict get $values capacitance $pin] rise fall
+        append text "      capacitance : [number [expr {($rise + $fall) / 2}]];\n"
+        append text "      rise_capacitance : [number $rise];\n"
+        append text "      fall_capacitance : [number $fall];\n"
+    }
+    if {[dict get $spec direction] eq "output"} {
+        if {[dict get $spec function] ne ""} {
+            append text "      function : \"[dict get $spec function]\";\n"
+        }
+        if {[dict get $spec three_state] ne ""} {
+            append text "      three_state : \"[dict get $spec three_state]\";\n"
+        }
+        if {[dict get $spec max_capacitance] ne ""} {
+            append text "      max_capacitance : [number [dict get $spec max_capacitance]];\n"
+        }
+        foreach item [dict get $values arcs] {
+            lassign $item arc tables
+            if {[dict get $arc to] ne $pin} {
+                continue
+            }
+            append text "      timing () \{\n"
+            append text "        related_pin : \"[dict get $arc from]\";\n"
+            append text "        timing_sense : [dict get $arc sense];\n"
+            append text "        timing_type : [dict get $arc kind];\n"
+            foreach table {cell_rise rise_transition cell_fall fall_transition} {
+                if {[dict exists $tables $table]} {
+                    append text [table_text 8 $table delay_$template $slews $loads \
+                        [dict get $tables $table]]
+                }
+            }
+            append text "      \}\n"
+        }
+        foreach item [dict get $values arcs] {
+            lassign $item arc tables
+            if {[dict get $arc to] ne $pin
+                    || (![dict exists $tables rise_power] && ![dict exists $tables fall_power])} {
+                continue
+            }
+            append text "      internal_power () \{\n"
+            append text "        related_pin : \"[dict get $arc from]\";\n"
+            foreach table {rise_power fall_power} {
+                if {[dict exists $tables $table]} {
+                    append text [table_text 8 $table energy_$template $slews $loads \
+                        [dict get $tables $table]]
+                }
+            }
+            append text "      \}\n"
+        }
+    }
+    append text "    \}\n"
     return $text
 }
 

@@ -33,17 +33,41 @@ proc cell {name {body ""}} {
         slews [merged $::kit_slews $::added_slews] loads [merged $::kit_loads $::added_loads] \
         running "" attributes "" state "" settle ""]
     uplevel #0 $body
+    check_pins $::current
     check_state $::current
     dict set ::description cells $name $::current
     unset ::current
 }
 
-proc input {name} {
-    dict set ::current pins $name [dict create direction input]
+# A pin is a name, or one bit of a bus (TRIM[0]).
+proc check_pin_name {name} {
+    if {![regexp {^[A-Za-z_][A-Za-z0-9_]*(\[(0|[1-9][0-9]*)\])?$} $name]} {
+        error "pin $name: not a name or a bit of a bus"
+    }
+}
+
+# An input with -static LEVEL sets no output, like a trim bit. Every run holds it at that level
+# but its own capacitance run, and no arc or side state takes it.
+proc input {name args} {
+    check_pin_name $name
+    set pin [dict create direction input static ""]
+    foreach {option value} $args {
+        switch -- $option {
+            -static {
+                if {$value ni {0 1}} {
+                    error "input $name: static level \"$value\" is not 0 or 1"
+                }
+                dict set pin static $value
+            }
+            default { error "input $name: unknown option $option" }
+        }
+    }
+    dict set ::current pins $name $pin
     dict lappend ::current order $name
 }
 
 proc output {name args} {
+    check_pin_name $name
     set pin [dict create direction output function "" three_state "" max_capacitance ""]
     foreach {option value} $args {
         switch -- $option {
@@ -74,10 +98,12 @@ proc settle {ns_per_pf} {
     dict set ::current settle $ns_per_pf
 }
 
-# A stored state that no input writes: Liberty's state variable NAME and the cell's own nets with
-# their levels in Liberty's state 0, as pairs of net and level. In state 1 every net is at the
-# other level. The decks set these nets by .ic or .nodeset on the instance.
-proc state {name nets} {
+# A stored state: Liberty's state variable NAME and the cell's own nets with their levels in
+# Liberty's state 0, as pairs of net and level. In state 1 every net is at the other level. The
+# decks set these nets by .ic or .nodeset on the instance. No input writes the state, unless
+# -preset PIN or -clear PIN names an input that sets it to 1 or 0 while high. The nets then sit at
+# no stored level (both sides of a precharged pair high, say), so nothing holds them.
+proc state {name nets args} {
     if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $name]} {
         error "state $name: not a name"
     }
@@ -100,7 +126,71 @@ proc state {name nets} {
         }
         lappend seen $net
     }
-    dict set ::current state [dict create name $name nets $nets]
+    set stored [dict create name $name nets $nets pin "" level ""]
+    foreach {option value} $args {
+        switch -- $option {
+            -preset - -clear {
+                if {[dict get $stored pin] ne ""} {
+                    error "state $name: give one of -preset and -clear"
+                }
+                if {$value eq ""} {
+                    error "state $name: $option needs a pin"
+                }
+                dict set stored pin $value
+                dict set stored level [expr {$option eq "-preset" ? 1 : 0}]
+            }
+            default { error "state $name: unknown option $option" }
+        }
+    }
+    dict set ::current state $stored
+}
+
+# The decks name a pin in ngspice with each character other than a letter, digit or underscore
+# made an underscore, and no two pins may meet that way. The bits of a bus, which Liberty writes
+# in one group, must run without a gap and share their direction, and no pin may have the bus's
+# name.
+proc check_pins {cell} {
+    set names [dict create]
+    set buses [dict create]
+    foreach pin [concat [dict get $cell order] VDD VSS] {
+        set name [string tolower [spice_name $pin]]
+        if {[dict exists $names $name]} {
+            error "[dict get $cell name]: pins [dict get $names $name] and $pin are both $name in ngspice"
+        }
+        dict set names $name $pin
+        if {[regexp {^(.*)\[([0-9]+)\]$} $pin -> bus bit]} {
+            dict lappend buses $bus $bit
+        }
+    }
+    dict for {bus bits} $buses {
+        if {[dict exists $cell pins $bus]} {
+            error "[dict get $cell name]: pin $bus has the name of a bus"
+        }
+        set bits [lsort -integer $bits]
+        if {[lindex $bits end] - [lindex $bits 0] != [llength $bits] - 1} {
+            error "[dict get $cell name]: bus $bus has bits [join $bits {, }], with a gap"
+        }
+        set directions [lsort -unique [lmap bit $bits {dict get $cell pins $bus\[$bit\] direction}]]
+        if {[llength $directions] > 1} {
+            error "[dict get $cell name]: bus $bus has both [join $directions { and }] bits"
+        }
+    }
+    dict for {pin spec} [dict get $cell pins] {
+        if {[dict get $spec direction] ne "output"} {
+            continue
+        }
+        foreach key {function three_state} {
+            foreach name [function_pins [dict get $spec $key]] {
+                if {[dict exists $cell pins $name static] && [dict get $cell pins $name static] ne ""} {
+                    error "[dict get $cell name]: the $key of $pin reads the static input $name"
+                }
+            }
+        }
+    }
+}
+
+proc spice_name {pin} {
+    return [regsub -all {[^A-Za-z0-9_]} $pin _]
 }
 
 # The state's variable must not be a pin, and its nets must be inner nets. ngspice folds case,
@@ -119,6 +209,11 @@ proc check_state {cell} {
         if {[string tolower $net] in $ports} {
             error "[dict get $cell name]: state net $net is a port"
         }
+    }
+    set pin [dict get $stored pin]
+    if {$pin ne "" && (![dict exists $cell pins $pin] || [dict get $cell pins $pin direction] ne "input"
+            || [dict get $cell pins $pin static] ne "")} {
+        error "[dict get $cell name]: state [dict get $stored name] is set by $pin, which is no input that switches"
     }
 }
 

@@ -37,10 +37,11 @@ proc all_states {pins} {
     return $states
 }
 
+# The inputs that arcs and side states take, every one but the static ones.
 proc input_pins {cell} {
     set inputs {}
     foreach pin [dict get $cell order] {
-        if {[dict get $cell pins $pin direction] eq "input"} {
+        if {[dict get $cell pins $pin direction] eq "input" && [dict get $cell pins $pin static] eq ""} {
             lappend inputs $pin
         }
     }
@@ -56,10 +57,22 @@ proc side_names {cell} {
     return $names
 }
 
-# A cell's delay arcs. Each is a dict: kind (combinational, three_state_enable or
+# Whether a side state holds the pin that presets or clears the stored state high.
+proc state_forced {cell state} {
+    set stored [dict get $cell state]
+    if {$stored eq "" || [dict get $stored pin] eq ""} {
+        return 0
+    }
+    set pin [dict get $stored pin]
+    return [expr {[dict exists $state $pin] && [dict get $state $pin] == 1}]
+}
+
+# A cell's delay arcs. Each is a dict: kind (combinational, preset, clear, three_state_enable or
 # three_state_disable), from, to, sense, and states, the side states that give the arc with the
 # output value after the enabling edge (enable and disable arcs) as "level". A stored state's
-# variable is a side state like an input, and never the start of an arc.
+# variable is a side state like an input, and never the start of an arc. The pin that presets or
+# clears it starts a preset or clear arc, named by the output's edge as Liberty does, from the
+# states that hold the other value.
 proc cell_arcs {cell} {
     set arcs {}
     set inputs [input_pins $cell]
@@ -98,6 +111,37 @@ proc cell_arcs {cell} {
             }
             lappend arcs [dict create kind combinational from $from to $pin \
                 sense [lindex $senses 0] states $states]
+        }
+
+        # preset and clear arcs
+        set stored [dict get $cell state]
+        if {$stored ne "" && [dict get $stored pin] ne ""} {
+            set from [dict get $stored pin]
+            set variable [dict get $stored name]
+            set forced [dict get $stored level]
+            set others [lsearch -all -inline -exact -not [lsearch -all -inline -exact -not $names $from] $variable]
+            set states {}
+            set levels {}
+            foreach state [all_states $others] {
+                set before [dict merge $state [dict create $from 0 $variable [expr {1 - $forced}]]]
+                set after [dict merge $state [dict create $from 1 $variable $forced]]
+                if {$disable ne "" && ([function_value $disable $before] || [function_value $disable $after])} {
+                    continue
+                }
+                set level [function_value $function $after]
+                if {[function_value $function $before] != $level} {
+                    lappend states [dict merge $state [dict create $variable [expr {1 - $forced}]]]
+                    lappend levels $level
+                }
+            }
+            if {[llength [lsort -unique $levels]] > 1} {
+                error "$pin from $from both rises and falls; the characteriser does not handle that"
+            }
+            if {[llength $states]} {
+                set level [lindex $levels 0]
+                lappend arcs [dict create kind [expr {$level ? "preset" : "clear"}] from $from to $pin \
+                    sense [expr {$level ? "positive_unate" : "negative_unate"}] states $states]
+            }
         }
 
         # enable and disable arcs

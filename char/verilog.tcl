@@ -111,6 +111,7 @@ foreach {name attribute} $parameters {
 
 # specify paths
 set paths {}
+set untimed 0
 set typical [dict get $cells typ]
 foreach pin [liberty_children $typical pin] {
     set pin_name [lindex [dict get $pin arguments] 0]
@@ -125,6 +126,14 @@ foreach pin [liberty_children $typical pin] {
                 set rise [triple [entry $cells $pin_name $related $type cell_rise]]
                 set fall [triple [entry $cells $pin_name $related $type cell_fall]]
                 lappend paths "    ($related $sense=> $pin_name) = ($rise, $fall);"
+            }
+            preset - clear {
+                set sense [dict get {positive_unate + negative_unate -} [liberty_attribute $timing timing_sense]]
+                set table [expr {$type eq "preset" ? "cell_rise" : "cell_fall"}]
+                set delay [triple [entry $cells $pin_name $related $type $table]]
+                set delays [expr {$type eq "preset" ? "$delay, 0.000:0.000:0.000" : "0.000:0.000:0.000, $delay"}]
+                lappend paths "    ($related $sense=> $pin_name) = ($delays);"
+                set untimed 1
             }
             three_state_enable - three_state_disable {
                 lappend enables $related
@@ -146,6 +155,9 @@ if {[llength $paths]} {
     set specify "\n  // Each delay is its Liberty table's entry at the second input slew and the second load,\n"
     append specify "  // min from [dict get $corners min], typ from [dict get $corners typ] and max from\n"
     append specify "  // [dict get $corners max]. Three-state paths list 01, 10, 0z, z1, 1z and z0.\n"
+    if {$untimed} {
+        append specify "  // Liberty times one edge of a preset or clear path, and the other is written as 0.\n"
+    }
     append specify "  specify\n[join $paths \n]\n  endspecify\n"
     if {[regsub {\nendmodule} $text "$specify\nendmodule" text] != 1} {
         error "$behaviour has no endmodule"

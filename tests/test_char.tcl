@@ -214,12 +214,24 @@ set puf_capacitance_lines [list "* grpuf_sram_x1 Z capacitance" [header $puf_net
     "let charge_rise = rise_end - rise_start" "let charge_fall = fall_end - fall_start" \
     "echo result charge_rise \$&charge_rise" "echo result charge_fall \$&charge_fall" ".endc" ".end"]
 
+# unit_mlatch from its stored state, R rising at 0.0966 ns into 0.01 pF with T[0] low and T[1] high
+set latch_cases [file join $root tests cases char_mlatch]
+set latch_ramp [expr {0.0966 / 0.6}]
+set latch_deck [join [list "* unit_mlatch clear arc at one point" [header $latch_cases/unit_mlatch.spice] \
+    "xlatch r 0 vdd q vdd 0 unit_mlatch" "vsupply vdd 0 $vdd" "cload q 0 0.01p" \
+    "vr r 0 pwl(0 0 1n 0 [expr {1 + $latch_ramp}]n $vdd)" ".ic v(xlatch.a)=0 v(xlatch.b)=$vdd" \
+    $options ".tran 10p 5n 0 100p" ".control" "run" \
+    "meas tran delay trig v(r) val=$half rise=1 targ v(q) val=$half fall=1" \
+    "meas tran high when v(q)=[expr {0.8 * $vdd}] fall=1" "meas tran low when v(q)=[expr {0.2 * $vdd}] fall=1" \
+    "echo result delay \$&delay" "echo result high \$&high" "echo result low \$&low" ".endc" ".end"] "\n"]
+
 set jobs [list [file join $work delay] "$delay_deck\n" [file join $work en] "$en_deck\n" \
     [file join $work leakage] "$leakage_deck\n" [file join $work disable] "[join $disable_lines \n]\n" \
     [file join $work puf_enable] "[join $puf_enable_lines \n]\n" \
     [file join $work puf_disable] "[join $puf_disable_lines \n]\n" \
     [file join $work puf_leakage] "[join $puf_leakage_lines \n]\n" \
-    [file join $work puf_capacitance] "[join $puf_capacitance_lines \n]\n"]
+    [file join $work puf_capacitance] "[join $puf_capacitance_lines \n]\n" \
+    [file join $work latch] "$latch_deck\n"]
 if {[catch {simulate $jobs} found]} {
     compare "second simulations run" 0 $found
     finish
@@ -412,6 +424,36 @@ check "a failed measure fails the run" \
 lassign [characterise $cases/unknown_model.tcl unknown] code output
 check "an ngspice error fails the run" \
     [expr {$code != 0 && [string match "*ngspice exited with an error*" $output]}] "exit $code: $output"
+
+lassign [characterise $latch_cases/stuck_mlatch.tcl stuck_mlatch] code output
+check "a clear arc whose output never falls fails the run" \
+    [expr {$code != 0 && [string match "*e1_1_t50*" $output]}] "exit $code: $output"
+
+# A state that R presets, with two static bits: one clear arc, its falling tables alone, and the
+# bits in a bus.
+lassign [characterise $latch_cases/unit_mlatch.tcl mlatch] code output
+check "a run of a preset state and static bits passes" [expr {$code == 0}] "exit $code: $output"
+set path [file join $work mlatch mlatch_[dict get $corner name].lib]
+if {$code == 0 && ![catch {liberty_parse [read_text $path]} library]} {
+    set results [dict get $found [file join $work latch]]
+    set second [dict create cell_fall [expr {[dict get $results delay] * 1e9}] \
+        fall_transition [expr {([dict get $results low] - [dict get $results high]) * 1e9}]]
+    foreach table {cell_fall fall_transition} {
+        set ours [table_value [timing_table $library unit_mlatch Q R clear $table] 0.0966 0.01]
+        compare "unit_mlatch $table from R within 2 % of one instance" \
+            [near $ours [dict get $second $table] 0.02] \
+            "Liberty [shown $ours] ns, one instance [shown [dict get $second $table]] ns"
+    }
+    set cell_group [lindex [liberty_children $library cell unit_mlatch] 0]
+    set timing [lindex [liberty_children [lindex [liberty_children $cell_group pin Q] 0] timing] 0]
+    set buses [liberty_children $cell_group bus T]
+    compare "unit_mlatch has no rising table, and T\[0\] and T\[1\] in one bus" \
+        [expr {![llength [liberty_children $timing cell_rise]] && [llength $buses] == 1
+            && [llength [liberty_children [lindex $buses 0] pin]] == 2}] \
+        "[llength [liberty_children $timing cell_rise]] cell_rise tables, [llength $buses] bus groups"
+} else {
+    check "the preset state's Liberty reads back" 0 [expr {$code == 0 ? $library : "no run"}]
+}
 
 lassign [characterise $cases/small.tcl small] code output
 check "a small good run passes" [expr {$code == 0}] "exit $code: $output"

@@ -470,6 +470,147 @@ check_fails "a stored net without its result fails" "no result s_1_b" \
 lassign [outcome {check_held {vdd 1.2} {} here}] caught message
 check "a deck with no stored nets has nothing to hold" [expr {!$caught}] $message
 
+# preset state, static inputs and buses
+
+cell unit_mlatch {
+    input R
+    input T\[0\] -static 0
+    input T\[1\] -static 1
+    output Q -function "!IQ"
+    state IQ {a 0 b 1} -preset R
+    slews {0.1 0.2}
+    loads {0.01 0.02}
+}
+set mlatch [dict get $::description cells unit_mlatch]
+
+set arcs [cell_arcs $mlatch]
+set expected [list [dict create kind clear from R to Q sense negative_unate states {{IQ 0}}]]
+check "R presetting the state that Q reads inverted gives one clear arc, from state 0" \
+    [expr {$arcs eq $expected}] "got $arcs"
+check "static inputs are no side state" [expr {[side_names $mlatch] eq {R IQ}}] "got [side_names $mlatch]"
+
+# The arc is named by Q's edge, and starts from the other stored value.
+foreach {option function kind sense from} {
+    -clear "!IQ" preset positive_unate 1
+    -clear "IQ" clear negative_unate 1
+    -preset "IQ" preset positive_unate 0
+} {
+    cell unit_forced "input R\noutput Q -function {$function}\nstate IQ {a 0 b 1} $option R"
+    set arcs [cell_arcs [dict get $::description cells unit_forced]]
+    set expected [list [dict create kind $kind from R to Q sense $sense states [list [list IQ $from]]]]
+    check "$option R under a function $function gives a $kind arc" [expr {$arcs eq $expected}] "got $arcs"
+}
+
+cell unit_forced {
+    input R
+    input E
+    output Q -function "!IQ&E"
+    state IQ {a 0 b 1} -preset R
+}
+set arcs [cell_arcs [dict get $::description cells unit_forced]]
+set expected [list \
+    [dict create kind combinational from E to Q sense positive_unate states {{R 0 IQ 0} {R 1 IQ 0}}] \
+    [dict create kind clear from R to Q sense negative_unate states {{E 1 IQ 0}}]]
+check "a clear arc takes the side states in which Q falls" [expr {$arcs eq $expected}] "got $arcs"
+
+cell unit_forced {
+    input R
+    input E
+    input F
+    output Q -function "(!IQ&E)|(IQ&F)"
+    state IQ {a 0 b 1} -preset R
+}
+check_fails "a preset that makes Q rise or fall by the other inputs fails" "both rises and falls" \
+    {cell_arcs [dict get $::description cells unit_forced]}
+
+set conditions [lmap state [leakage_states $mlatch] {state_condition $state}]
+check "leakage states leave the variable out while R presets it" \
+    [expr {$conditions eq {!R&!IQ !R&IQ R}}] "got $conditions"
+set levels [list [stored_levels $mlatch {R 1}] [stored_levels $mlatch {R 0 IQ 1}] [stored_levels $mlatch {IQ 0}]]
+check "stored nets have no level while R presets, and state 1 inverts them" \
+    [expr {$levels eq {{} {a 1 b 0} {a 0 b 1}}}] "got $levels"
+check "ngspice names of a bit and a plain pin" \
+    [expr {[spice_name TRIM\[9\]] eq "TRIM_9_" && [spice_name RESET] eq "RESET"}] \
+    "got [spice_name TRIM\[9\]] and [spice_name RESET]"
+
+# A bit index of 10 and a bus from bit 1 are good; a leading zero and a gap are not.
+lassign [outcome {cell unit_good {input T\[10\]; input U\[1\]; input U\[2\]}}] caught message
+check "pin T\[10\] and a bus of bits 1 and 2 are good" [expr {!$caught}] $message
+
+foreach {name text body} {
+    "a static level of 2" {static level "2" is not 0 or 1} {input A -static 2}
+    "a static input without its level" {static level "" is not 0 or 1} {input A -static}
+    "an unknown input option" "unknown option -held" {input A -held 0}
+    "a pin name with a space" "not a name or a bit of a bus" {input {A B}}
+    "a bit index with a leading zero" "not a name or a bit of a bus" {input T\[01\]}
+    "a bit index that is no number" "not a name or a bit of a bus" {output Y\[x\]}
+    "a function that reads a static input" "the function of Y reads the static input S"
+        {input S -static 0; output Y -function "!S"}
+    "a three_state that reads a static input" "the three_state of Z reads the static input S"
+        {input A; input S -static 1; output Z -function "A" -three_state "S"}
+    "a bus with a gap" "bus T has bits 0, 2, with a gap" {input T\[0\]; input T\[2\]}
+    "a bus of inputs and outputs" "bus T has both input and output bits" {input T\[0\]; output T\[1\]}
+    "a pin with a bus's name" "pin T has the name of a bus" {input T; input T\[0\]}
+    "two pins with one ngspice name" "pins T\[0\] and T_0_ are both t_0_ in ngspice"
+        {input T\[0\]; input T_0_}
+    "a state preset by an output" "is set by Q, which is no input that switches"
+        {input R; output Q -function "!IQ"; state IQ {a 0 b 1} -preset Q}
+    "a state preset by a static input" "is set by R, which is no input that switches"
+        {input R -static 0; output Q -function "!IQ"; state IQ {a 0 b 1} -preset R}
+    "a state preset by a missing pin" "is set by X, which is no input that switches"
+        {input R; output Q -function "!IQ"; state IQ {a 0 b 1} -preset X}
+    "a preset without its pin" "-preset needs a pin" {input R; state IQ {a 0 b 1} -preset}
+    "both a preset and a clear" "give one of -preset and -clear"
+        {input R; state IQ {a 0 b 1} -preset R -clear R}
+    "an unknown state option" "unknown option -reset" {input R; state IQ {a 0 b 1} -reset R}
+} {
+    check_fails "a description with $name fails" $text [list cell unit_bad $body]
+}
+
+set mlatch_netlist [file join $root tests cases char_mlatch unit_mlatch.spice]
+set clear [lindex [cell_arcs $mlatch] 0]
+lassign [outcome {delay_deck $mlatch $typical_corner $mlatch_netlist $clear {IQ 0} 0.06}] caught deck
+if {$caught} {
+    check "clear deck of unit_mlatch" 0 $deck
+} else {
+    set text [dict get $deck text]
+    set wanted {
+        "vinput in 0 pwl(0 0.0 1.0n 0.0 1.1n 1.2)\n"
+        "x1 in 0 supply_1 out_Q_1 supply_1 0 unit_mlatch\ncload_1 out_Q_1 0 0.01p\n.ic v(x1.a)=0.0\n.ic v(x1.b)=1.2\n"
+        "meas tran e1_2_t50 when v(out_Q_2)=0.6 fall=1 from=1n"
+    }
+    set missing [lmap line $wanted {expr {[string first $line $text] < 0 ? $line : [continue]}}]
+    check "clear deck rises R once from the stored state, with the trim bits tied to their levels" \
+        [expr {![llength $missing] && ![regexp {e2_|s_1_a|vside_} $text]}] \
+        "missing [join $missing { and }] in\n$text"
+    check "clear deck has one falling edge and holds no stored net" \
+        [expr {[dict get $deck edges] eq {{edge 1 start 1.0 direction fall kind clear}}
+            && [dict get $deck held] eq ""}] "edges [dict get $deck edges], held [dict get $deck held]"
+}
+
+lassign [outcome {capacitance_deck $mlatch $typical_corner $mlatch_netlist 0.0966}] caught deck
+if {$caught} {
+    check "capacitance deck of unit_mlatch" 0 $deck
+} else {
+    set text [dict get $deck text]
+    set wanted {
+        "xR drive_R 0 vdd out_Q_R vdd 0 unit_mlatch\n.ic v(xR.a)=0.0\n.ic v(xR.b)=1.2\n"
+        "xT_0_ 0 drive_T_0_ vdd out_Q_T_0_ vdd 0 unit_mlatch\n"
+        "echo result c_T_1__fall $&c_T_1__fall"
+    }
+    set missing [lmap line $wanted {expr {[string first $line $text] < 0 ? $line : [continue]}}]
+    check "capacitance deck drives each bit under an ngspice name, with R's stored nets not held" \
+        [expr {![llength $missing] && [dict get $deck pins] eq [list R T\[0\] T\[1\]]
+            && [dict get $deck held] eq {s_T_0__a 0 s_T_0__b 1 s_T_1__a 0 s_T_1__b 1}}] \
+        "missing [join $missing { and }], pins [dict get $deck pins], held [dict get $deck held]"
+}
+
+lassign [outcome {leakage_deck $mlatch $typical_corner $mlatch_netlist}] caught deck
+check "leakage deck sets no stored net while R presets" \
+    [expr {!$caught && [string first "x3 supply_3 0 supply_3 out_Q_3 supply_3 0 unit_mlatch\n.control" \
+        [dict get $deck text]] >= 0 && [dict get $deck held] eq {s_1_a 0 s_1_b 1 s_2_a 1 s_2_b 0}}] \
+    [expr {$caught ? $deck : [dict get $deck text]}]
+
 # Liberty reader
 
 lassign [outcome {liberty_parse [read_text liberty/grlib_typ_1p20V_25C.lib]}] caught library
@@ -629,6 +770,75 @@ if {[auto_execok yosys] eq ""} {
         [expr {$code == 0 && ![regexp -nocase {warning|error} $output]}] "exit $code: $output"
 }
 
+# Liberty of a preset state and a bus
+
+# The one arc of a cell whose state a pin presets or clears, with the tables of its edge alone as
+# the characteriser gives them, less any that are named to be dropped.
+proc forced_liberty {cell corner shift {drop {}}} {
+    lassign [cell_arcs $cell] arc
+    set edge [expr {[dict get $arc kind] eq "clear" ? "fall" : "rise"}]
+    set tables [dict filter [unit_tables $shift] key cell_$edge ${edge}_transition ${edge}_power]
+    foreach name $drop {
+        set tables [dict remove $tables $name]
+    }
+    set capacitance [dict create]
+    foreach pin [dict get $cell order] {
+        if {[dict get $cell pins $pin direction] eq "input"} {
+            dict set capacitance $pin {0.0021 0.0023}
+        }
+    }
+    set leakage [lmap state [leakage_states $cell] {list [state_condition $state] 10.5}]
+    set values [dict create area 2.5 leakage $leakage capacitance $capacitance \
+        arcs [list [list $arc $tables]] attributes {}]
+    set grids [dict create 1 [list [dict get $cell slews] [dict get $cell loads]]]
+    set header [liberty_header unit $corner $grids {} tests/test_char_units.tcl]
+    return "$header[liberty_cell $cell $values 1]\}\n"
+}
+
+set mlatch_typical [file join $work mlatch_typ_1p20V_25C.lib]
+write_text $mlatch_typical [forced_liberty $mlatch [lindex $corners 0] 0]
+set text [read_text $mlatch_typical]
+set wanted {
+    "      data_in : \"IQ\";\n      preset : \"R\";\n    \}\n"
+    "    type (T_bus) \{\n      base_type : array;\n      data_type : bit;\n      bit_width : 2;\n      bit_from : 1;\n      bit_to : 0;\n      downto : true;\n    \}\n    bus (T) \{\n      bus_type : T_bus;\n      direction : input;\n      pin (T\[0\]) \{\n        direction : input;\n"
+    "      when : \"R\";\n"
+    "        timing_sense : negative_unate;\n        timing_type : clear;\n        cell_fall (delay_1) \{\n"
+    "      internal_power () \{\n        related_pin : \"R\";\n        fall_power (energy_1) \{\n"
+}
+set missing [lmap line $wanted {expr {[string first $line $text] < 0 ? $line : [continue]}}]
+check "a preset state, a bus of static bits and a clear arc with its falling tables alone" \
+    [expr {![llength $missing] && ![regexp {cell_rise|rise_transition|rise_power} $text]}] \
+    "missing [join $missing { and }] in\n$text"
+
+lassign [outcome {liberty_parse $text}] caught library
+set capacitance ""
+if {!$caught} {
+    set buses [liberty_children [lindex [liberty_children $library cell unit_mlatch] 0] bus]
+    set bits [expr {[llength $buses] == 1 ? [liberty_children [lindex $buses 0] pin] : ""}]
+    if {[llength $bits] == 2} {
+        set capacitance [liberty_attribute [lindex $bits 1] capacitance ""]
+    }
+}
+check "the bus reads back with two bits, T\[1\] at 0.0022 pF" [near $capacitance 0.0022] \
+    [expr {$caught ? $library : "got \"$capacitance\""}]
+
+if {[auto_execok sta] eq ""} {
+    check "OpenSTA reads the bus and the preset state cleanly" 0 "sta is not on PATH"
+} else {
+    set script [file join $work read_mlatch_liberty.tcl]
+    write_text $script "read_liberty $mlatch_typical\n"
+    lassign [run sta -no_init -exit $script] code output
+    check "OpenSTA reads the bus and the preset state cleanly" \
+        [expr {$code == 0 && ![regexp {Warning|Error} $output]}] "exit $code: $output"
+}
+if {[auto_execok yosys] eq ""} {
+    check "Yosys reads the bus and the preset state cleanly" 0 "yosys is not on PATH"
+} else {
+    lassign [run yosys -q -p "read_liberty -lib $mlatch_typical"] code output
+    check "Yosys reads the bus and the preset state cleanly" \
+        [expr {$code == 0 && ![regexp -nocase {warning|error} $output]}] "exit $code: $output"
+}
+
 # Verilog generator
 
 set generator [file join $root char verilog.tcl]
@@ -697,5 +907,113 @@ set line "    (RE => Z) = (2.122:0.122:1.122, 2.322:0.322:1.322, 0.000:0.000:0.9
 check "three-state path lists enable, disable and enable again, with a release before the midpoint as 0" \
     [expr {$code == 0 && [string first "\n$line\n" $text] >= 0}] \
     "exit $code: $message\n[regexp -inline -line {^.*=>.*$} $text], expected\n$line"
+
+# Preset and clear paths. Only the edge that Liberty times has a delay, and the other is 0.
+set cleared $mlatch
+dict set cleared state level 0
+foreach corner $corners shift {0 1 2} {
+    write_text [file join $work mlatch_[dict get $corner name].lib] [forced_liberty $mlatch $corner $shift]
+    write_text [file join $work cleared_[dict get $corner name].lib] [forced_liberty $cleared $corner $shift]
+}
+foreach {name line} {
+    mlatch "    (R -=> Q) = (0.000:0.000:0.000, 2.322:0.322:1.322);"
+    cleared "    (R +=> Q) = (2.122:0.122:1.122, 0.000:0.000:0.000);"
+} {
+    set output [file join $work unit_$name.v]
+    lassign [run tclsh $generator unit_mlatch [file join $root tests cases char_mlatch unit_mlatch.v] \
+        [file join $work ${name}_%s.lib] $limits $output] code message
+    set text [expr {[file exists $output] ? [read_text $output] : ""}]
+    check "a [expr {$name eq "mlatch" ? "clear" : "preset"}] path has the delay of its own edge alone" \
+        [expr {$code == 0 && [string first "\n$line\n" $text] >= 0
+            && [string first "the other is written as 0" $text] >= 0}] \
+        "exit $code: $message\n[regexp -inline -line {^.*=>.*$} $text], expected\n$line"
+}
+
+foreach corner $corners shift {0 1 2} {
+    write_text [file join $work nofall_[dict get $corner name].lib] \
+        [forced_liberty $mlatch $corner $shift cell_fall]
+}
+lassign [run tclsh $generator unit_mlatch [file join $root tests cases char_mlatch unit_mlatch.v] \
+    [file join $work nofall_%s.lib] $limits [file join $work unit_nofall.v]] code message
+check "a clear arc without its cell_fall fails" \
+    [expr {$code != 0 && [string first "no cell_fall of R to Q (clear)" $message] >= 0}] "exit $code: $message"
+
+# grrng_mlatch_x1 as char/grlib.tcl describes it, on a 2 by 2 grid for these tables
+source [file join $root char grlib.tcl]
+set latch [dict get $::description cells grrng_mlatch_x1]
+set arcs [cell_arcs $latch]
+set conditions [lmap state [leakage_states $latch] {state_condition $state}]
+check "grrng_mlatch_x1 has one clear arc from RESET, and three leakage states" \
+    [expr {$arcs eq [list [dict create kind clear from RESET to Q sense negative_unate states {{IQ 0}}]]
+        && $conditions eq {!RESET&!IQ !RESET&IQ RESET}}] "arcs $arcs, leakage states $conditions"
+
+dict set latch slews {0.1 0.2}
+dict set latch loads {0.01 0.02}
+foreach corner $corners shift {0 1 2} {
+    write_text [file join $work latch_[dict get $corner name].lib] [forced_liberty $latch $corner $shift]
+}
+set model [file join $work grrng_mlatch_x1.v]
+lassign [run tclsh $generator grrng_mlatch_x1 cells/grrng_mlatch_x1.v [file join $work latch_%s.lib] \
+    $limits $model] code message
+set line "    (RESET -=> Q) = (0.000:0.000:0.000, 2.322:0.322:1.322);"
+check "grrng_mlatch_x1 model has its clear path" \
+    [expr {$code == 0 && [string first "\n$line\n" [read_text $model]] >= 0}] "exit $code: $message"
+
+# The model in Icarus, run twice: Q is 1 from power-up and 0 while RESET is high, the draws of
+# one seed repeat and another seed's differ, and an unknown RESET leaves Q unknown until a reset.
+set bench [file join $root tests cases char_mlatch mlatch_tb.v]
+set vvp [file join $work mlatch_tb.vvp]
+if {[auto_execok iverilog] eq "" || [auto_execok vvp] eq ""} {
+    check "the latch model compiles in Icarus" 0 "iverilog or vvp is not on PATH"
+} else {
+    lassign [run iverilog -g2012 -Ttyp -o $vvp $bench $model] code output
+    check "the latch model compiles in Icarus" [expr {$code == 0 && $output eq ""}] "exit $code: $output"
+    lassign [run vvp -n $vvp] code first_run
+    lassign [run vvp -n $vvp] second_code second_run
+    check "two runs print the same" [expr {$code == 0 && $second_code == 0 && $first_run eq $second_run}] \
+        "exit $code and $second_code:\n$first_run\n---\n$second_run"
+    set problems {}
+    set seen [dict create]
+    set highs {}
+    set draws {}
+    set differ 0
+    set unread {}
+    foreach text [split [string trim $first_run] "\n"] {
+        if {[regexp {^start (\S) (\S)$} $text -> value other]} {
+            dict set seen start $value$other
+        } elseif {[regexp {^(unknown|after|again) (\S)$} $text -> name value]} {
+            dict set seen $name $value
+        } elseif {[regexp {^high (\S)$} $text -> value]} {
+            lappend highs $value
+        } elseif {[regexp {^draw (\S) (\S) (\S)$} $text -> value same other]} {
+            lappend draws $value
+            if {$same ne $value} {
+                lappend problems "an instance of the same seed drew $same against $value"
+            }
+            set differ [expr {$differ || $other ne $value}]
+        } elseif {![regexp {\$finish called} $text]} {
+            lappend unread $text
+        }
+    }
+    foreach {name value} {start 11 unknown x after x again 0} {
+        if {![dict exists $seen $name] || [dict get $seen $name] ne $value} {
+            lappend problems "$name is not $value"
+        }
+    }
+    if {[llength $highs] != 32 || [lsort -unique $highs] ne "0"} {
+        lappend problems "Q while RESET is high: $highs"
+    }
+    if {[llength $draws] != 32 || [lsort -unique $draws] ne {0 1}} {
+        lappend problems "draws: $draws"
+    }
+    if {!$differ} {
+        lappend problems "seed 112336 drew the same 32 values as seed 1"
+    }
+    if {[llength $unread]} {
+        lappend problems "unparsed lines: [join $unread {; }]"
+    }
+    check "the latch model starts at 1, is 0 in reset and repeats the draws of its seed" \
+        [expr {![llength $problems]}] [join $problems "; "]
+}
 
 finish
