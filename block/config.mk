@@ -9,7 +9,7 @@ export VERILOG_FILES = $(BLOCK_ROOT)/block/seal_block.v
 export SDC_FILE = $(BLOCK_ROOT)/block/seal_block.sdc
 
 # our cells, as built now
-GRLIB_CELLS = grtap_dh grrng_ro_x1 grpuf_sram_x1
+GRLIB_CELLS = grtap_dh grrng_ro_x1 grpuf_sram_x1 grrng_mlatch_x1
 export ADDITIONAL_LEFS = $(BLOCK_ROOT)/lef/grlib_site.lef $(GRLIB_CELLS:%=$(BLOCK_ROOT)/build/lef/%.lef)
 export ADDITIONAL_GDS = $(GRLIB_CELLS:%=$(BLOCK_ROOT)/build/gds/%.gds)
 # The platform builds its corner lists from the ADDITIONAL_*_LIBS lists, not from ADDITIONAL_LIBS.
@@ -24,9 +24,11 @@ export DONT_USE_CELLS += $(GRLIB_CELLS)
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 
 # The core is 124 um wide so that the PUF array fits to the right of the VDD stripe of TopMetal1
-# at x = 71.56 um (see place_puf_array.tcl).
-export DIE_AREA = 0 0 164 140
-export CORE_AREA = 20 20 144 120
+# at x = 71.56 um (see place_puf_array.tcl), and the next VDD stripe at 147.16 um stays outside
+# it. The latch's loop and sampler take about 3300 um2 of kit cells, so the core grew by 50 um
+# in height only, which keeps the kit cells near 52 % of the free rows against PLACE_DENSITY.
+export DIE_AREA = 0 0 164 190
+export CORE_AREA = 20 20 144 170
 export PLACE_DENSITY = 0.60
 export OR_SEED = 1
 
@@ -35,7 +37,8 @@ export OR_SEED = 1
 # drive no net, so the timing step would count them as unannotated drivers.
 export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -dont_use_dummy_load -distance_between_buffers 20
 
-# PUF array at a fixed place before global placement, and taps at the ends of the ring's row segment
+# PUF array and entropy latch at fixed places before global placement, and taps at the ends of
+# the ring's row segment
 export PRE_FLOORPLAN_TCL = $(BLOCK_ROOT)/block/keep_taps.tcl
 export POST_FLOORPLAN_TCL = $(BLOCK_ROOT)/block/place_puf_array.tcl
 export PRE_DETAIL_PLACE_TCL = $(BLOCK_ROOT)/block/reserve_tap_sites.tcl

@@ -67,3 +67,6 @@ for {set row 0} {$row < $rows} {incr row} {
 # leave their VDD and VSS pins unconnected. No later step removes logic.
 unset_dont_touch [get_cells -filter "ref_name == grpuf_sram_x1" *]
 unset_dont_touch [get_cells -filter "ref_name == sg13g2_sighold" *]
+
+# the entropy latch, by a script of its own
+source [file join [file dirname [info script]] place_latch.tcl]

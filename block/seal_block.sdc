@@ -14,3 +14,10 @@ set_output_delay [expr {$clk_period * 0.2}] -clock clock [all_outputs]
 # asynchronous to the system clock, so no path from it into the sampler is timed.
 create_clock -name ring -period 0.859 [get_pins ring/Y]
 set_clock_groups -asynchronous -group [get_clocks clock] -group [get_clocks ring]
+
+# The latch's one Liberty arc is a clear arc (RESET rising to Q low), which STA does not
+# propagate, so Q would be unconstrained. Q settles within 1 ns of RESET falling (the spec's
+# mlatch_settle), and RESET falls from a flop at a clock edge, so Q is taken to arrive 1.5 ns
+# after that edge. The sampler then has the rest of the cycle and a second flop for the rare
+# release that resolves later.
+set_input_delay 1.5 -clock clock [get_pins latch/Q]

@@ -7,12 +7,14 @@ module seal_block_tb;
   reg  [4:0]  identity_select = 5'd0;
   wire [15:0] random;
   wire        ready;
+  wire [9:0]  trim_code;
   wire        identity_bit;
   integer     select;
 
   seal_block dut (
-    .clock(clock), .reset_n(reset_n), .enable(1'b0), .read(1'b0), .identify(identify),
-    .identity_select(identity_select), .random(random), .ready(ready), .identity_bit(identity_bit)
+    .clock(clock), .reset_n(reset_n), .enable(1'b0), .latch_enable(1'b0), .read(1'b0),
+    .identify(identify), .identity_select(identity_select), .random(random), .ready(ready),
+    .trim_code(trim_code), .identity_bit(identity_bit)
   );
 
   // Bits that read 1 after power-up, against the model's default 0. The runner keeps this list.

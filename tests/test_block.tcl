@@ -1,4 +1,4 @@
-# Tests of the block's timing check, and of the taps, the PUF array and its bit nets in the routed block
+# Tests of the block's timing check, and of our cells' places and the PUF bit nets in the routed block
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
 source tests/common.tcl
@@ -98,6 +98,8 @@ check "a SPEF with one net fails" [expr {$status != 0 && [string match "*unannot
 set sdc [read_text build/block/6_final.sdc]
 if {![regexp {set_clock_uncertainty (\S+) clock\n} $sdc -> uncertainty]} {
   check "uncertainty found in the block's SDC" 0 "no set_clock_uncertainty line"
+} elseif {![dict exists $built slow_1p08V_125C] || ![dict exists $built fast_1p32V_m40C]} {
+  check "slacks of the routed block read for the uncertainty cases" 0 "corners read: [dict keys $built]"
 } else {
   lassign [dict get $built slow_1p08V_125C] slow_setup
   lassign [dict get $built fast_1p32V_m40C] - fast_hold
@@ -287,6 +289,70 @@ proc judge_bitnets {bitnets} {
     return $problems
 }
 
+# Places that place_latch.tcl printed in the floorplan log
+proc read_latch_log {text} {
+    set planned {}
+    set problems {}
+    foreach line [split $text "\n"] {
+        if {![string match "latch_place *" $line]} {
+            continue
+        }
+        if {[regexp {^latch_place (\S+) (-?[0-9.]+) (-?[0-9.]+) ([A-Z0-9]+)$} $line -> name x y orient]} {
+            dict set planned $name [list $x $y $orient]
+        } else {
+            lappend problems "unparsed line: $line"
+        }
+    }
+    return [list $planned $problems]
+}
+
+# The latch and its taps where the hook put them, and no other latch
+proc judge_latch {planned places} {
+    set problems {}
+    set names {tap_latch_left latch tap_latch_right}
+    foreach name $names {
+        if {![dict exists $planned $name]} {
+            lappend problems "$name not placed by the hook"
+        } elseif {![dict exists $places $name]} {
+            lappend problems "$name not in the block"
+        } else {
+            lassign [dict get $planned $name] x y orient
+            lassign [dict get $places $name] - final_x final_y final_orient
+            if {abs($final_x - $x) > 0.0005 || abs($final_y - $y) > 0.0005 || $final_orient ne $orient} {
+                lappend problems "$name at $final_x $final_y $final_orient, placed at $x $y $orient"
+            }
+        }
+    }
+    dict for {name place} $places {
+        if {[lindex $place 0] eq "grrng_mlatch_x1" && $name ni $names} {
+            lappend problems "$name is a latch the hook did not place"
+        }
+    }
+    return $problems
+}
+
+# The latch has Metal2 and Metal3 close to its VDD rail, where a via stack would break their
+# spacing, everywhere but in the first and last 26.3 um. No VDD stripe of TopMetal1 (left and
+# right edges in um) may lie over the rest of it.
+proc judge_keep_out {place stripes} {
+    set margin 26.3
+    if {![llength $stripes]} {
+        return [list "no VDD stripes read"]
+    }
+    lassign $place - x - - width
+    set left [expr {$x + $margin}]
+    set right [expr {$x + $width - $margin}]
+    set problems {}
+    foreach stripe [lsort -real -index 0 $stripes] {
+        lassign $stripe stripe_left stripe_right
+        if {$stripe_right > $left + 0.0005 && $stripe_left < $right - 0.0005} {
+            lappend problems [format "VDD stripe from %.3f to %.3f um over the latch's keep-out from %.3f to %.3f um" \
+                $stripe_left $stripe_right $left $right]
+        }
+    }
+    return $problems
+}
+
 # placement judges on written places
 set rows {45.360 MX 83.160 R0 90.720 MX}
 set ring_row {
@@ -384,6 +450,56 @@ foreach {name nets expected} [list \
 lassign [read_placement "instance ring grrng_ro_x1 45.120 45.360 MX\nrow 45.360 MX\nbitnet a b 1"] - - - problems
 check "garbled placement lines refused" [expr {[llength $problems] == 2}] $problems
 
+# latch judges on written places, with the latch from 47.04 to 141.12 um
+set latch_log ""
+foreach {name x} {tap_latch_left 46.080 latch 47.040 tap_latch_right 141.120} {
+    append latch_log "latch_place $name $x 22.680 R0\n"
+}
+set latch_places {
+    tap_latch_left {grtap_dh 46.080 22.680 R0 0.960} latch {grrng_mlatch_x1 47.040 22.680 R0 94.080}
+    tap_latch_right {grtap_dh 141.120 22.680 R0 0.960}
+}
+lassign [read_latch_log "\[INFO\] floorplan\n$latch_log"] latch_planned problems
+check "latch hook log read" [expr {[dict size $latch_planned] == 3 && $problems eq ""}] "$latch_planned, $problems"
+lassign [read_latch_log [string map {"latch 47.040" "latch 47,040"} $latch_log]] - problems
+check "garbled latch hook line refused" [string match "unparsed line: *47,040*" [lindex $problems 0]] $problems
+foreach {name places plan expected} [list \
+    "as placed" $latch_places $latch_planned {} \
+    "the latch moved by 1 nm" [dict replace $latch_places latch {grrng_mlatch_x1 47.041 22.680 R0 94.080}] $latch_planned \
+        {{latch at 47.041 22.680 R0, placed at 47.040 22.680 R0}} \
+    "a tap flipped" [dict replace $latch_places tap_latch_left {grtap_dh 46.080 22.680 MY 0.960}] $latch_planned \
+        {{tap_latch_left at 46.080 22.680 MY, placed at 46.080 22.680 R0}} \
+    "a tap the hook missed" $latch_places [dict remove $latch_planned tap_latch_right] \
+        {{tap_latch_right not placed by the hook}} \
+    "the latch not in the block" [dict remove $latch_places latch] $latch_planned {{latch not in the block}} \
+    "a second latch" [dict replace $latch_places extra {grrng_mlatch_x1 20.160 30.240 MX 94.080}] $latch_planned \
+        {{extra is a latch the hook did not place}} \
+] {
+    set problems [judge_latch $plan $places]
+    check "latch: $name" [expr {$problems eq $expected}] "got {$problems}, expected {$expected}"
+}
+
+# The keep-out runs from 73.34 to 114.82 um. Stripes touching either end pass, and 1 nm further
+# in fails, listed in either order.
+set latch_place [dict get $latch_places latch]
+set over_90 "VDD stripe from 90.000 to 92.200 um over the latch's keep-out from 73.340 to 114.820 um"
+set over_110 "VDD stripe from 110.000 to 112.200 um over the latch's keep-out from 73.340 to 114.820 um"
+foreach {name stripes expected} [list \
+    "stripes in the left margin and past the latch" {{70.460 72.660} {146.060 148.260}} {} \
+    "a stripe touching the left end" {{71.140 73.340}} {} \
+    "a stripe touching the right end" {{114.820 117.020}} {} \
+    "a stripe 1 nm over the left end" {{71.141 73.341}} \
+        {{VDD stripe from 71.141 to 73.341 um over the latch's keep-out from 73.340 to 114.820 um}} \
+    "a stripe 1 nm over the right end" {{114.819 117.019}} \
+        {{VDD stripe from 114.819 to 117.019 um over the latch's keep-out from 73.340 to 114.820 um}} \
+    "two over, left first" {{90.000 92.200} {110.000 112.200}} [list $over_90 $over_110] \
+    "two over, right first" {{110.000 112.200} {90.000 92.200}} [list $over_90 $over_110] \
+    "no stripes" {} {{no VDD stripes read}} \
+] {
+    set problems [judge_keep_out $latch_place $stripes]
+    check "keep-out: $name" [expr {$problems eq $expected}] "got {$problems}, expected {$expected}"
+}
+
 # routed block
 set env(BLOCK_ODB) build/block/6_final.odb
 lassign [run openroad -no_init -exit tests/block_placement.tcl] status output
@@ -411,10 +527,42 @@ if {$status != 0 || [llength $problems] || ![dict exists $places ring] || ![dict
     if {[llength $logs] != 1} {
         check "floorplan log found" 0 "[llength $logs] floorplan logs"
     } else {
-        lassign [read_array_log [read_text [lindex $logs 0]]] planned problems
+        set floorplan [read_text [lindex $logs 0]]
+        lassign [read_array_log $floorplan] planned problems
         check "hook's places read" [expr {$problems eq ""}] [join $problems "; "]
         set problems [judge_array $planned $places]
         check "32 PUF bits and their taps where the hook put them" [expr {$problems eq ""}] [join $problems "; "]
+        lassign [read_latch_log $floorplan] planned problems
+        check "latch hook's places read" [expr {$problems eq ""}] [join $problems "; "]
+        set problems [judge_latch $planned $places]
+        check "latch and its taps where the hook put them" [expr {$problems eq ""}] [join $problems "; "]
+    }
+
+    # VDD stripes of TopMetal1 in the routed block
+    set stripe_script [file join $work vdd_stripes.tcl]
+    write_text $stripe_script {read_db $env(BLOCK_ODB)
+set block [ord::get_db_block]
+set unit [$block getDbUnitsPerMicron]
+foreach swire [[$block findNet VDD] getSWires] {
+  foreach wire [$swire getWires] {
+    if {![$wire isVia] && [[$wire getTechLayer] getName] eq "TopMetal1" && [$wire getDY] > [$wire getDX]} {
+      puts [format "stripe %.3f %.3f" [expr {double([$wire xMin]) / $unit}] [expr {double([$wire xMax]) / $unit}]]
+    }
+  }
+}
+}
+    lassign [run openroad -no_init -exit $stripe_script] status output
+    set stripes {}
+    foreach line [split $output "\n"] {
+        if {[regexp {^stripe ([0-9.]+) ([0-9.]+)$} $line -> left right]} {
+            lappend stripes [list $left $right]
+        }
+    }
+    if {$status != 0 || ![dict exists $places latch]} {
+        check "latch and VDD stripes read" 0 "exit $status, latch [dict exists $places latch]: $output"
+    } else {
+        set problems [judge_keep_out [dict get $places latch] $stripes]
+        check "no VDD stripe over the latch's keep-out" [expr {$problems eq ""}] [join $problems "; "]
     }
 
     set problems [judge_bitnets $bitnets]

@@ -9,6 +9,9 @@ set kit_verilog [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell ver
 
 set models [file join $root verilog]
 
+# The latch has no library view yet, so the block is built with the entropy test's model of it.
+set latch_model [file join $root tests cases block_entropy grrng_mlatch_x1.v]
+
 # bits that the testbench powers up to read 1 by defparam, against the model's default 0
 set ones {0 7 13 21 31}
 
@@ -59,10 +62,10 @@ proc holder_model {folder} {
 
 # Compiles the testbench with the models in a folder, returns {status output vvp}.
 proc compile {folder models} {
-    global root bench
+    global root bench latch_model
     file delete -force $folder
     file mkdir $folder
-    set sources [list $bench [file join $root block seal_block.v] [holder_model $folder]]
+    set sources [list $bench [file join $root block seal_block.v] [holder_model $folder] $latch_model]
     foreach cell {grpuf_sram_x1 grrng_ro_x1 grtap_dh} {
         lappend sources [file join $models $cell.v]
     }
