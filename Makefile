@@ -1,6 +1,6 @@
 # granite-seal: views, figures and checks
 
-CELLS := grtap_dh grrng_ro_x1 grpuf_sram_x1
+CELLS := grtap_dh grrng_ro_x1 grpuf_sram_x1 grrng_mlatch_x1
 PYTHON_EXE ?= python3
 JOBS ?= $(shell nproc)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -9,6 +9,7 @@ ROOT := $(CURDIR)
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+MERGED := $(CELLS:%=build/merged/%.spice)
 KIT_RING_CELLS := sg13g2_nand2_1 sg13g2_inv_1 sg13g2_buf_2
 KITREF_CELLS := sg13g2_inv_1 sg13g2_nand2_1 sg13g2_ebufn_2
 UPSET_CELLS := sg13g2_dlhq_1
@@ -20,7 +21,7 @@ VERILOG := $(CELLS:%=build/verilog/%.v)
 KITREF_VERILOG := $(KITREF_CELLS:%=build/kitref/verilog/%.v)
 LAYOUT_LIB := $(wildcard layout/lib/*.tcl) layout/build.tcl
 
-.PHONY: all gds lef extract views char verilog kitref block figures check signoff test update-views trim-study clean
+.PHONY: all gds lef extract views char verilog kitref block figures check signoff test update-views trim-study trim-extracted clean
 
 # Keep the raw LEF that Magic writes beside the GDS
 .SECONDARY:
@@ -33,7 +34,7 @@ gds: $(GDS)
 
 lef: $(LEF)
 
-extract: $(EXTRACTED) $(KIT_EXTRACTED)
+extract: $(EXTRACTED) $(MERGED) $(KIT_EXTRACTED)
 
 # Magic runs in a folder of its own per cell, so no .mag of another run is read back.
 build/gds/%.gds build/lef/raw/%.lef: layout/%.tcl $(LAYOUT_LIB)
@@ -48,16 +49,21 @@ build/lef/%.lef: build/lef/raw/%.lef tools/lef_post.tcl
 	tclsh tools/lef_post.tcl $< $@
 
 build/extracted/%.spice: build/gds/%.gds cells/%.cdl signoff/grlib.toml
-	signoff extract signoff/grlib.toml $*
+	signoff extract signoff/grlib.toml -D merged= $*
+
+# The same netlists with identical parallel fingers merged, which signoff and the characteriser
+# simulate
+build/merged/%.spice: build/extracted/%.spice tools/merge_parallel.tcl
+	tclsh tools/merge_parallel.tcl $< $@
 
 # kit cells for the kit ring and the calibration, extracted from the kit's layouts
 $(KIT_EXTRACTED): signoff/grlib.toml
-	signoff extract signoff/grlib.toml $(basename $(notdir $@))
+	signoff extract signoff/grlib.toml -D merged= $(basename $(notdir $@))
 
 # Liberty of every corner from one characterisation run
 char: build/liberty/done
 
-build/liberty/done: $(CHAR) $(EXTRACTED) $(CELLS:%=lef/%.lef) benches/grrng_ro.sp signoff/grlib.limits.toml
+build/liberty/done: $(CHAR) $(MERGED) $(CELLS:%=lef/%.lef) benches/grrng_ro.sp signoff/grlib.limits.toml
 	tclsh char/char.tcl char/grlib.tcl build/liberty build/char/grlib --jobs $(JOBS)
 	touch $@
 
@@ -84,7 +90,7 @@ build/kitref/verilog/%.v: char/kit/%.v build/kitref/liberty/done
 block: build/block/timing/summary.md
 
 BLOCK_FLOW := block/config.mk block/seal_block.v block/seal_block.sdc block/keep_taps.tcl \
-	block/reserve_tap_sites.tcl block/place_taps.tcl block/place_puf_array.tcl
+	block/reserve_tap_sites.tcl block/place_taps.tcl block/place_puf_array.tcl block/place_latch.tcl
 
 build/block/6_final.odb: $(BLOCK_FLOW) $(GDS) $(LEF) lef/grlib_site.lef $(CORNERS:%=liberty/grlib_%.lib)
 	@test -n "$(FLOW_HOME)" || { echo "FLOW_HOME is not set"; exit 1; }
@@ -127,11 +133,18 @@ check: views extract char verilog kitref block
 	tclsh tests/test_char.tcl
 	tclsh tests/test_block.tcl
 	tclsh tests/test_block_identity.tcl
+	tclsh tests/test_block_entropy.tcl
+	tclsh tests/test_merge.tcl
 
 # The entropy latch's trim study on its schematic, which writes doc/trim_study.rst. It takes about
 # six processor hours, so CI does not run it.
 trim-study:
 	tclsh study/grrng_trim_study.tcl doc/trim_study.rst build/trim_study --jobs $(JOBS)
+
+# Both tt sweeps of the extracted mode, the schematic as it stands and the extracted netlist, and
+# the study page's section of them
+trim-extracted:
+	tclsh study/grrng_trim_study.tcl doc/trim_study.rst build/trim_study --extracted --jobs $(JOBS)
 
 signoff: views block
 	signoff run signoff/grlib.toml

@@ -10,6 +10,10 @@ set bisection_steps 16
 # VDD terminal becomes pre_a and pre_b, so that a source between those two ports holds the
 # nodes apart by a known voltage until release. A device drawn as fingers may come out of
 # extraction as several, and each is split. Returns the copy's text.
+#
+# Nets are matched by their exact names, which extraction keeps from the schematic. A resistor
+# would put a and b on several nodes, and a precharge device that reaches a or b from a net other
+# than VDD would be left joined, so both fail rather than give an offset of some other circuit.
 proc latch_probe {netlist} {
     global latch_ports
     if {![file readable $netlist]} {
@@ -28,19 +32,27 @@ proc latch_probe {netlist} {
             lappend lines $line
             continue
         }
+        set device [lindex $fields 0]
+        if {[string match -nocase r* $device]} {
+            error "netlist $netlist holds the resistor $device, and the probe takes capacitance only"
+        }
         set terminals [lrange [lsearch -all -inline -not $fields *=*] 1 end-1]
         foreach net $terminals {
             dict set nets [string tolower $net] 1
         }
         set model [lindex [lsearch -all -inline -not $fields *=*] end]
         lassign $terminals drain gate source
-        if {[string equal -nocase $model sg13_lv_pmos] && [string match -nocase release* $gate]} {
+        if {[string equal -nocase $model sg13_lv_pmos] && [string equal -nocase $gate release]} {
             foreach node {a b} {
                 foreach {here there index} [list $drain $source 3 $source $drain 1] {
-                    if {[string equal -nocase $here $node] && [string equal -nocase $there VDD]} {
-                        lset fields $index pre_$node
-                        dict incr found $node
+                    if {![string equal -nocase $here $node]} {
+                        continue
                     }
+                    if {![string equal -nocase $there VDD]} {
+                        error "netlist $netlist: $device precharges $node from $there, not VDD"
+                    }
+                    lset fields $index pre_$node
+                    dict incr found $node
                 }
             }
         }
@@ -49,6 +61,9 @@ proc latch_probe {netlist} {
     foreach node {a b} {
         if {![dict exists $nets $node]} {
             error "netlist $netlist has no net $node inside grrng_mlatch_x1"
+        }
+        if {[dict exists $nets pre_$node]} {
+            error "netlist $netlist already has a net pre_$node inside grrng_mlatch_x1"
         }
         if {[dict get $found $node] < 1} {
             error "netlist $netlist has no precharge device from VDD to $node"

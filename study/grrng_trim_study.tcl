@@ -1,7 +1,6 @@
 #!/usr/bin/env tclsh
-# Trim study of grrng_mlatch_x1 on its schematic: the offset at every code at each corner, the
-# rival fine mechanism, the node capacitance and noise, and a mismatch run at the middle code.
-# It writes the study page, which make trim-study puts at doc/trim_study.rst.
+# Trim study of grrng_mlatch_x1: the offset at every code on the schematic and on the extracted
+# netlist, the rival fine mechanism, node capacitance and noise, and a mismatch run.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tools text.tcl]
@@ -13,6 +12,21 @@ source [file join $root benches grrng_trim.tcl]
 set boltzmann 1.380649e-23
 set samples 20
 set codes_per_run 32
+set extracted_title "Offset on the extracted netlist"
+set extracted_corner typ_1p20V_25C
+set extracted_nets {a b fine_a fine_b}
+
+# The extracted netlist simulates several times slower than the schematic, so its sweep takes
+# the first and last fine code of every coarse code and the whole fine field above 512, in runs
+# of eight codes.
+set extracted_codes_per_run 8
+proc extracted_codes {} {
+    set codes {}
+    for {set base 0} {$base < 1024} {incr base 32} {
+        lappend codes $base [expr {$base + 31}]
+    }
+    return [lsort -integer -unique [concat $codes [range_list 512 543]]]
+}
 
 proc corner_header {corner {seed ""}} {
     global env
@@ -107,35 +121,532 @@ proc table {header rows} {
     return "$text\n"
 }
 
+# Figures of a sweep over every code, as a dict. Steps within four sigmas take only the codes
+# whose offset lies that close to code 512. The fine field of a coarse code is the rise over its
+# 31 fine codes, and it is set against the coarse step, the rise to the next coarse code.
+proc sweep_summary {offsets sigma {codes {}}} {
+    if {![string is double -strict $sigma] || $sigma <= 0} {
+        error "mismatch sigma '$sigma' is not a positive number"
+    }
+    if {$codes eq {}} {
+        set codes [range_list 0 1023]
+    }
+    foreach code $codes {
+        if {![dict exists $offsets $code]} {
+            error "no offset at code $code"
+        }
+    }
+    set middle [dict get $offsets 512]
+    lassign [adjacent_steps $offsets] least greatest falling
+    set near [dict filter $offsets script {code value} {
+        expr {abs($value - $middle) <= 4 * $sigma}
+    }]
+    lassign [adjacent_steps $near] - near_greatest
+    if {$near_greatest eq ""} {
+        error "no two adjacent codes lie within four sigmas of code 512"
+    }
+
+    # fine field against the coarse step
+    set least_cover ""
+    for {set base 0} {$base < 992} {incr base 32} {
+        set field [expr {[dict get $offsets [expr {$base + 31}]] - [dict get $offsets $base]}]
+        set step [expr {[dict get $offsets [expr {$base + 32}]] - [dict get $offsets $base]}]
+        if {$step <= 0} {
+            error "the coarse step from code $base to [expr {$base + 32}] does not rise"
+        }
+        set cover [expr {$field / $step}]
+        if {$least_cover eq "" || $cover < [lindex $least_cover 0]} {
+            set least_cover [list $cover $base]
+        }
+        if {$base == 512} {
+            set middle_field $field
+            set middle_step $step
+        }
+    }
+    return [dict create low [dict get $offsets 0] middle $middle high [dict get $offsets 1023] \
+        range [expr {[dict get $offsets 1023] - [dict get $offsets 0]}] falling $falling \
+        least $least greatest $greatest near_greatest $near_greatest \
+        step [expr {[dict get $offsets 513] - $middle}] field $middle_field coarse_step $middle_step \
+        cover [expr {$middle_field / $middle_step}] least_cover $least_cover]
+}
+
+# Offsets of a sweep, a dict of code to offset, from its run folders under folder, one for each
+# group of codes_per_run. A run missing from status is read as one that ended.
+proc sweep_offsets {folder codes status {per_run {}}} {
+    global codes_per_run
+    if {$per_run eq {}} {
+        set per_run $codes_per_run
+    }
+    set offsets [dict create]
+    set index 0
+    foreach group [chunks $codes $per_run] {
+        set run [file join $folder run[incr index]]
+        set exit [expr {[dict exists $status $run] ? [dict get $status $run] : 0}]
+        set results [run_results $run $exit]
+        foreach code $group {
+            dict set offsets $code [bisected_offset $results code$code]
+        }
+    }
+    return $offsets
+}
+
+# Wiring capacitance in fF and drain and source area in square um of nets inside
+# grrng_mlatch_x1, a dict of net to both. Every device on a net must carry its areas, as
+# extraction gives them, and the netlist must hold capacitors.
+proc net_loads {netlist nets} {
+    lassign [subckt_body $netlist grrng_mlatch_x1] ports body
+    set loads [dict create]
+    foreach net $nets {
+        dict set loads $net [dict create capacitance 0.0 area 0.0]
+    }
+    set seen [dict create]
+    set capacitors 0
+    foreach line $body {
+        set fields [regexp -all -inline {\S+} $line]
+        if {![llength $fields] || [regexp {^[*.$]} [lindex $fields 0]]} {
+            continue
+        }
+        set plain [lsearch -all -inline -not $fields *=*]
+        if {[string match -nocase c* [lindex $fields 0]]} {
+            if {[llength $fields] != 4 || [catch {spice_number [lindex $fields 3]} value]} {
+                error "netlist $netlist: unread capacitor line: $line"
+            }
+            incr capacitors
+            foreach net [lrange $fields 1 2] {
+                dict set seen $net 1
+                if {[dict exists $loads $net]} {
+                    dict set loads $net capacitance [expr {[dict get $loads $net capacitance] + $value * 1e15}]
+                }
+            }
+            continue
+        }
+        set touched 0
+        foreach net [lrange $plain 1 end-1] {
+            dict set seen $net 1
+            if {[dict exists $loads $net]} {
+                set touched 1
+            }
+        }
+        if {![string match -nocase x* [lindex $fields 0]] || [llength $plain] != 6} {
+            if {$touched} {
+                error "netlist $netlist: unread device line: $line"
+            }
+            continue
+        }
+        set parameters [dict create]
+        foreach pair [lsearch -all -inline $fields *=*] {
+            lassign [split $pair =] key value
+            dict set parameters [string tolower $key] $value
+        }
+        foreach net [lrange $plain 1 3] key {ad - as} {
+            if {$key eq "-" || ![dict exists $loads $net]} {
+                continue
+            }
+            if {![dict exists $parameters $key]} {
+                error "netlist $netlist: [lindex $fields 0] on $net has no $key"
+            }
+            set area [expr {[spice_number [dict get $parameters $key]] * 1e12}]
+            dict set loads $net area [expr {[dict get $loads $net area] + $area}]
+        }
+    }
+    if {!$capacitors} {
+        error "netlist $netlist holds no capacitor, so it is not an extracted netlist"
+    }
+    foreach net $nets {
+        if {![dict exists $seen $net]} {
+            error "netlist $netlist has no net $net inside grrng_mlatch_x1"
+        }
+    }
+    return $loads
+}
+
+# Rows of the first list table in a piece of a page, each a list of its cells.
+proc list_table_rows {text} {
+    set rows {}
+    set inside 0
+    foreach line [split $text "\n"] {
+        if {[string match ".. list-table::*" $line]} {
+            if {$inside} {
+                break
+            }
+            set inside 1
+        } elseif {$inside && [regexp {^   \* - (.*)$} $line -> cell]} {
+            lappend rows [list $cell]
+        } elseif {$inside && [llength $rows] && [regexp {^     - (.*)$} $line -> cell]} {
+            lset rows end [concat [lindex $rows end] [list $cell]]
+        } elseif {$inside && [llength $rows] && [string trim $line] ne ""} {
+            break
+        }
+    }
+    return $rows
+}
+
+# The sigma of the mismatch run as the page gives it, in mV.
+proc page_sigma {page} {
+    set start [string first "\nMismatch run\n------------\n" $page]
+    if {$start < 0} {
+        error "the page has no mismatch run section"
+    }
+    set rows [list_table_rows [string range $page $start end]]
+    if {[lindex $rows 0] ne {{mean (mV)} {sigma (mV)} {least (mV)} {greatest (mV)}} || [llength $rows] != 2} {
+        error "the page's mismatch run has no table of mean, sigma, least and greatest"
+    }
+    set sigma [lindex $rows 1 1]
+    if {![string is double -strict $sigma] || $sigma <= 0} {
+        error "the page's mismatch sigma '$sigma' is not a positive number"
+    }
+    return $sigma
+}
+
+# Start and end of the section titled title in a page, as string indexes, or {} when it has none.
+# The section ends where the next heading starts.
+proc section_bounds {page title} {
+    set underline [string repeat - [string length $title]]
+    set start [string first "$title\n$underline\n" $page]
+    if {$start < 0 || ($start > 0 && [string index $page [expr {$start - 1}]] ne "\n")} {
+        return {}
+    }
+    set body [expr {$start + [string length "$title\n$underline\n"]}]
+    if {[regexp -indices -start $body -lineanchor {^[^\n]+\n[-=]{3,}\n} $page found]} {
+        return [list $start [expr {[lindex $found 0] - 1}]]
+    }
+    return [list $start [expr {[string length $page] - 1}]]
+}
+
+# The page with the section titled title put in place of its own, or added at the end.
+proc replace_section {page title section} {
+    set bounds [section_bounds $page $title]
+    if {![llength $bounds]} {
+        return "[string trimright $page \n]\n\n$section"
+    }
+    lassign $bounds start end
+    return [string replace $page $start $end $section]
+}
+
+# The named section of a page, or nothing when it has none.
+proc page_section {page title} {
+    set bounds [section_bounds $page $title]
+    if {![llength $bounds]} {
+        return ""
+    }
+    return [string range $page {*}$bounds]
+}
+
+# Least and greatest ratio over the coarse codes of the extracted fine field to the schematic's,
+# each with its coarse code.
+proc field_ratios {schematic extracted} {
+    set least ""
+    set greatest ""
+    for {set base 0} {$base < 1024} {incr base 32} {
+        set top [expr {$base + 31}]
+        foreach offsets [list $schematic $extracted] {
+            foreach code [list $base $top] {
+                if {![dict exists $offsets $code]} {
+                    error "no offset at code $code"
+                }
+            }
+        }
+        set plain [expr {[dict get $schematic $top] - [dict get $schematic $base]}]
+        if {$plain <= 0} {
+            error "the schematic's fine field at code $base does not rise"
+        }
+        set ratio [expr {([dict get $extracted $top] - [dict get $extracted $base]) / $plain}]
+        if {$least eq "" || $ratio < [lindex $least 0]} {
+            set least [list $ratio $base]
+        }
+        if {$greatest eq "" || $ratio > [lindex $greatest 0]} {
+            set greatest [list $ratio $base]
+        }
+    }
+    return [list $least $greatest]
+}
+
+proc step_cell {pair} {
+    return [format "%.4f (code %d)" {*}$pair]
+}
+
+proc extracted_section {sigma source commands schematic extracted loads} {
+    global extracted_title extracted_corner extracted_nets
+    set subset [extracted_codes]
+    set plain [sweep_summary [dict filter $schematic script {code value} {expr {$code in $subset}}] \
+        $sigma $subset]
+    set drawn [sweep_summary $extracted $sigma $subset]
+    set text "$extracted_title\n[string repeat - [string length $extracted_title]]\n\n"
+    append text "The layout adds wiring capacitance to every net and gives each device its drawn drain and\n"
+    append text "source areas. Both move the fine step, which is set by the coupling device and by the\n"
+    append text "junction and wiring capacitance of the fine island. We bisected every code at\n"
+    append text "$extracted_corner on the schematic as it now stands, and on the extracted netlist, which\n"
+    append text "simulates several times slower, the first and last fine code of every coarse code and every\n"
+    append text "code from 512 to 543 ([llength $subset] codes). Both columns below take only those codes, so\n"
+    append text "their steps are the steps where the fine bits roll over and the steps of the fine field at\n"
+    append text "512. The sections above are the three-corner study of the earlier schematic.\n\n"
+    append text "The extracted netlist is ``$source``, written by\n"
+    append text "``signoff extract signoff/grlib.toml grrng_mlatch_x1``.\n"
+    if {[dict get $commands schematic] eq [dict get $commands extracted]} {
+        append text "Both sweeps were run by ``[dict get $commands schematic]`` on commit COMMIT.\n\n"
+    } else {
+        append text "The schematic sweep was run by ``[dict get $commands schematic]`` and the extracted one\n"
+        append text "by ``[dict get $commands extracted]``, both on commit COMMIT.\n\n"
+    }
+
+    # figures
+    set rows {}
+    foreach {label key format} {
+        "code 0 (mV)" low %.2f
+        "code 512 (mV)" middle %.3f
+        "code 1023 (mV)" high %.2f
+        "range, code 0 to 1023 (mV)" range %.2f
+        "falling steps" falling %d
+        "least step (mV)" least step
+        "greatest step (mV)" greatest step
+        "greatest step within four sigmas (mV)" near_greatest step
+        "step 512 to 513 (mV)" step %.4f
+        "fine field, 512 to 543 (mV)" field %.3f
+        "coarse step, 512 to 544 (mV)" coarse_step %.3f
+        "fine field over coarse step at 512" cover %.3f
+        "least fine field over coarse step" least_cover step
+    } {
+        set row [list $label]
+        foreach summary [list $plain $drawn] {
+            set value [dict get $summary $key]
+            if {$format eq "step"} {
+                lappend row [step_cell $value]
+            } else {
+                lappend row [format $format $value]
+            }
+        }
+        lappend rows $row
+    }
+    append text "As in the schematic's table above, steps within four sigmas take only the codes whose\n"
+    append text "offset lies within four sigmas of the mismatch run (4 x [format %.2f $sigma] mV) of the offset at code\n"
+    append text "512. A coarse code's fine field is the rise over its 31 fine codes, and the last row names\n"
+    append text "the coarse code whose fine field covers the least of its coarse step.\n\n"
+    append text [table [list figure schematic extracted] $rows]
+
+    # fine step
+    set step_ratio [expr {[dict get $drawn step] / [dict get $plain step]}]
+    set field_ratio [expr {[dict get $drawn field] / [dict get $plain field]}]
+    append text [format "The layout moves the step at 512 to 513 from %.4f mV to %.4f mV (%.2f times the\n" \
+        [dict get $plain step] [dict get $drawn step] $step_ratio]
+    append text [format "schematic's) and the fine field at code 512 from %.3f mV to %.3f mV (%.2f times). A\n" \
+        [dict get $plain field] [dict get $drawn field] $field_ratio]
+    append text [format "fine field covers %.3f of a coarse step there, against %.3f on the schematic.\n" \
+        [dict get $drawn cover] [dict get $plain cover]]
+    lassign [field_ratios $schematic $extracted] least greatest
+    append text [format "Over the coarse codes the extracted fine field is %.3f (code %d) to %.3f (code %d) times\n" \
+        {*}$least {*}$greatest]
+    append text "the schematic's.\n\n"
+    append text "Wiring capacitance and drain and source area of the nets around the coupling device, from\n"
+    append text "the extracted netlist. The schematic has no wiring, and its devices take their areas from the\n"
+    append text "kit model's default for their width.\n\n"
+    set rows {}
+    foreach net $extracted_nets {
+        lappend rows [list $net [format %.2f [dict get $loads $net capacitance]] \
+            [format %.3f [dict get $loads $net area]]]
+    }
+    append text [table {net "wiring capacitance (fF)" "drain and source area (um2)"} $rows]
+
+    # per coarse code
+    append text "Coarse codes, with the fine bits at 0, and the fine field of each.\n\n"
+    set rows {}
+    for {set base 0} {$base < 1024} {incr base 32} {
+        set row [list $base]
+        foreach offsets [list $schematic $extracted] {
+            lappend row [format %.2f [dict get $offsets $base]]
+        }
+        foreach offsets [list $schematic $extracted] {
+            lappend row [format %.3f [expr {[dict get $offsets [expr {$base + 31}]] - [dict get $offsets $base]}]]
+        }
+        lappend rows $row
+    }
+    append text [table {code "schematic (mV)" "extracted (mV)" "schematic fine field (mV)" \
+        "extracted fine field (mV)"} $rows]
+
+    # per fine code
+    append text "Offset above code 512 for the fine codes 512 to 543.\n\n"
+    set rows {}
+    foreach code [range_list 513 543] {
+        set row [list [expr {$code - 512}]]
+        foreach offsets [list $schematic $extracted] {
+            lappend row [format %.3f [expr {[dict get $offsets $code] - [dict get $offsets 512]}]]
+        }
+        lappend rows $row
+    }
+    append text [table {"fine code" "schematic (mV)" "extracted (mV)"} $rows]
+    return $text
+}
+
+# The extracted mode: both sweeps at the typical corner in WORK_FOLDER/extracted, and the page's
+# section of them. A sweep named by --only is run alone and the page is left as it is.
+proc extracted_study {output work jobs read_only netlist only command} {
+    global root codes_per_run extracted_codes_per_run extracted_title extracted_corner extracted_nets
+    set folder [file join $work extracted]
+    set sweeps [expr {$only eq "" ? {schematic extracted} : [list $only]}]
+    set codes(schematic) [range_list 0 1023]
+    set codes(extracted) [extracted_codes]
+    set per_run(schematic) $codes_per_run
+    set per_run(extracted) $extracted_codes_per_run
+    set status [dict create]
+    if {$read_only && ![file isdirectory $folder]} {
+        error "no work folder $folder to read"
+    }
+    if {!$read_only} {
+        set corner ""
+        foreach candidate [read_corners [file join $root signoff grlib.limits.toml]] {
+            if {[dict get $candidate name] eq $extracted_corner} {
+                set corner $candidate
+            }
+        }
+        if {$corner eq ""} {
+            error "the limits file has no corner $extracted_corner"
+        }
+        set vdd [dict get $corner vdd]
+
+        # A netlist that the probe cannot read fails here, before any earlier runs are removed.
+        if {"extracted" in $sweeps} {
+            if {![file readable $netlist]} {
+                error "no extracted netlist $netlist"
+            }
+            latch_probe $netlist
+        }
+
+        # netlists and probes
+        file mkdir $folder
+        set header [file join $folder header.spice]
+        write_text $header [corner_header $corner]
+        foreach sweep $sweeps {
+            if {$sweep eq "schematic"} {
+                set text [spice_from_cdl [file join $root cells grrng_mlatch_x1.cdl]]
+                set source cells/grrng_mlatch_x1.cdl
+            } else {
+                set text [read_text $netlist]
+                set source [relative_path $netlist]
+            }
+            set copy [file join $folder $sweep.spice]
+            write_text $copy $text
+            set probe [file join $folder $sweep.probe.spice]
+            write_text $probe [latch_probe $copy]
+            write_text [file join $folder $sweep.source] $source
+            write_text [file join $folder $sweep.command] $command
+            file delete -force [file join $folder $sweep]
+            set index 0
+            foreach group [chunks $codes($sweep) $per_run($sweep)] {
+                lappend decks($sweep) [file join $folder $sweep run[incr index]] \
+                    [trim_deck $header $copy $probe $vdd $group]
+            }
+        }
+
+        # runs
+        set jobs_list {}
+        foreach sweep $sweeps {
+            lappend jobs_list {*}$decks($sweep)
+        }
+        set status [run_decks $jobs_list $jobs]
+    }
+
+    # results
+    foreach sweep {schematic extracted} {
+        if {$sweep ni $sweeps} {
+            continue
+        }
+        set offsets($sweep) [sweep_offsets [file join $folder $sweep] $codes($sweep) $status \
+            $per_run($sweep)]
+        puts [format "%s: %.3f mV at code 0, %.3f mV at 512, %.3f mV at 1023" $sweep \
+            [dict get $offsets($sweep) 0] [dict get $offsets($sweep) 512] [dict get $offsets($sweep) 1023]]
+    }
+    if {$only ne ""} {
+        return
+    }
+    if {![file readable $output]} {
+        error "no page $output to add the section to"
+    }
+    set page [read_text $output]
+    set commands [dict create]
+    foreach sweep {schematic extracted} {
+        dict set commands $sweep [string trim [read_text [file join $folder $sweep.command]]]
+    }
+    set source [string trim [read_text [file join $folder extracted.source]]]
+    set loads [net_loads [file join $folder extracted.spice] $extracted_nets]
+    set section [extracted_section [page_sigma $page] $source $commands $offsets(schematic) \
+        $offsets(extracted) $loads]
+    write_text $output [replace_section $page $extracted_title $section]
+}
+
+# A path inside the project relative to its root, any other as it is.
+proc relative_path {path} {
+    global root
+    set path [file normalize $path]
+    if {[string first $root/ $path] == 0} {
+        return [string range $path [string length $root/] end]
+    }
+    return $path
+}
+
 proc main {argv} {
-    global root samples codes_per_run boltzmann
-    set usage "usage: tclsh study/grrng_trim_study.tcl OUTPUT_RST WORK_FOLDER ?--jobs N? ?--read-only?"
+    global root samples codes_per_run boltzmann extracted_title
+    set usage "usage: tclsh study/grrng_trim_study.tcl OUTPUT_RST WORK_FOLDER ?--jobs N? ?--read-only?\
+        ?--extracted ?--netlist PATH? ?--only schematic|extracted??"
     if {[llength $argv] < 2} {
         error $usage
     }
     lassign $argv output work
     set jobs 1
     set read_only 0
+    set extracted 0
+    set netlist ""
+    set only ""
     set options [lrange $argv 2 end]
     while {[llength $options]} {
         set options [lassign $options option]
         if {$option eq "--read-only"} {
             set read_only 1
+        } elseif {$option eq "--extracted"} {
+            set extracted 1
         } elseif {$option eq "--jobs"} {
             set options [lassign $options jobs]
             if {![string is integer -strict $jobs] || $jobs < 1} {
                 error "--jobs takes a whole number of at least 1"
             }
+        } elseif {$option eq "--netlist"} {
+            set options [lassign $options netlist]
+            if {$netlist eq ""} {
+                error "--netlist takes a path"
+            }
+        } elseif {$option eq "--only"} {
+            set options [lassign $options only]
+            if {$only ni {schematic extracted}} {
+                error "--only takes schematic or extracted"
+            }
         } else {
             error $usage
         }
     }
+    if {!$extracted && ($netlist ne "" || $only ne "")} {
+        error "--netlist and --only go with --extracted"
+    }
+    if {$read_only && $only ne ""} {
+        error "--only runs a sweep, and --read-only runs none"
+    }
 
-    # A read-only pass writes the page again from the runs already in the work folder.
     set work [file normalize $work]
+    if {$extracted} {
+        if {$netlist eq ""} {
+            set netlist [file join $root build extracted grrng_mlatch_x1.spice]
+        }
+        extracted_study $output $work $jobs $read_only [file normalize $netlist] $only \
+            [join [concat tclsh study/grrng_trim_study.tcl $argv]]
+        return
+    }
+
+    # A read-only pass writes the page again from the runs already in the work folder. The
+    # extracted mode's runs stay, as the page keeps their section.
     if {!$read_only} {
-        file delete -force $work
         file mkdir $work
+        foreach entry [glob -nocomplain -directory $work *] {
+            if {[file tail $entry] ne "extracted"} {
+                file delete -force $entry
+            }
+        }
     } elseif {![file isdirectory $work]} {
         error "no work folder $work to read"
     }
@@ -211,7 +722,14 @@ proc main {argv} {
         }
     }
     write_text [file join $work offsets.tcl] [list set offsets $offsets]
-    write_text $output [study_page $corners $offsets $capacitance $sample_offsets]
+    set page [study_page $corners $offsets $capacitance $sample_offsets]
+    if {[file readable $output]} {
+        set kept [page_section [read_text $output] $extracted_title]
+        if {$kept ne ""} {
+            set page "$page$kept"
+        }
+    }
+    write_text $output $page
 }
 
 proc study_page {corners offsets capacitance sample_offsets} {

@@ -100,6 +100,141 @@ lassign [run [info nameofexecutable] [file join $root study grrng_trim_study.tcl
     [file join $work page.rst] [file join $work no_study] --jobs 0] code output
 check "a study with no jobs fails" [expr {$code != 0}] $output
 
+# sweep summary on a straight line of 0.125 mV a code, 0 at code 512
+proc line_offsets {} {
+    set offsets [dict create]
+    for {set code 0} {$code < 1024} {incr code} {
+        dict set offsets $code [expr {0.125 * ($code - 512)}]
+    }
+    return $offsets
+}
+set line [line_offsets]
+set summary [sweep_summary $line 1.0]
+check "a straight line gives its range, steps and fine field" \
+    [expr {[dict get $summary range] == 127.875 && [dict get $summary step] == 0.125 \
+    && [dict get $summary field] == 3.875 && [dict get $summary coarse_step] == 4.0 \
+    && [dict get $summary falling] == 0}] $summary
+set raised [dict replace $line 545 4.13]
+check "a code just past four sigmas of code 512 is left out" \
+    [expr {[lindex [dict get [sweep_summary $raised 1.032] near_greatest] 0] == 0.125}] \
+    [dict get [sweep_summary $raised 1.032] near_greatest]
+check "the same code just within four sigmas is taken" \
+    [expr {[lindex [dict get [sweep_summary $raised 1.033] near_greatest] 1] == 545}] \
+    [dict get [sweep_summary $raised 1.033] near_greatest]
+set short [dict replace $line 127 [expr {[dict get $line 127] - 0.5}] 831 [expr {[dict get $line 831] - 0.25}]]
+check "the least fine field over coarse step, lower coarse code shortest" \
+    [expr {[lindex [dict get [sweep_summary $short 1.0] least_cover] 1] == 96}] [dict get [sweep_summary $short 1.0] least_cover]
+set short [dict replace $line 127 [expr {[dict get $line 127] - 0.25}] 831 [expr {[dict get $line 831] - 0.5}]]
+check "the least fine field over coarse step, upper coarse code shortest" \
+    [expr {[lindex [dict get [sweep_summary $short 1.0] least_cover] 1] == 800}] [dict get [sweep_summary $short 1.0] least_cover]
+check "a falling coarse step fails" [fails {sweep_summary [dict replace $line 64 [expr {[dict get $line 32] - 0.01}]] 1.0}]
+check "a missing code fails" [fails {sweep_summary [dict remove $line 700] 1.0}]
+check "a zero sigma fails" [fails {sweep_summary $line 0}]
+check "a garbled sigma fails" [fails {sweep_summary $line 1.0x}]
+
+# the extracted sweep's codes and a summary over them
+set subset [extracted_codes]
+check "the extracted sweep takes 94 codes" \
+    [expr {[llength $subset] == 94 && 0 in $subset && 31 in $subset && 32 in $subset \
+    && 543 in $subset && 544 in $subset && 575 in $subset && 577 ni $subset && 1023 in $subset}] $subset
+set partial [dict filter $line script {code value} {expr {$code in $subset}}]
+set summary [sweep_summary $partial 1.0 $subset]
+check "a summary over the subset takes only adjacent codes" \
+    [expr {[dict get $summary step] == 0.125 && [dict get $summary field] == 3.875 \
+    && [dict get $summary falling] == 0 && [lindex [dict get $summary greatest] 0] == 0.125}] $summary
+check "a subset code missing fails" [fails {sweep_summary [dict remove $partial 544] 1.0 $subset}]
+check "the subset summarised as the whole sweep fails" [fails {sweep_summary $partial 1.0}]
+
+# fine field of the extracted sweep against the schematic's, unequal in both orders
+foreach {lower upper kind code} {-0.5 -0.25 least 64 -0.25 -0.5 least 800 0.5 0.25 greatest 64 0.25 0.5 greatest 800} {
+    set moved [dict replace $line 95 [expr {[dict get $line 95] + $lower}] 831 [expr {[dict get $line 831] + $upper}]]
+    lassign [field_ratios $line $moved] least greatest
+    check "the $kind field ratio at code $code when codes 64 and 800 move by $lower and $upper mV" \
+        [expr {[lindex [set $kind] 1] == $code}] "$least $greatest"
+}
+check "a schematic fine field that does not rise fails" [fails {field_ratios [dict replace $line 31 [dict get $line 0]] $line}]
+check "a missing top fine code fails" [fails {field_ratios $line [dict remove $line 1023]}]
+
+# mismatch sigma from the page
+set page [read_text [file join $root doc trim_study.rst]]
+check "the page gives the mismatch sigma" [expr {[page_sigma $page] == 12.86}] [page_sigma $page]
+set table_row "   * - 3.12\n     - 12.86\n"
+check "a sigma of 0.01 is read" [expr {[page_sigma [string map [list $table_row "   * - 3.12\n     - 0.01\n"] $page]] == 0.01}]
+check "a sigma of 0.00 fails" [fails {page_sigma [string map [list $table_row "   * - 3.12\n     - 0.00\n"] $page]}]
+check "a garbled sigma on the page fails" [fails {page_sigma [string map [list $table_row "   * - 3.12\n     - 12.8.6\n"] $page]}]
+check "a page with no mismatch run fails" [fails {page_sigma [string map {"Mismatch run\n" "Mismatch\n"} $page]}]
+
+# page sections
+set top "Title\n=====\n\nFirst\n-----\n\nOne.\n\n"
+set old "Added\n-----\n\nOld.\n\n"
+set tail "Last\n----\n\nTwo.\n\n"
+check "a new section goes at the end" [expr {[replace_section $top Added "Added\n-----\n\nNew.\n"] eq "${top}Added\n-----\n\nNew.\n"}]
+check "a section at the end is replaced" [expr {[replace_section "$top$old" Added "X\n"] eq "${top}X\n"}]
+check "a section in the middle is replaced and the next one kept" \
+    [expr {[replace_section "$top$old$tail" Added "X\n\n"] eq "${top}X\n\n$tail"}]
+check "a section is read up to the next heading" [expr {[page_section "$top$old$tail" Added] eq $old}]
+check "a page without the section gives none" [expr {[page_section $top Added] eq ""}]
+
+# sweep runs
+set sweep [file join $work sweep]
+file mkdir [file join $sweep run1]
+set lines {}
+foreach code {0 1} offset {-64.5 -64.45} {
+    lappend lines "result code${code}_low_end -1.19" "result code${code}_high_end 1.19" "result code${code}_offset_mv $offset"
+}
+write_text [file join $sweep run1 run.log] "[join $lines \n]\n"
+set read [sweep_offsets $sweep {0 1} {}]
+check "a sweep's run gives each code's offset" [expr {[dict get $read 0] == -64.5 && [dict get $read 1] == -64.45}] $read
+check "a sweep with a run missing fails" [fails {sweep_offsets $sweep [range_list 0 40] {}}]
+check "a sweep whose run exited with an error fails" [fails {sweep_offsets $sweep {0 1} [dict create [file join $sweep run1] 1]}]
+write_text [file join $sweep run1 run.log] "[join [lreplace $lines end end {result code1_offset_mv -64.4x5}] \n]\n"
+check "a sweep with a garbled result fails" [fails {sweep_offsets $sweep {0 1} {}}]
+
+# extracted netlist
+set extracted [file join $cases extracted.spice]
+set loads [net_loads $extracted {a b fine_a fine_b}]
+set expected {a {1.375 0.3125} b {0.625 0.3125} fine_a {0.125 0.75} fine_b {0.875 0.75}}
+set near 1
+dict for {net pair} $expected {
+    lassign $pair capacitance area
+    if {abs([dict get $loads $net capacitance] - $capacitance) > 1e-9 || abs([dict get $loads $net area] - $area) > 1e-9} {
+        set near 0
+    }
+}
+check "wiring and areas of each net, with the net on either side of a capacitor" $near $loads
+check "a net not in the netlist fails" [fails {net_loads $extracted {a nosuch}}]
+check "a netlist with no capacitor fails" [fails {net_loads [file join $root cells grrng_mlatch_x1.cdl] {a}}]
+set variant [file join $work variant.spice]
+set text [read_text $extracted]
+write_text $variant [string map {"Cw1 a fine_a 1.25e-16" "Cw1 a fine_a"} $text]
+check "a capacitor with no value fails" [fails {net_loads $variant {a}}]
+write_text $variant [string map {"Cw1 a fine_a 1.25e-16" "Cw1 a fine_a one"} $text]
+check "a garbled capacitor fails" [fails {net_loads $variant {a}}]
+write_text $variant [string map {"X8 fine_a a fine_a VSS sg13_lv_nmos ad=0.5p pd=1.2u " "X8 fine_a a fine_a VSS sg13_lv_nmos pd=1.2u "} $text]
+check "a device on an island without its drain area fails" [fails {net_loads $variant {fine_a}}]
+check "the same device is not read for a net it does not touch" [expr {![fails {net_loads $variant {b}}]}]
+write_text $variant [string map {".ends" "D0 VSS fine_a dantenna\n.ends"} $text]
+check "an unread device on an island fails" [fails {net_loads $variant {fine_a}}]
+
+# study options
+foreach {name options} {
+    "--netlist without --extracted" {--netlist x.spice}
+    "--only without --extracted" {--only schematic}
+    "--only with no such sweep" {--extracted --only layout}
+    "--only with --read-only" {--extracted --only schematic --read-only}
+} {
+    lassign [run [info nameofexecutable] [file join $root study grrng_trim_study.tcl] \
+        [file join $work page.rst] [file join $work no_study] {*}$options] code output
+    check "a study with $name fails" [expr {$code != 0}] $output
+}
+lassign [run [info nameofexecutable] [file join $root study grrng_trim_study.tcl] \
+    [file join $work page.rst] [file join $work no_study] --extracted --read-only] code output
+check "an extracted read-only study with no runs fails" [expr {$code != 0}] $output
+lassign [run [info nameofexecutable] [file join $root study grrng_trim_study.tcl] [file join $work page.rst] \
+    [file join $work missing_netlist] --extracted --only extracted --netlist [file join $cases missing.spice]] code output
+check "an extracted study with no netlist fails before it runs" \
+    [expr {$code != 0 && ![file exists [file join $work missing_netlist extracted]]}] $output
+
 # probe copy
 set schematic [file join $work schematic.spice]
 write_text $schematic [spice_from_cdl [file join $root cells grrng_mlatch_x1.cdl]]
@@ -109,6 +244,23 @@ check "the probe splits both precharge devices" \
 check "a netlist with no precharge device fails" [fails {latch_probe [file join $cases no_precharge.spice]}]
 check "a netlist short of a port fails" [fails {latch_probe [file join $cases short_ports.spice]}]
 check "a missing netlist fails" [fails {latch_probe [file join $cases missing.spice]}]
+set extracted_probe [latch_probe $extracted]
+set split {
+    {^X1 a release pre_a VDD sg13_lv_pmos } {^X2 pre_a release a VDD sg13_lv_pmos }
+    {^X3 b release pre_b VDD sg13_lv_pmos } {^X4 pre_b release b VDD sg13_lv_pmos }
+    {^X5 tail release VDD VDD } {^Cw2 VDD b 5.0e-16$} {^Cw5 VDD a 2.5e-16$}
+}
+set kept [lmap pattern $split {regexp -line $pattern $extracted_probe}]
+check "the probe splits every finger of the extracted precharge devices in either orientation and keeps the rest" \
+    [expr {$kept eq {1 1 1 1 1 1 1}}] $kept
+write_text $variant [string map {"X2 VDD release a VDD" "X2 VDD_1 release a VDD"} $text]
+check "a precharge finger from a net other than VDD fails" [fails {latch_probe $variant}]
+write_text $variant [string map {"X2 VDD release a VDD" "X2 b release a VDD"} $text]
+check "a precharge finger between a and b fails" [fails {latch_probe $variant}]
+write_text $variant [string map {".ends" "R0 a a_1 12.5\n.ends"} $text]
+check "a netlist with a resistor fails" [fails {latch_probe $variant}]
+write_text $variant [string map {".ends" "Cw9 pre_a VSS 1e-16\n.ends"} $text]
+check "a netlist that already has pre_a fails" [fails {latch_probe $variant}]
 
 # bench with no inputs
 lassign [run env -u SIGNOFF_HEADER [info nameofexecutable] [file join $root benches grrng_share.tcl]] code output
