@@ -535,8 +535,7 @@ log, and the wiring capacitance from the netlist that the same run extracted.
 grrng_mlatch_x1
 ---------------
 
-A metastable-latch entropy bit with a ten-bit offset trim, built so far as a schematic. The
-latch is a sense amplifier with no input. While RESET is high, the inverted line release is low,
+A metastable-latch entropy bit with a ten-bit offset trim. The latch is a sense amplifier with no input. While RESET is high, the inverted line release is low,
 so two PMOS devices hold the nodes a and b at VDD, a third holds the pair's common source (tail)
 at VDD, and the footer is off. When RESET falls the footer turns on, the precharge devices turn
 off, and the cross-coupled pair regenerates from the equal state on noise and the trimmed
@@ -583,7 +582,7 @@ Node b carries the same inverter, unused, so that neither node is favoured by it
      - 2 x 0.68 / 0.13 each
    * - precharge of tail
      -
-     - 0.68 / 0.13
+     - 2 x 0.34 / 0.13
    * - output inverter on a, unused copy on b
      - 0.31 / 0.13
      - 0.31 / 0.13
@@ -600,8 +599,9 @@ Node b carries the same inverter, unused, so that neither node is favoured by it
      - 0.15 / 0.13, gate RESET
      -
    * - trim drivers
-     - one inverter a fine bit and two a coarse bit, the last stage 2^k x 0.15 / 0.13
-     - as the NMOS
+     - one inverter a fine bit and two a coarse bit, the last stage as wide in all as 2^k x
+       0.15 / 0.13, in fingers of up to 0.30
+     - as the NMOS, in fingers of up to 0.60
 
 The trim loads node a. Each coarse bit that is low joins 2^k units to a through their switches,
 and each unit is a gate capacitance. The fine bits use a capacitive divider. The coupling device
@@ -620,6 +620,12 @@ device because without it the tail started the first release at 1.04 V and later
 release. The fine drivers are sized to their switches because with minimum inverters the 16
 units of TRIM[4] moved the offset less than the 15 units of TRIM[3:0], so the code fell from
 527 to 528.
+
+The layout changed the schematic in two ways that do not touch the trim. The drivers' last
+stages are drawn in fingers of up to 0.30 (NMOS) and 0.60 (PMOS) of the same total width, which
+halves their length, and the tail precharge is two fingers of 0.34 so that it sits on the centre
+line. ``signoff sim signoff/grlib.toml trim --schematic --samples 0`` on the changed schematic
+gave offsets of -64.39, 0.98 and 97.22 mV at codes 0, 512 and 1023 at typ_1p20V_25C.
 
 Noise model
 ~~~~~~~~~~~
@@ -677,12 +683,52 @@ Half the noise sigma is 0.298 mV at tt, 0.345 mV at ss and 0.263 mV at ff, and 9
 780 of the 1023 steps are no larger. We did not sweep a nine-bit trim. With four fine bits the
 fine step would double, and with four coarse bits the range would halve.
 
+Layout
+~~~~~~
+
+``layout/grrng_mlatch_x1.tcl`` draws the cell, 94.08 x 7.56 um (711.2 um2), from the frame and
+device procedures that the other cells use. Node a is the left half and node b its mirror image
+about the centre line. The lower row holds the latch itself. The footer and the tail precharge
+sit on the centre line, and each side has the pair NMOS, above it the pair PMOS and precharge as
+one four-finger device, the output inverter, the coupling device and the island reset. The fine
+units run from there to the cell's edge. The upper row holds the coarse units at both edges, and
+the trim drivers and the release inverter between them. The drivers are the only devices with
+no mirror image, and they lie on neither node's wiring.
+
+Each unit is drawn as its switch and its load at the same x, with one line from the switch's far
+columns to the load's gate. Narrow devices (0.15 um) get a 0.30 um dogbone from the kit's
+generator, so their fingers are 0.57 um apart. A fine switch sits low in its hole, so that its
+island columns meet on a Metal2 spine below a Metal1 comb that joins its unit columns, and only
+one line per unit crosses the ring's strips. The strips need a contact at least every 1.0 um,
+which sets the 1.5 um gap between units (a contact between the two lines that cross there).
+
+Node wiring is mirrored line for line, down to copies of a's trim lanes on b, which are tied to
+b's switch gates and so to VDD or VSS. The cross-coupling runs between the two halves twist at
+the centre line, so that each node's run spends the same length on each of its two lanes, and
+RESET's lane lies below both. Two parts of a's wiring have no mirror image on b: the drivers'
+Metal3 lines and the ends of their lanes. b's copy of TRIM[4]'s lane therefore runs 4.6 um past
+its mirror image, which adds that static load to b. We set the length from the extracted
+netlist, which first put 0.45 fF more on a than on b and an offset of -4.4 mV at code 512. Nets
+that change rows (a, b, RESET, release and the fine trim lines) cross the VDD rail on Metal3.
+
+The least distance between diffusion of a and diffusion of b is 6.48 um, between the pair's inner
+drains across the footer and the tail precharge, in both the NMOS and the PMOS row. The coarse
+switches, the other diffusion on the nodes, lie at the two edges, more than 40 um apart. We
+measured the distance on the built GDS, from the active not under poly at the pair's drains.
+
+The pins are Metal1 lines on the platform's vertical tracks: RESET on the island reset's gate
+line in the lower row, Q on the output inverter's output line, and TRIM[9:0] on the drivers'
+input lines in the upper row. Metal2 track 4.62 um stays free over the drivers for the router.
+Metal2 and Metal3 come within 0.21 um of the VDD rail's via band between cell x = 26.5 and
+66.9 um. A block must keep the via stacks under its VDD stripes out of that span, as
+``block/place_latch.tcl`` does.
+
 Rows
 ~~~~
 
 The rows hold at every corner, except the share of ones, which holds at typ_1p20V_25C on eight
-mismatch samples. Until the layout exists, signoff holds the schematic to each row, and each row
-is on signoff/pending.
+mismatch samples. signoff judges them on the extracted netlist, and every row that misses is on
+signoff/pending with its numbers.
 
 .. list-table:: Entropy latch rows
    :header-rows: 1
@@ -712,10 +758,10 @@ is on signoff/pending.
    * - mlatch_offset_low
      - offset at code 0 (mV)
      -
-     - -50
+     - -52
    * - mlatch_offset_high
      - offset at code 1023 (mV)
-     - 50
+     - 52
      -
    * - mlatch_step_mid
      - rise in offset from code 512 to 513 (mV)
@@ -967,6 +1013,53 @@ bit while RE is 1, z while RE is 0, and x for an x or z on RE. ``tests/test_puf_
 checks this in Icarus with the specify delays against the typical Liberty, and checks that four
 broken models fail.
 
+grrng_mlatch_x1 in the Liberty
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The latch is a ``latch`` group whose enable is the constant 0 and whose preset is RESET, and Q
+has the function !IQ. Liberty's state 0 is signoff's ``start`` (a and tail low, b at VDD),
+which reads as Q = 1, so RESET rising presets IQ and drives Q low. That is the one arc, of
+timing_type clear and negative_unate, with cell_fall and fall_transition only. Q's value after a
+release comes from noise and the trim, which no table can give, so no arc leaves RESET falling
+and TRIM has none. The characteriser holds every TRIM bit low in the arc runs, because then
+every trim unit loads a and Q falls slowest of the codes we tried (232.5 ps at typ against
+189.6 ps with TRIM all high, on the schematic). Q comes from an inverter with a 0.31 um NMOS, so
+its loads end at 0.108 pF, as the PUF bit's do. TRIM is a Liberty bus, because single pins named
+TRIM[0] made Yosys stop on an assertion and OpenSTA read them as escaped names. Leakage is given
+with RESET high and, with RESET low, for each stored value.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - RESET to Q fall at 0.0966 ns and 3.8 fF (ns)
+     - RESET capacitance (fF)
+     - TRIM[0] to TRIM[4] capacitance (fF)
+     - TRIM[5] to TRIM[9] capacitance (fF)
+   * - typ_1p20V_25C
+     - 0.304
+     - 9.85
+     - 1.68, 2.07, 3.14, 5.29, 9.42
+     - 1.71 to 1.77
+   * - slow_1p08V_125C
+     - 0.460
+     - 9.50
+     - 1.66, 2.03, 3.06, 5.12, 9.10
+     - 1.69 to 1.75
+   * - fast_1p32V_m40C
+     - 0.206
+     - 10.11
+     - 1.71, 2.11, 3.23, 5.46, 9.77
+     - 1.73 to 1.80
+
+The fine bits' capacitance grows with the bit because each fine driver is as wide as its
+switches. The Verilog model (``cells/grrng_mlatch_x1.v``) starts Q at 1, holds it at 0 while
+RESET is high, and at each fall of RESET takes the sign bit of the next ``$random`` draw from
+the parameter ``SEED``, so that a testbench repeats its sequence and gives each instance its
+own. The latch is 711.2 um2, 14.5 times the kit's sg13g2_dfrbpq_1 (49.0 um2). These figures are
+the committed Liberty files, which ``make char`` wrote from the extracted layout of commit
+760be4e.
+
 grtap_dh has its area and its two pg_pins only.
 
 Checks of our own
@@ -1109,8 +1202,8 @@ from 1 us to 1 ms, and at most 10 % of its bits may differ from its own response
 **grrng_mlatch_x1.** The Release 1 latch carries the offset trim. The limit is on each
 instance's bias after trimming: its share of ones lies between 0.4 and 0.6, which needs a
 residual offset within 0.25 noise sigma (about 0.36 mV against 1.4 mV of noise), so the trim
-step is at most 0.7 mV. The schematic, its trim study and its rows are built (see the
-grrng_mlatch_x1 section above); the layout, views and the sweep on the extracted layout are not.
+step is at most 0.7 mV. The cell, its trim study on the schematic and on the extracted layout,
+and its rows are built (see the grrng_mlatch_x1 section above).
 
 **grtmp_shield_x1.** CHK is a toggling stimulus, not an enable. The mesh is driven to each
 level in turn and checked at both, and ALARM rises when CHK has not toggled within 1 ms. The

@@ -17,7 +17,7 @@ Verilog generated from its behaviour and the Liberty, and its rows in the specif
 | grtap_dh | double-height tap: ptap at both VSS rails, ntap under VDD | VDD, VSS | 0.96 x 7.56 |
 | grrng_ro_x1 | enabled five-stage ring oscillator with a buffered output, Y toggling while EN is high and high while EN is low | EN, Y, VDD, VSS | 8.64 x 7.56 |
 | grpuf_sram_x1 | power-up PUF bit: a cross-coupled pair with no reset and no write, read onto the three-state Z while RE is high | RE, Z, VDD, VSS | 8.64 x 7.56 |
-| grrng_mlatch_x1 | metastable-latch entropy bit with a ten-bit offset trim, Q low while RESET is high; schematic only, with no layout, LEF, Liberty or Verilog yet | RESET, TRIM[9:0], Q, VDD, VSS | not drawn |
+| grrng_mlatch_x1 | metastable-latch entropy bit with a ten-bit offset trim, Q low while RESET is high | RESET, TRIM[9:0], Q, VDD, VSS | 94.08 x 7.56 |
 
 ## Use
 
@@ -80,9 +80,10 @@ three-state bus is not possible in OpenROAD-flow-scripts, whose synthesis runs `
 and refuses several drivers on one net.
 
 grrng_ro_x1 and grpuf_sram_x1 take nets from their lower row to their upper row on Metal2
-across the VDD rail. Where a power stripe's via stack lands on that rail, it shorts those nets,
-so the cells must be placed clear of the VDD stripes of the power grid. The block does this for
-its PUF array (below). A layout that keeps Metal2 off the rail is still to come.
+across the VDD rail, and grrng_mlatch_x1 on Metal3, with Metal2 and Metal3 near the rail between
+cell x = 26.5 and 66.9 um. Where a power stripe's via stack lands on that rail, it shorts those
+nets, so the cells must be placed clear of the VDD stripes of the power grid. The block does this
+for its PUF array and its latch (below). A layout that keeps Metal2 off the rail is still to come.
 
 ## The block
 
@@ -104,9 +105,11 @@ its own with a kit bus holder, as described above.
 | clock | input | system clock |
 | reset_n | input | asynchronous reset, active low |
 | enable | input | runs the ring while high, through a register |
+| latch_enable | input | runs the entropy latch while high, through a register |
 | read | input | clears the sample count |
 | random[15:0] | output | the last 16 samples, newest in bit 0 |
 | ready | output | 16 samples have entered since the last read |
+| trim_code[9:0] | output | the latch's TRIM code, as the calibration loop sets it |
 | identify | input | a high cycle reads the PUF bits into the identity register |
 | identity_select[4:0] | input | index of the captured bit on identity_bit |
 | identity_bit | output | the captured bit that identity_select names |
@@ -119,7 +122,7 @@ into its capture flop is timed with our Liberty.
 
 `make block` runs OpenROAD-flow-scripts on the ihp-sg13g2 platform (block/config.mk) into
 build/block/, with the LEF and GDS of our cells as built in build/ and the committed Liberty,
-on a 164 by 140 um die (a 124 by 100 um core) with `OR_SEED = 1`. Nothing that it writes is
+on a 164 by 190 um die (a 124 by 150 um core) with `OR_SEED = 1`. Nothing that it writes is
 committed. signoff's routed check reads build/block/6_final.odb and build/block/6_final.gds.
 
 The flow's own placer placed the ring, so no explicit placement was needed. In CI's run of the
