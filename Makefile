@@ -51,8 +51,9 @@ build/lef/%.lef: build/lef/raw/%.lef tools/lef_post.tcl
 build/extracted/%.spice: build/gds/%.gds cells/%.cdl signoff/grlib.toml
 	signoff extract signoff/grlib.toml -D merged= $*
 
-# The same netlists with identical parallel fingers merged, which signoff and the characteriser
-# simulate
+# The same netlists with identical parallel fingers merged, which signoff simulates. The
+# characteriser keeps Magic's own, on which the leakage runs' nodesets hold both stored states of
+# the latch (on the merged one the operating point falls into the other state).
 build/merged/%.spice: build/extracted/%.spice tools/merge_parallel.tcl
 	tclsh tools/merge_parallel.tcl $< $@
 
@@ -63,7 +64,7 @@ $(KIT_EXTRACTED): signoff/grlib.toml
 # Liberty of every corner from one characterisation run
 char: build/liberty/done
 
-build/liberty/done: $(CHAR) $(MERGED) $(CELLS:%=lef/%.lef) benches/grrng_ro.sp signoff/grlib.limits.toml
+build/liberty/done: $(CHAR) $(EXTRACTED) $(CELLS:%=lef/%.lef) benches/grrng_ro.sp signoff/grlib.limits.toml
 	tclsh char/char.tcl char/grlib.tcl build/liberty build/char/grlib --jobs $(JOBS)
 	touch $@
 

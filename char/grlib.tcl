@@ -1,5 +1,5 @@
 # The library's cells as the characteriser measures them.
-library grlib -netlist build/merged/%s.spice -corners signoff/grlib.limits.toml \
+library grlib -netlist build/extracted/%s.spice -corners signoff/grlib.limits.toml \
     -lef lef/%s.lef
 
 cell grtap_dh

@@ -46,10 +46,11 @@ Findings R1 to R12
      - random, oscillating and unreachable outputs give signoff no edge to time
      - medium
      - for the ring, no EN to Y arc and no function for Y, with the ro bench standing in (R5);
-       the latch's start and vectors come with its Liberty, and the glitch part with its cell
+       for the latch, ``start`` with Q = 1 at power-up, one RESET to Q clear arc and
+       ``vectors`` that judge Q while RESET is high; the glitch part comes with its cell
      - the ro bench's rows in ``make test``; the Liberty that char/char.tcl writes, with no
-       function and no arc on Y, in signoff's liberty check; the latch and detector with their
-       cells
+       function and no arc on Y, in signoff's liberty check; the latch's logic, liberty and
+       arcs checks in signoff; the detector with its cell
    * - R5
      - a ``bench`` key on the ring removes its logic check
      - medium
@@ -145,8 +146,10 @@ Review of the revision after the first build
        chosen by a sweep of every code at tt, ss and ff on the schematic, where the release
        skew fell at some codes and corners; the block's loop may dither between two codes; a
        step that misses is listed with its numbers
-     - the Entropy latch trim study page (``make trim-study``) and the row mlatch_step_mid;
-       the sweep on the extracted layout comes with the layout (``plan:cell:grrng_mlatch_x1``)
+     - the Entropy latch trim study page (``make trim-study``, and ``make trim-extracted`` for
+       its section on the extracted netlist) and the row mlatch_step_mid; on the extracted
+       cell the fine step at code 512 falls to 0 and the trim misses its low end
+       (``grlib:spec:mlatch_step_mid``, ``grlib:spec:mlatch_offset_low``)
    * - R16
      - ``trnoise`` does not repeat under a fixed seed, and a 1 ms power-up ramp with noise
        costs about 5 processor hours

@@ -567,3 +567,376 @@ Offset at code 512 of 20 mismatch samples at typ_1p20V_25C (seeds 1 to 20).
    * - 20
      - 32.97
 
+Offset on the extracted netlist
+-------------------------------
+
+The layout adds wiring capacitance to every net and gives each device its drawn drain and
+source areas. Both move the fine step, which is set by the coupling device and by the
+junction and wiring capacitance of the fine island. We bisected every code at
+typ_1p20V_25C on the schematic as it now stands, and on the extracted netlist, which
+simulates several times slower, the first and last fine code of every coarse code and every
+code from 512 to 543 (94 codes). Both columns below take only those codes, so
+their steps are the steps where the fine bits roll over and the steps of the fine field at
+512. The sections above are the three-corner study of the earlier schematic.
+
+The extracted netlist is ``build/extracted/grrng_mlatch_x1.spice``, written by
+``signoff extract signoff/grlib.toml grrng_mlatch_x1``.
+The schematic sweep was run by ``tclsh study/grrng_trim_study.tcl doc/trim_study.rst build/trim_study --extracted --only schematic --jobs 3`` and the extracted one
+by ``tclsh study/grrng_trim_study.tcl doc/trim_study.rst build/trim_study --extracted --only extracted --jobs 6``, both on the schematic and layout of commit 760be4e, and the section was then written by the same command with ``--read-only`` in place of ``--only``.
+
+As in the schematic's table above, steps within four sigmas take only the codes whose
+offset lies within four sigmas of the mismatch run (4 x 12.86 mV) of the offset at code
+512. A coarse code's fine field is the rise over its 31 fine codes, and the last row names
+the coarse code whose fine field covers the least of its coarse step.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - schematic
+     - extracted
+   * - code 0 (mV)
+     - -64.39
+     - -45.38
+   * - code 512 (mV)
+     - 0.978
+     - 1.041
+   * - code 1023 (mV)
+     - 97.22
+     - 66.35
+   * - range, code 0 to 1023 (mV)
+     - 161.61
+     - 111.73
+   * - falling steps
+     - 0
+     - 12
+   * - falling coarse steps (code to code + 32)
+     - 0
+     - 7
+   * - least step (mV)
+     - 0.0516 (code 513)
+     - -6.0065 (code 512)
+   * - greatest step (mV)
+     - 1.1109 (code 992)
+     - 7.4704 (code 992)
+   * - greatest step within four sigmas (mV)
+     - 0.8093 (code 800)
+     - 6.9545 (code 864)
+   * - step 512 to 513 (mV)
+     - 0.0516
+     - -0.0079
+   * - fine field, 512 to 543 (mV)
+     - 4.316
+     - 0.774
+   * - coarse step, 512 to 544 (mV)
+     - 4.888
+     - 6.685
+   * - fine field over coarse step at 512
+     - 0.883
+     - 0.116
+   * - least fine field over coarse step
+     - 0.8511 (code 960)
+     - 0.1084 (code 960)
+
+The layout moves the step at 512 to 513 from 0.0516 mV to -0.0079 mV (-0.15 times the
+schematic's) and the fine field at code 512 from 4.316 mV to 0.774 mV (0.18 times). A
+fine field covers 0.116 of a coarse step there, against 0.883 on the schematic.
+Over the coarse codes the extracted fine field is 0.142 (code 992) to 0.212 (code 32) times
+the schematic's.
+
+Wiring capacitance and drain and source area of the nets around the coupling device, from
+the extracted netlist. The schematic has no wiring, and its devices take their areas from the
+kit model's default for their width.
+
+.. list-table::
+   :header-rows: 1
+
+   * - net
+     - wiring capacitance (fF)
+     - drain and source area (um2)
+   * - a
+     - 17.08
+     - 2.878
+   * - b
+     - 17.43
+     - 2.878
+   * - fine_a
+     - 9.38
+     - 4.977
+   * - fine_b
+     - 9.35
+     - 4.977
+
+Coarse codes, with the fine bits at 0, and the fine field of each.
+
+.. list-table::
+   :header-rows: 1
+
+   * - code
+     - schematic (mV)
+     - extracted (mV)
+     - schematic fine field (mV)
+     - extracted fine field (mV)
+   * - 0
+     - -64.39
+     - -45.38
+     - 3.210
+     - 0.674
+   * - 32
+     - -60.85
+     - -39.88
+     - 3.261
+     - 0.690
+   * - 64
+     - -57.27
+     - -38.29
+     - 3.317
+     - 0.690
+   * - 96
+     - -53.61
+     - -32.61
+     - 3.372
+     - 0.706
+   * - 128
+     - -49.90
+     - -33.10
+     - 3.432
+     - 0.702
+   * - 160
+     - -46.10
+     - -27.31
+     - 3.487
+     - 0.718
+   * - 192
+     - -42.25
+     - -25.61
+     - 3.551
+     - 0.722
+   * - 224
+     - -38.30
+     - -19.61
+     - 3.610
+     - 0.734
+   * - 256
+     - -34.30
+     - -22.36
+     - 3.682
+     - 0.726
+   * - 288
+     - -30.20
+     - -16.29
+     - 3.745
+     - 0.742
+   * - 320
+     - -26.04
+     - -14.52
+     - 3.820
+     - 0.746
+   * - 352
+     - -21.76
+     - -8.24
+     - 3.892
+     - 0.762
+   * - 384
+     - -17.42
+     - -8.74
+     - 3.971
+     - 0.758
+   * - 416
+     - -12.96
+     - -2.32
+     - 4.054
+     - 0.774
+   * - 448
+     - -8.43
+     - -0.41
+     - 4.134
+     - 0.778
+   * - 480
+     - -3.77
+     - 6.25
+     - 4.225
+     - 0.797
+   * - 512
+     - 0.98
+     - 1.04
+     - 4.316
+     - 0.774
+   * - 544
+     - 5.87
+     - 7.73
+     - 4.415
+     - 0.797
+   * - 576
+     - 10.84
+     - 9.71
+     - 4.519
+     - 0.797
+   * - 608
+     - 15.98
+     - 16.65
+     - 4.626
+     - 0.817
+   * - 640
+     - 21.22
+     - 16.11
+     - 4.737
+     - 0.813
+   * - 672
+     - 26.63
+     - 23.22
+     - 4.856
+     - 0.829
+   * - 704
+     - 32.15
+     - 25.36
+     - 4.987
+     - 0.837
+   * - 736
+     - 37.87
+     - 32.76
+     - 5.122
+     - 0.853
+   * - 768
+     - 43.73
+     - 29.48
+     - 5.261
+     - 0.845
+   * - 800
+     - 49.80
+     - 36.98
+     - 5.415
+     - 0.865
+   * - 832
+     - 56.01
+     - 39.25
+     - 5.574
+     - 0.869
+   * - 864
+     - 62.48
+     - 47.07
+     - 5.753
+     - 0.889
+   * - 896
+     - 69.12
+     - 46.54
+     - 5.935
+     - 0.885
+   * - 928
+     - 76.05
+     - 54.56
+     - 6.137
+     - 0.904
+   * - 960
+     - 83.18
+     - 57.04
+     - 6.347
+     - 0.909
+   * - 992
+     - 90.63
+     - 65.42
+     - 6.586
+     - 0.932
+
+Offset above code 512 for the fine codes 512 to 543.
+
+.. list-table::
+   :header-rows: 1
+
+   * - fine code
+     - schematic (mV)
+     - extracted (mV)
+   * - 1
+     - 0.052
+     - -0.008
+   * - 2
+     - 0.103
+     - 0.032
+   * - 3
+     - 0.159
+     - 0.028
+   * - 4
+     - 0.214
+     - 0.060
+   * - 5
+     - 0.278
+     - 0.056
+   * - 6
+     - 0.341
+     - 0.099
+   * - 7
+     - 0.405
+     - 0.099
+   * - 8
+     - 0.476
+     - 0.119
+   * - 9
+     - 0.547
+     - 0.123
+   * - 10
+     - 0.627
+     - 0.167
+   * - 11
+     - 0.706
+     - 0.171
+   * - 12
+     - 0.789
+     - 0.202
+   * - 13
+     - 0.885
+     - 0.206
+   * - 14
+     - 0.976
+     - 0.254
+   * - 15
+     - 1.079
+     - 0.266
+   * - 16
+     - 1.186
+     - 0.226
+   * - 17
+     - 1.301
+     - 0.234
+   * - 18
+     - 1.424
+     - 0.286
+   * - 19
+     - 1.559
+     - 0.298
+   * - 20
+     - 1.694
+     - 0.333
+   * - 21
+     - 1.849
+     - 0.353
+   * - 22
+     - 2.007
+     - 0.409
+   * - 23
+     - 2.186
+     - 0.432
+   * - 24
+     - 2.372
+     - 0.444
+   * - 25
+     - 2.579
+     - 0.472
+   * - 26
+     - 2.801
+     - 0.532
+   * - 27
+     - 3.051
+     - 0.567
+   * - 28
+     - 3.317
+     - 0.607
+   * - 29
+     - 3.618
+     - 0.647
+   * - 30
+     - 3.943
+     - 0.722
+   * - 31
+     - 4.316
+     - 0.774
+

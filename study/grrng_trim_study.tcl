@@ -146,13 +146,19 @@ proc sweep_summary {offsets sigma {codes {}}} {
         error "no two adjacent codes lie within four sigmas of code 512"
     }
 
-    # fine field against the coarse step
+    # Fine field against the coarse step. A coarse step that does not rise has no cover and is
+    # counted instead.
     set least_cover ""
+    set falling_coarse 0
     for {set base 0} {$base < 992} {incr base 32} {
         set field [expr {[dict get $offsets [expr {$base + 31}]] - [dict get $offsets $base]}]
         set step [expr {[dict get $offsets [expr {$base + 32}]] - [dict get $offsets $base]}]
         if {$step <= 0} {
-            error "the coarse step from code $base to [expr {$base + 32}] does not rise"
+            incr falling_coarse
+            if {$base == 512} {
+                error "the coarse step from code 512 to 544 does not rise"
+            }
+            continue
         }
         set cover [expr {$field / $step}]
         if {$least_cover eq "" || $cover < [lindex $least_cover 0]} {
@@ -167,7 +173,8 @@ proc sweep_summary {offsets sigma {codes {}}} {
         range [expr {[dict get $offsets 1023] - [dict get $offsets 0]}] falling $falling \
         least $least greatest $greatest near_greatest $near_greatest \
         step [expr {[dict get $offsets 513] - $middle}] field $middle_field coarse_step $middle_step \
-        cover [expr {$middle_field / $middle_step}] least_cover $least_cover]
+        cover [expr {$middle_field / $middle_step}] least_cover $least_cover \
+        falling_coarse $falling_coarse]
 }
 
 # Offsets of a sweep, a dict of code to offset, from its run folders under folder, one for each
@@ -397,6 +404,7 @@ proc extracted_section {sigma source commands schematic extracted loads} {
         "code 1023 (mV)" high %.2f
         "range, code 0 to 1023 (mV)" range %.2f
         "falling steps" falling %d
+        "falling coarse steps (code to code + 32)" falling_coarse %d
         "least step (mV)" least step
         "greatest step (mV)" greatest step
         "greatest step within four sigmas (mV)" near_greatest step

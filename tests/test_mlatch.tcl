@@ -127,7 +127,13 @@ check "the least fine field over coarse step, lower coarse code shortest" \
 set short [dict replace $line 127 [expr {[dict get $line 127] - 0.25}] 831 [expr {[dict get $line 831] - 0.5}]]
 check "the least fine field over coarse step, upper coarse code shortest" \
     [expr {[lindex [dict get [sweep_summary $short 1.0] least_cover] 1] == 800}] [dict get [sweep_summary $short 1.0] least_cover]
-check "a falling coarse step fails" [fails {sweep_summary [dict replace $line 64 [expr {[dict get $line 32] - 0.01}]] 1.0}]
+set fallen [dict replace $line 64 [expr {[dict get $line 32] - 0.01}]]
+check "a falling coarse step is counted and has no cover" \
+    [expr {[dict get [sweep_summary $fallen 1.0] falling_coarse] == 1 \
+    && [lindex [dict get [sweep_summary $fallen 1.0] least_cover] 1] != 32}] [sweep_summary $fallen 1.0]
+check "a coarse step just rising is not counted" \
+    [expr {[dict get [sweep_summary [dict replace $line 64 [expr {[dict get $line 32] + 0.001}]] 1.0] falling_coarse] == 0}]
+check "a falling coarse step at code 512 fails" [fails {sweep_summary [dict replace $line 544 [expr {[dict get $line 512] - 0.01}]] 1.0}]
 check "a missing code fails" [fails {sweep_summary [dict remove $line 700] 1.0}]
 check "a zero sigma fails" [fails {sweep_summary $line 0}]
 check "a garbled sigma fails" [fails {sweep_summary $line 1.0x}]
