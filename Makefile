@@ -21,7 +21,8 @@ VERILOG := $(CELLS:%=build/verilog/%.v)
 KITREF_VERILOG := $(KITREF_CELLS:%=build/kitref/verilog/%.v)
 LAYOUT_LIB := $(wildcard layout/lib/*.tcl) layout/build.tcl
 
-.PHONY: all gds lef extract views char verilog kitref block figures check signoff test update-views trim-study trim-extracted clean
+.PHONY: all gds lef extract views char verilog kitref block figures check layout-checks signoff test update-views \
+	trim-study trim-extracted clean
 
 # Keep the raw LEF that Magic writes beside the GDS
 .SECONDARY:
@@ -115,27 +116,25 @@ figures: build/kit_ring/report.md
 build/kit_ring/report.md: benches/kit_ring.tcl tools/text.tcl tools/read.tcl tools/ngspice.tcl build/extracted/grrng_ro_x1.spice $(KIT_EXTRACTED) lef/grrng_ro_x1.lef
 	tclsh benches/kit_ring.tcl
 
-check: views extract char verilog kitref block
+# Our own tests. Each has a scratch folder of its own under build/tests, so they run side by
+# side (make -j with -Otarget keeps each one's output together).
+CHECK_TESTS := kit_ring ro_model puf_model ro_bench puf_power puf_upset puf_repeat mlatch \
+	char_units char block block_identity block_entropy merge
+
+check: layout-checks $(CHECK_TESTS:%=test-%)
+
+layout-checks: views extract char verilog kitref block
 	$(PYTHON_EXE) tests/test_frame.py
 	tclsh tests/test_lef_post.tcl
 	mkdir -p build/tests
 	magic -dnull -noconsole -rcfile $(MAGICRC) tests/test_layout_checks.tcl > build/tests/layout_checks.out 2>&1 \
 		|| { grep -E "^(pass|FAIL)" build/tests/layout_checks.out; tail -3 build/tests/layout_checks.out; exit 1; }
 	grep -E "^(pass|FAIL|[0-9]+ passed)" build/tests/layout_checks.out
-	tclsh tests/test_kit_ring.tcl
-	tclsh tests/test_ro_model.tcl
-	tclsh tests/test_puf_model.tcl
-	tclsh tests/test_ro_bench.tcl
-	tclsh tests/test_puf_power.tcl
-	tclsh tests/test_puf_upset.tcl
-	tclsh tests/test_puf_repeat.tcl
-	tclsh tests/test_mlatch.tcl
-	tclsh tests/test_char_units.tcl
-	tclsh tests/test_char.tcl
-	tclsh tests/test_block.tcl
-	tclsh tests/test_block_identity.tcl
-	tclsh tests/test_block_entropy.tcl
-	tclsh tests/test_merge.tcl
+
+$(CHECK_TESTS:%=test-%): test-%: views extract char verilog kitref block
+	tclsh tests/test_$*.tcl
+
+.PHONY: $(CHECK_TESTS:%=test-%)
 
 # The entropy latch's trim study on its schematic, which writes doc/trim_study.rst. It takes about
 # six processor hours, so CI does not run it.
@@ -154,11 +153,9 @@ signoff: views block
 test:
 	tools/stage.sh layout $(MAKE) -j$(JOBS) views
 	tools/stage.sh extraction $(MAKE) extract
-	tools/stage.sh characterisation $(MAKE) char verilog
-	tools/stage.sh kit-calibration $(MAKE) kitref
+	tools/stage.sh characterisation-calibration-block $(MAKE) -j3 char verilog kitref block
 	tools/stage.sh kit-calibration-signoff signoff run signoff/kitref.toml
-	tools/stage.sh block $(MAKE) block
-	tools/stage.sh own-tests $(MAKE) check
+	tools/stage.sh own-tests $(MAKE) -j$(JOBS) -Otarget check
 	tools/stage.sh figures $(MAKE) figures
 	tools/stage.sh signoff signoff run signoff/grlib.toml
 

@@ -201,8 +201,10 @@ description in the specification, and the case has its row on signoff/pending.
        at random scores ideally on bias and distance
      - a repeatability figure with a limit: each sample powered up repeatedly with noise, over
        temperature, supply and ramp rate, against its own 25 C response
-     - ``grlib:spec:puf_repeatability`` (the first figure, at tt, is built and missed by one
-       sample) and ``plan:study:puf_repeatability``
+     - the row puf_repeatability (the first figure, at tt, built; on the merged netlist that
+       signoff simulates since the latch's layout, all eight samples hold, while on Magic's
+       own netlist sample 6 differed in 5 of 8 power-ups, so that sample sits near its decision
+       point) and ``plan:study:puf_repeatability``
    * - C3
      - with 25 mV offset sigma and 1.4 mV noise only about 6 % of latches give the rarer value
        in at least 10 % of releases (within 1.8 mV of balance is 0.07 sigma), and the target

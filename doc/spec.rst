@@ -716,6 +716,18 @@ drains across the footer and the tail precharge, in both the NMOS and the PMOS r
 switches, the other diffusion on the nodes, lie at the two edges, more than 40 um apart. We
 measured the distance on the built GDS, from the active not under poly at the pair's drains.
 
+On the extracted cell the trim is no longer binary. The Entropy latch trim study page gives
+the sweep (section Offset on the extracted netlist). At typ_1p20V_25C the coarse units of
+TRIM[5] and TRIM[6] move the offset by 5.5 and 7.1 mV, while TRIM[9]'s 16 units move it by
+46.4 mV, 2.9 mV a unit. Each coarse bit's line from its switches to its loads' gates carries
+about the same wiring whatever the bit's size, and that wiring joins the node with the units.
+Seven of the 31 coarse steps therefore fall, the largest by 5.21 mV from code 480 to 512. The
+fine field shrank from 4.316 to 0.774 mV at code 512, because the island carries 9.4 fF of
+wiring against a coupling device of about 1.6 fF, so the step from 512 to 513 is lost in the
+bisection. The trim still spans -45.38 to 66.35 mV. Drawing each coarse unit as a cell of its
+own, a switch with its own load and line, would keep the weights binary, and a shorter island
+would restore the fine field. Both misses are on signoff/pending.
+
 The pins are Metal1 lines on the platform's vertical tracks: RESET on the island reset's gate
 line in the lower row, Q on the output inverter's output line, and TRIM[9:0] on the drivers'
 input lines in the upper row. Metal2 track 4.62 um stays free over the drivers for the router.
@@ -814,6 +826,51 @@ the run.
      - 0.0476
      - 0.0357
      - 0.0635
+
+.. list-table:: Entropy latch figures on the extracted cell
+   :header-rows: 1
+
+   * - row
+     - typ_1p20V_25C
+     - slow_1p08V_125C
+     - fast_1p32V_m40C
+   * - mlatch_q_reset
+     - 0.0002
+     - 0.0026
+     - 0
+   * - mlatch_restored
+     - 0.9984
+     - 0.9801
+     - 0.9991
+   * - mlatch_settle (ns)
+     - 0.6624
+     - 1.178
+     - 0.3994
+   * - mlatch_offset_mid (mV)
+     - 1.041
+     - 0.768
+     - 1.430
+   * - mlatch_offset_low (mV)
+     - -45.384
+     - -38.782
+     - -53.425
+   * - mlatch_offset_high (mV)
+     - 66.351
+     - 56.167
+     - 78.971
+   * - mlatch_step_mid (mV)
+     - -0.0079
+     - -0.0040
+     - 0
+
+These are the spec check's figures in CI's run of commit 6196003 on a clean clone (its
+spec/values.csv and the benches' logs). The mirror symmetry holds: the offset at code 512 is
+within 0.13 mV of the changed schematic's at every corner. The settle time at slow_1p08V_125C, the
+low end of the trim at typ_1p20V_25C and slow_1p08V_125C and the step at code 512 miss, for
+the reasons given under Layout, and each miss is on signoff/pending. On the extracted cell the
+share bench found every sample's turning code at the last fine code below a coarse step, with
+no ones there and 200 of 200 one code up, and sample 7 ended releases unresolved after 1.0 ns,
+which fails its run. The eight schematic samples below are of the schematic of c4fa68f.
 
 .. list-table:: Share of ones at typ_1p20V_25C
    :header-rows: 1
@@ -1215,12 +1272,13 @@ CI and budget
 
 The budget is kept in processor minutes, so that it holds on a 2-core machine as well as on an
 8-core one, and CI prints the wall and processor time of each stage of ``make test``. The
-measured column comes from ``.ci/run`` on a clean clone of commit 9c00520, which added the
-entropy latch's schematic and benches, on an 8-core machine with an empty HOME and nothing else
-running. It took 917 s of wall time. ``signoff run signoff/kitref.toml`` ended in SIGNOFF PASS,
-and ``signoff run signoff/grlib.toml`` in SIGNOFF OPEN, with every failing item on
-signoff/pending. signoff's lock check was not applicable there, because the clone stood outside
-the workspace that holds the locked copy. Stages that do not exist yet have no measured figure.
+measured column comes from ``.ci/run`` on a clean clone of commit 6196003, which added the
+entropy latch's layout and views, on an 8-core machine with an empty HOME and other work
+running beside it. It took 3112 s of wall time. ``signoff run signoff/kitref.toml`` ended in
+SIGNOFF PASS. ``signoff run signoff/grlib.toml`` ended in SIGNOFF FAIL, on two items that were
+not on signoff/pending then: the latch's settle row at slow_1p08V_125C, which is listed now, and
+its step row, whose figure of a few thousandths of a mV signoff took for a figure missing its
+prefix until the trim bench named it in ``as_printed``.
 
 .. list-table::
    :header-rows: 1
@@ -1230,41 +1288,45 @@ the workspace that holds the locked copy. Stages that do not exist yet have no m
      - measured (processor minutes)
    * - install, layout, extraction (our cells and the kit cells)
      - 4
-     - 0.2
+     - 0.5
    * - characterisation of our cells (``make char verilog``)
      - 15
-     - 5.7
+     - 50.1
    * - kit calibration (``make kitref`` and ``signoff run signoff/kitref.toml``)
      -
-     - 5.9
+     - 10.2
    * - block through OpenROAD-flow-scripts and its timing (``make block``)
      - 8
-     - 6.0
+     - 34.5
    * - own tests and figures (frame, LEF post-pass, layout guards, kit ring, ring and PUF
-       models, ring, PUF and latch benches, characteriser, block, identity read)
+       models, ring, PUF and latch benches, characteriser, block, identity read, netlist merge)
      - 3
-     - 7.8
+     - 16.5
    * - signoff run
      - 15
-     - 41.8
+     - 130.6
    * - total
      - 45
-     - 67.4
+     - 242.4
 
-The total is over the plan, and nearly all of the excess is in the signoff run. The entropy
-latch's share bench costs most of it: a ``signoff sim`` run of that bench on two samples took
-5.8 processor minutes, so its eight samples take about 23. On a 2-core machine the whole check
-would take at least 34 minutes, within CI's hour, and the overrun is on signoff/pending.
+The total is far over the plan. The entropy latch's extracted netlist costs most of it: its
+share bench, its arcs and its trim and release benches in the signoff run, and its delay
+tables in the characterisation, each with ten instances of 350 devices. signoff simulates the
+netlists with identical parallel fingers merged (132 devices for the latch), which ran a RESET
+edge 2.8 times faster with the same delay to 0.01 %. The characteriser keeps Magic's own
+netlists, because on the merged one the operating point of a leakage run fell into the latch's
+other stored state. On a 2-core machine the check would take about two hours, and the overrun is
+on signoff/pending. After this run ``make test`` runs the characterisation, the kit calibration
+and the block side by side, and our own tests side by side, which shortens the wall time and
+leaves the processor time as it was.
 
-In CI's run of the revision that added grpuf_sram_x1 (bcf6d9b, 428 s of wall time),
-characterisation took 4.2 processor minutes, the kit calibration 5.0, the block 4.7, our own
-tests and figures 4.8 and the signoff run 7.3, 26.3 in all. In CI's run of the revision that
-added the block, characterisation took 0.9 processor minutes, the block 1.8, our own tests and
-figures 2.1 and the signoff run 1.6. grpuf_sram_x1 raised the characterisation most, because
-its enable runs settle for 80 ns per pF of the largest load, where the other cells need 25.
-The latch added its bench test, which took about 4 processor minutes when we ran it alone, and
-its three benches to the signoff run. The characterisation, the kit calibration and the block
-did not change in this revision, and their figures moved by up to 36 % between these runs.
+In CI's run of commit 9c00520 (917 s of wall time), which added the latch's schematic and
+benches, characterisation took 5.7 processor minutes, the kit calibration 5.9, the block 6.0,
+our own tests and figures 7.8 and the signoff run 41.8, 67.4 in all. In CI's run of the
+revision that added grpuf_sram_x1 (bcf6d9b, 428 s), characterisation took 4.2 processor
+minutes, the kit calibration 5.0, the block 4.7, our own tests and figures 4.8 and the signoff
+run 7.3, 26.3 in all. grpuf_sram_x1 raised the characterisation, because its enable runs settle
+for 80 ns per pF of the largest load, where the other cells need 25.
 
 The kit calibration had no line in the plan. Most of its time goes to the delay tables of the
 three kit cells, which take nearly all of its 222 ngspice runs over the three corners.

@@ -32,7 +32,9 @@ cells, which `signoff run signoff/kitref.toml` then holds to the kit's own Liber
 prints the wall and processor time of each stage. After a layout or characteriser change,
 `make update-views` copies the rebuilt LEF, Liberty and Verilog over the committed files.
 `make trim-study` runs the entropy latch's trim study on its schematic and rewrites
-doc/trim_study.rst. It takes about six processor hours, so CI does not run it.
+doc/trim_study.rst. It takes about six processor hours, so CI does not run it. `make
+trim-extracted` runs the same study at tt on the current schematic and on the extracted layout
+(94 codes of the latter) and rewrites that page's section on the extracted netlist.
 
 ## Using the cells in a flow
 
