@@ -116,8 +116,7 @@ figures: build/kit_ring/report.md
 build/kit_ring/report.md: benches/kit_ring.tcl tools/text.tcl tools/read.tcl tools/ngspice.tcl build/extracted/grrng_ro_x1.spice $(KIT_EXTRACTED) lef/grrng_ro_x1.lef
 	tclsh benches/kit_ring.tcl
 
-# Our own tests. Each has a scratch folder of its own under build/tests, so they run side by
-# side (make -j with -Otarget keeps each one's output together).
+# Our own tests, each a target of its own with a scratch folder of its own under build/tests
 CHECK_TESTS := kit_ring ro_model puf_model ro_bench puf_power puf_upset puf_repeat mlatch \
 	char_units char block block_identity block_entropy merge
 
@@ -153,9 +152,11 @@ signoff: views block
 test:
 	tools/stage.sh layout $(MAKE) -j$(JOBS) views
 	tools/stage.sh extraction $(MAKE) extract
-	tools/stage.sh characterisation-calibration-block $(MAKE) -j3 char verilog kitref block
+	tools/stage.sh characterisation $(MAKE) char verilog
+	tools/stage.sh kit-calibration $(MAKE) kitref
 	tools/stage.sh kit-calibration-signoff signoff run signoff/kitref.toml
-	tools/stage.sh own-tests $(MAKE) -j$(JOBS) -Otarget check
+	tools/stage.sh block $(MAKE) block
+	tools/stage.sh own-tests $(MAKE) check
 	tools/stage.sh figures $(MAKE) figures
 	tools/stage.sh signoff signoff run signoff/grlib.toml
 

@@ -1316,9 +1316,9 @@ netlists with identical parallel fingers merged (132 devices for the latch), whi
 edge 2.8 times faster with the same delay to 0.01 %. The characteriser keeps Magic's own
 netlists, because on the merged one the operating point of a leakage run fell into the latch's
 other stored state. On a 2-core machine the check would take about two hours, and the overrun is
-on signoff/pending. After this run ``make test`` runs the characterisation, the kit calibration
-and the block side by side, and our own tests side by side, which shortens the wall time and
-leaves the processor time as it was.
+on signoff/pending. We tried running the characterisation, the kit calibration and the block
+side by side under ``make -j3``, and OpenROAD-flow-scripts' floorplan step then stopped on a
+missing target, so the stages stay one after another.
 
 In CI's run of commit 9c00520 (917 s of wall time), which added the latch's schematic and
 benches, characterisation took 5.7 processor minutes, the kit calibration 5.9, the block 6.0,
