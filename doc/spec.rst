@@ -777,7 +777,7 @@ signoff/pending with its numbers.
      -
    * - mlatch_step_mid
      - rise in offset from code 512 to 513 (mV)
-     -
+     - 0
      - 0.7
    * - mlatch_share
      - share of ones at the sample's best code, with noise, over 200 releases
@@ -1278,7 +1278,8 @@ running beside it. It took 3112 s of wall time. ``signoff run signoff/kitref.tom
 SIGNOFF PASS. ``signoff run signoff/grlib.toml`` ended in SIGNOFF FAIL, on two items that were
 not on signoff/pending then: the latch's settle row at slow_1p08V_125C, which is listed now, and
 its step row, whose figure of a few thousandths of a mV signoff took for a figure missing its
-prefix until the trim bench named it in ``as_printed``.
+prefix. The trim bench now names it in ``as_printed``, which also let a negative step meet the
+row's max in the next run, so the row has a min of 0 as well and a fall still fails.
 
 .. list-table::
    :header-rows: 1

@@ -66,6 +66,35 @@ proc typical_header {path {seed 1} {mismatch 0} {with_seed 1}} {
     return $path
 }
 
+# The kit's bus holder alone, for Icarus: the kit's library file brings every cell's specify
+# block, which Icarus reports line by line.
+proc holder_model {folder} {
+    global env
+    set kit_verilog [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell verilog sg13g2_stdcell.v]
+    set text [read_text $kit_verilog]
+    if {![regexp {module sg13g2_sighold \(SH\);.*?endmodule} $text model]} {
+        error "no sg13g2_sighold module in $kit_verilog"
+    }
+    set path [file join $folder sg13g2_sighold.v]
+    write_text $path "`timescale 1ns / 10ps\n$model\n"
+    return $path
+}
+
+# Compiles a testbench of seal_block in a fresh folder with the given latch model and the other
+# cells' models from a folder. Returns {status output vvp}.
+proc compile_block {folder bench latch models} {
+    global project_root
+    file delete -force $folder
+    file mkdir $folder
+    set sources [list $bench [file join $project_root block seal_block.v] [holder_model $folder] $latch]
+    foreach cell {grpuf_sram_x1 grrng_ro_x1 grtap_dh} {
+        lappend sources [file join $models $cell.v]
+    }
+    set vvp [file join $folder bench.vvp]
+    lassign [run iverilog -g2012 -o $vvp {*}$sources] status output
+    return [list $status $output $vvp]
+}
+
 # last line and exit code
 proc finish {} {
     global passed failed

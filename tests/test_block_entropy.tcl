@@ -7,7 +7,6 @@ set cases [file join $root tests cases block_entropy]
 set bench [file join $cases seal_block_entropy_tb.v]
 set latch_model [file join $cases grrng_mlatch_x1.v]
 set work [file join $root build tests block_entropy]
-set kit_verilog [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell verilog sg13g2_stdcell.v]
 set models [file join $root verilog]
 
 # The loop's window in releases, its dead band in ones either side of half, and the cycles of a
@@ -212,31 +211,10 @@ proc judge_steps {log step windows} {
     return $problems
 }
 
-# The kit's bus holder alone: its library file brings every cell's specify block, which
-# Icarus reports line by line.
-proc holder_model {folder} {
-    global kit_verilog
-    set text [read_text $kit_verilog]
-    if {![regexp {module sg13g2_sighold \(SH\);.*?endmodule} $text model]} {
-        error "no sg13g2_sighold module in $kit_verilog"
-    }
-    set path [file join $folder sg13g2_sighold.v]
-    write_text $path "`timescale 1ns / 10ps\n$model\n"
-    return $path
-}
-
-# Compiles the testbench with a latch model, returns {status output vvp}.
+# The testbench with a latch model
 proc compile {folder latch} {
-    global root bench models
-    file delete -force $folder
-    file mkdir $folder
-    set sources [list $bench [file join $root block seal_block.v] [holder_model $folder] $latch]
-    foreach cell {grpuf_sram_x1 grrng_ro_x1 grtap_dh} {
-        lappend sources [file join $models $cell.v]
-    }
-    set vvp [file join $folder bench.vvp]
-    lassign [run iverilog -g2012 -o $vvp {*}$sources] status output
-    return [list $status $output $vvp]
+    global bench models
+    return [compile_block $folder $bench $latch $models]
 }
 
 proc simulate {vvp name args} {

@@ -5,12 +5,11 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tests common.tcl]
 set bench [file join $root tests seal_block_tb.v]
 set work [file join $root build tests block_identity]
-set kit_verilog [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell verilog sg13g2_stdcell.v]
 
 set models [file join $root verilog]
 
-# The latch has no library view yet, so the block is built with the entropy test's model of it.
-set latch_model [file join $root tests cases block_entropy grrng_mlatch_x1.v]
+# the latch's generated model, which the identity read never releases
+set latch_model [file join $models grrng_mlatch_x1.v]
 
 # bits that the testbench powers up to read 1 by defparam, against the model's default 0
 set ones {0 7 13 21 31}
@@ -47,31 +46,10 @@ proc judge_reads {text ones} {
     return $problems
 }
 
-# The kit's bus holder alone: its library file brings every cell's specify block, which
-# Icarus reports line by line.
-proc holder_model {folder} {
-    global kit_verilog
-    set text [read_text $kit_verilog]
-    if {![regexp {module sg13g2_sighold \(SH\);.*?endmodule} $text model]} {
-        error "no sg13g2_sighold module in $kit_verilog"
-    }
-    set path [file join $folder sg13g2_sighold.v]
-    write_text $path "`timescale 1ns / 10ps\n$model\n"
-    return $path
-}
-
-# Compiles the testbench with the models in a folder, returns {status output vvp}.
+# The testbench with the models in a folder
 proc compile {folder models} {
-    global root bench latch_model
-    file delete -force $folder
-    file mkdir $folder
-    set sources [list $bench [file join $root block seal_block.v] [holder_model $folder] $latch_model]
-    foreach cell {grpuf_sram_x1 grrng_ro_x1 grtap_dh} {
-        lappend sources [file join $models $cell.v]
-    }
-    set vvp [file join $folder bench.vvp]
-    lassign [run iverilog -g2012 -o $vvp {*}$sources] status output
-    return [list $status $output $vvp]
+    global bench latch_model
+    return [compile_block $folder $bench $latch_model $models]
 }
 
 foreach tool {iverilog vvp} {

@@ -1,26 +1,10 @@
 # Tests of tools/merge_parallel.tcl on written netlists.
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tests common.tcl]
 source [file join $root tools merge_parallel.tcl]
 set cases [file join $root tests cases merge]
-set passed 0
-set failed 0
-
-proc check {name ok {detail ""}} {
-    global passed failed
-    if {$ok} {
-        puts "pass $name"
-        incr passed
-    } else {
-        puts "FAIL $name $detail"
-        incr failed
-    }
-}
-
 proc read_case {name} {
-    set f [open [file join $::cases $name]]
-    set text [read $f]
-    close $f
-    return $text
+    return [read_text [file join $::cases $name]]
 }
 
 proc device_lines {text} {
@@ -65,7 +49,6 @@ check "a missing netlist fails" \
 
 # Second simulation: the built latch before and after merging, RESET rising to Q falling at the
 # typical corner, within 0.1 %. The netlists come from make extract, which runs before the tests.
-source [file join $root tools text.tcl]
 source [file join $root tools read.tcl]
 source [file join $root tools ngspice.tcl]
 set work [file join $root build tests merge]
@@ -109,5 +92,4 @@ if {[catch {run_decks $jobs 2} status]} {
     }
 }
 
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]
+finish

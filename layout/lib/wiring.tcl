@@ -68,11 +68,21 @@ proc gr::channel_y {row} {
 
 # Via1 centred at (x, y), with Metal1 and Metal2 endcaps along the given direction
 proc gr::via1 {x y {along y}} {
+    gr::via_cut via1 {metal1 metal2} $x $y $along
+}
+
+# Via2 centred at (x, y), with Metal2 and Metal3 endcaps along the given direction
+proc gr::via2 {x y {along y}} {
+    gr::via_cut via2 {metal2 metal3} $x $y $along
+}
+
+# One cut with an endcap of each of its two metals along x or y
+proc gr::via_cut {cut metals x y along} {
     variable via
     set h [expr {$via / 2.0}]
     set across 0.105
     set along_half 0.145
-    gr::rect via1 [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+    gr::rect $cut [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
     if {$along eq "y"} {
         set dx $across
         set dy $along_half
@@ -80,7 +90,7 @@ proc gr::via1 {x y {along y}} {
         set dx $along_half
         set dy $across
     }
-    foreach layer {metal1 metal2} {
+    foreach layer $metals {
         gr::rect $layer [expr {$x - $dx}] [expr {$y - $dy}] [expr {$x + $dx}] [expr {$y + $dy}]
     }
 }
@@ -100,43 +110,22 @@ proc gr::pad_via {row pad y} {
 # Metal2 path through a list of points, as boxes of the Metal2 width
 proc gr::m2_path {points} {
     variable metal2_width
-    set h [expr {$metal2_width / 2.0}]
-    foreach {xa ya} [lrange $points 0 end-2] {xb yb} [lrange $points 2 end] {
-        if {$xb eq ""} {
-            break
-        }
-        gr::rect metal2 [expr {min($xa, $xb) - $h}] [expr {min($ya, $yb) - $h}] \
-            [expr {max($xa, $xb) + $h}] [expr {max($ya, $yb) + $h}]
-    }
+    gr::path metal2 [expr {$metal2_width / 2.0}] $points
 }
 
-# Via2 centred at (x, y), with Metal2 and Metal3 endcaps along the given direction
-proc gr::via2 {x y {along y}} {
-    variable via
-    set h [expr {$via / 2.0}]
-    set across 0.105
-    set along_half 0.145
-    gr::rect via2 [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-    if {$along eq "y"} {
-        set dx $across
-        set dy $along_half
-    } else {
-        set dx $along_half
-        set dy $across
-    }
-    foreach layer {metal2 metal3} {
-        gr::rect $layer [expr {$x - $dx}] [expr {$y - $dy}] [expr {$x + $dx}] [expr {$y + $dy}]
-    }
-}
-
-# Metal3 path through a list of points, as boxes of the Metal3 width
+# Metal3 path, of the same width
 proc gr::m3_path {points} {
-    set h 0.105
+    variable metal2_width
+    gr::path metal3 [expr {$metal2_width / 2.0}] $points
+}
+
+proc gr::path {layer h points} {
     foreach {xa ya} [lrange $points 0 end-2] {xb yb} [lrange $points 2 end] {
         if {$xb eq ""} {
             break
         }
-        gr::rect metal3 [expr {min($xa, $xb) - $h}] [expr {min($ya, $yb) - $h}] \
+        gr::rect $layer [expr {min($xa, $xb) - $h}] [expr {min($ya, $yb) - $h}] \
             [expr {max($xa, $xb) + $h}] [expr {max($ya, $yb) + $h}]
     }
 }
+
