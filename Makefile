@@ -21,7 +21,7 @@ VERILOG := $(CELLS:%=build/verilog/%.v)
 KITREF_VERILOG := $(KITREF_CELLS:%=build/kitref/verilog/%.v)
 LAYOUT_LIB := $(wildcard layout/lib/*.tcl) layout/build.tcl
 
-.PHONY: all gds lef extract views char verilog kitref block figures check layout-checks signoff test update-views \
+.PHONY: all gds lef extract views char verilog kitref block figures check signoff test update-views \
 	trim-study trim-extracted clean
 
 # Keep the raw LEF that Magic writes beside the GDS
@@ -97,13 +97,14 @@ BLOCK_FLOW := block/config.mk block/seal_block.v block/seal_block.sdc block/keep
 build/block/6_final.odb: $(BLOCK_FLOW) $(GDS) $(LEF) lef/grlib_site.lef $(CORNERS:%=liberty/grlib_%.lib)
 	@test -n "$(FLOW_HOME)" || { echo "FLOW_HOME is not set"; exit 1; }
 	rm -rf build/block
-	mkdir -p build/block
-	$(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(ROOT)/block/config.mk \
+	mkdir -p build/block build/costs/block
+	$(TIMED) build/costs/block/flow.cost $(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(ROOT)/block/config.mk \
 		WORK_HOME=$(ROOT)/build/block RESULTS_DIR=$(ROOT)/build/block NUM_CORES=$(JOBS) \
 		> build/block/flow.out 2>&1 || { tail -30 build/block/flow.out; exit 1; }
 
 build/block/timing/summary.md: build/block/6_final.odb block/timing.tcl block/sta_corner.tcl signoff/grlib.limits.toml
-	tclsh block/timing.tcl build/block build/block/timing
+	mkdir -p build/costs/block
+	$(TIMED) build/costs/block/timing.cost tclsh block/timing.tcl build/block build/block/timing
 
 # Copy rebuilt views over the committed ones, after a layout or characteriser change
 update-views: lef char verilog
@@ -116,24 +117,35 @@ figures: build/kit_ring/report.md
 build/kit_ring/report.md: benches/kit_ring.tcl tools/text.tcl tools/read.tcl tools/ngspice.tcl build/extracted/grrng_ro_x1.spice $(KIT_EXTRACTED) lef/grrng_ro_x1.lef
 	tclsh benches/kit_ring.tcl
 
-# Our own tests, each a target of its own with a scratch folder of its own under build/tests
+# Our own tests, each a target with a scratch folder of its own under build/tests and its
+# processor time in build/costs/tests
 CHECK_TESTS := kit_ring ro_model puf_model ro_bench puf_power puf_upset puf_repeat mlatch \
-	char_units char block block_identity block_entropy merge
+	char_units char block block_identity block_entropy merge costs cost_table
+LAYOUT_TESTS := frame lef_post layout_checks
+TIMED = /usr/bin/time -f "processor_seconds %U %S %e" -o
 
-check: layout-checks $(CHECK_TESTS:%=test-%)
+check: $(LAYOUT_TESTS:%=test-%) $(CHECK_TESTS:%=test-%)
 
-layout-checks: views extract char verilog kitref block
-	$(PYTHON_EXE) tests/test_frame.py
-	tclsh tests/test_lef_post.tcl
+build/costs/tests:
+	mkdir -p $@
+
+test-frame: views extract char verilog kitref block | build/costs/tests
+	$(TIMED) build/costs/tests/frame.cost $(PYTHON_EXE) tests/test_frame.py
+
+test-lef_post: views | build/costs/tests
+	$(TIMED) build/costs/tests/lef_post.cost tclsh tests/test_lef_post.tcl
+
+test-layout_checks: | build/costs/tests
 	mkdir -p build/tests
-	magic -dnull -noconsole -rcfile $(MAGICRC) tests/test_layout_checks.tcl > build/tests/layout_checks.out 2>&1 \
+	$(TIMED) build/costs/tests/layout_checks.cost magic -dnull -noconsole -rcfile $(MAGICRC) \
+		tests/test_layout_checks.tcl > build/tests/layout_checks.out 2>&1 \
 		|| { grep -E "^(pass|FAIL)" build/tests/layout_checks.out; tail -3 build/tests/layout_checks.out; exit 1; }
 	grep -E "^(pass|FAIL|[0-9]+ passed)" build/tests/layout_checks.out
 
-$(CHECK_TESTS:%=test-%): test-%: views extract char verilog kitref block
-	tclsh tests/test_$*.tcl
+$(CHECK_TESTS:%=test-%): test-%: views extract char verilog kitref block | build/costs/tests
+	$(TIMED) build/costs/tests/$*.cost tclsh tests/test_$*.tcl
 
-.PHONY: $(CHECK_TESTS:%=test-%)
+.PHONY: $(LAYOUT_TESTS:%=test-%) $(CHECK_TESTS:%=test-%)
 
 # The entropy latch's trim study on its schematic, which writes doc/trim_study.rst. It takes about
 # six processor hours, so CI does not run it.
@@ -148,17 +160,19 @@ trim-extracted:
 signoff: views block
 	signoff run signoff/grlib.toml
 
-# The whole check, stage by stage with times
+# The whole check, stage by stage with times, and the processor time of each cell, bench and test
 test:
+	rm -rf build/costs
 	tools/stage.sh layout $(MAKE) -j$(JOBS) views
 	tools/stage.sh extraction $(MAKE) extract
 	tools/stage.sh characterisation $(MAKE) char verilog
 	tools/stage.sh kit-calibration $(MAKE) kitref
 	tools/stage.sh kit-calibration-signoff signoff run signoff/kitref.toml
 	tools/stage.sh block $(MAKE) block
-	tools/stage.sh own-tests $(MAKE) check
+	tools/stage.sh own-tests $(MAKE) -j$(JOBS) --output-sync=target check
 	tools/stage.sh figures $(MAKE) figures
 	tools/stage.sh signoff signoff run signoff/grlib.toml
+	tclsh tools/cost_table.tcl build signoff/grlib.toml
 
 clean:
 	rm -rf build
