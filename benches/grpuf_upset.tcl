@@ -26,9 +26,12 @@ set stop_at [expr {$judge_at + 50e-12}]
 set time_step 1e-12
 
 # search
+# The bisection stops once its bracket is within 1 %, so the ratio of the least charges is
+# known to 2 %. Nine geometric halvings take the bracket from 160 to 1.00996.
 set bottom 1e-15
 set top 160e-15
-set steps 12
+set resolution 0.01
+set steps [expr {int(ceil(log(log($top / $bottom) / log(1 + $resolution)) / log(2)))}]
 
 set kit_netlist [file join $root build extracted sg13g2_dlhq_1.spice]
 
@@ -190,8 +193,8 @@ proc upset_charge {folder status level vdd} {
     if {!($bottom <= $low && $low < $high && $high <= $top)} {
         error "$folder: the bisection ended at $low to $high C, outside $bottom to $top C"
     }
-    if {$high > 1.01 * $low} {
-        error "$folder: the bisection ended at $low to $high C, wider than 1 %"
+    if {$high > (1 + $::resolution) * $low} {
+        error "$folder: the bisection ended at $low to $high C, wider than [expr {$::resolution * 100}] %"
     }
     return [expr {sqrt($low * $high)}]
 }
