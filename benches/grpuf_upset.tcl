@@ -17,13 +17,15 @@ set square_edge 1e-12
 # timing
 # A flip is judged at half the supply 1 ns after the pulse starts, when the double exponential
 # has decayed to exp(-20) of its peak and a run near the critical charge has long left the
-# metastable point. The level before the pulse is read 10 ps ahead of it.
+# metastable point. The level before the pulse is read 10 ps ahead of it. A longest step of
+# 2 ps took half the time of 1 ps and ended in the same 1 % bracket for every node at each
+# corner but one, whose bracket lay next to it.
 set gate_fall 0.3e-9
 set pulse_at 0.6e-9
 set read_at [expr {$pulse_at - 10e-12}]
 set judge_at [expr {$pulse_at + 1e-9}]
 set stop_at [expr {$judge_at + 50e-12}]
-set time_step 1e-12
+set time_step 2e-12
 
 # search
 # The bisection stops once its bracket is within 1 %, so the ratio of the least charges is
