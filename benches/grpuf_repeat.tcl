@@ -439,8 +439,8 @@ proc judge_kicks {results noise} {
 # that on a less that on b. The two were within 10 % of opposite on sample 1, so the sum of
 # their squares is taken as half the square of the kick's, which leaves out under 0.2 % of the
 # variance. Between kicks the response is interpolated in time, and before the first and after
-# the last it is held. Noise after the decision point is left out: a kick ending there moved
-# a - b by a twelfth of one at the window's opening, and later ones less.
+# the last it is held. Noise after the decision point is left out: on sample 1 a kick ending
+# there moved a - b by a thirteenth of what one at the window's opening did.
 proc noise_sigma {noise times responses ramp_seconds} {
     global pulse_ns
     dict with noise {}

@@ -369,7 +369,7 @@ repeatability row, which holds at typ_1p20V_25C on eight mismatch samples.
      - 2
      -
    * - puf_repeatability
-     - share of a sample's noisy power-ups whose bit differs from its noise-free one
+     - chance that a sample's noisy power-up differs from its noise-free one, from its margin and the noise
      -
      - 0.1
 
@@ -395,8 +395,9 @@ through D while GATE is high and then closed, so that its own loop holds the sta
 first run without a pulse and its level read, and that level sets the sense: current out of a
 node that holds 1 and into a node that holds 0. A run that is not at the expected rail fails. A
 bisection runs the bracket's bottom (1 fC) and top (160 fC) first and fails unless the bottom
-leaves the node alone and the top flips it, then takes 12 geometric steps inside one ngspice
-process. A flip is judged at half VDD 1 ns after the pulse starts.
+leaves the node alone and the top flips it, then halves the bracket geometrically inside one
+ngspice process until it is within 1 % (nine steps), which gives the ratio to 2 %. A flip is
+judged at half VDD 1 ns after the pulse starts, and the runs take a longest step of 2 ps.
 
 .. list-table:: Critical charge (fC)
    :header-rows: 1
@@ -412,67 +413,87 @@ process. A flip is judged at half VDD 1 ns after the pulse starts.
      - qint_b low
      - ratio
    * - typ_1p20V_25C
-     - 31.78
-     - 30.32
-     - 31.78
-     - 30.36
-     - 8.631
-     - 12.35
-     - 34.79
-     - 36.33
-     - 3.513
+     - 31.64
+     - 30.41
+     - 31.64
+     - 30.41
+     - 8.636
+     - 12.34
+     - 34.94
+     - 36.35
+     - 3.521
    * - slow_1p08V_125C
-     - 24.29
-     - 22.21
-     - 24.32
-     - 22.21
-     - 6.871
-     - 9.002
-     - 27.42
-     - 25.78
-     - 3.233
+     - 24.21
+     - 22.15
+     - 24.21
+     - 22.15
+     - 6.876
+     - 8.985
+     - 27.27
+     - 25.70
+     - 3.221
    * - fast_1p32V_m40C
-     - 42.73
-     - 39.33
-     - 42.73
-     - 39.38
-     - 11.25
-     - 16.20
-     - 45.29
-     - 48.07
-     - 3.495
+     - 42.60
+     - 39.35
+     - 42.60
+     - 39.35
+     - 11.29
+     - 16.13
+     - 45.21
+     - 47.98
+     - 3.487
 
 The kit latch's weak node is qint, which its clocked feedback holds. Its qint_b, driven by a
 full inverter, is as hard to upset as our nodes.
 
-**Repeatability.** The repeat bench (``benches/grpuf_repeat.tcl``) powers one mismatch sample up
-once without noise, on the same 1 us ramp with RE low, and finds the decision point, the first
-time at which a and b differ by a tenth of VDD. It then powers the sample up eight more times in
-the same ngspice process with noise on both nodes and counts the power-ups that end on the other
-value. ngspice's transistor models have no transient noise, so the noise is injected:
+**Repeatability.** The repeat bench (``benches/grpuf_repeat.tcl``) computes, for one mismatch
+sample, the chance that a power-up with noise ends on the other value than the noise-free one. It
+powers the sample up without noise, on the same 1 us ramp with RE low, and finds the decision
+point, the first time at which a and b differ by a tenth of VDD. The margin is the charge that,
+moved from one node to the other in 1 ns when the noise window opens, turns that power-up over.
+It is bisected inside one ngspice process between no charge, which must leave the bit, and
+1 fC, which must flip it. The noise's sigma in the same charge comes from the response of a - b
+at the decision point to small charges (kicks of 1 aC) at six times through the window, through
+which the noise of every step is summed. The chance is the normal distribution's upper tail at
+the margin over sigma, and the bisection stops once it is known to 0.001 of power-ups, a
+hundredth of the row's limit, so a sample far from its flip ends with a wide bracket.
+ngspice's transistor models have no transient noise, so the noise is a model of its own:
 
 * Each node gets the shot noise of the pair's current at the decision point, 2q(In + Ip),
   measured on a copy of the cell with a and b joined, which puts both inverters at their trip
   point. The level follows the ramp as the square root of that current. As a cross-check, on
   sample 2 of the schematic this gives 0.95 mV rms on a node of about 3.15 fF, against
   sqrt(kT/C) = 1.14 mV.
-* The noise is switched on 300 ns before the decision point and the noisy runs stop 100 ns after
-  it. From the response of a - b at the decision point to charge placed on either node earlier,
-  that window holds 97 to 98 % of the noise's effect, against about 70 % for a window opening
-  150 ns before.
-* The noise is drawn by ``trrandom`` at a step of 0.5 ns, halved until 2 pi f T is at most 0.1,
-  with f the node's bandwidth from an AC run of the joined copy at the decision voltage. On the
-  extracted samples f was 6.3 to 20.8 MHz, so no step was halved. As a second simulation, the
-  spread of a - b at the decision point with a 0.5 ns and a 0.25 ns step agreed within its
-  statistical error (0.115 and 0.121 over 96 power-ups on the schematic, 0.136 and 0.162 over 48
-  on the extracted cell).
+* The noise is on from 300 ns before the decision point. From the response of a - b at the
+  decision point to charge placed on either node earlier, that window holds 97 to 98 % of the
+  noise's effect, against about 70 % for a window opening 150 ns before. Noise after the
+  decision point is left out of sigma: on sample 1 a kick ending there moved a - b by a
+  thirteenth of what one at the window's opening did.
+* The noise is held for steps of 0.5 ns, halved until 2 pi f T is at most 0.1, with f the
+  node's bandwidth from an AC run of the joined copy at the decision voltage. On the extracted
+  samples f was 6.3 to 20.8 MHz, so no step was halved. As a second simulation, the spread of
+  a - b at the decision point with a 0.5 ns and a 0.25 ns step agreed within its statistical
+  error (0.115 and 0.121 over 96 power-ups on the schematic, 0.136 and 0.162 over 48 on the
+  extracted cell).
 
-In ngspice 45 successive ``tran`` commands without ``reset`` give ``trrandom`` new draws, and two
-processes with the same ``.option seed`` give the same draws, so the figure repeats under
-signoff's fixed seeds. A plain ``reset`` sometimes restarted the sequence, and a ``trrandom``
-current source with a delay never drew, so the bench draws a voltage and turns it into each
-node's current with a source that is off until the window opens. A last noise-free run must
-decide within 1 ps of the first, which shows that the sample's mismatch did not move.
+Kicks of 2 and 4 aC, or eight kicks, changed sigma by under 1 %, and responses taken on a
+power-up held near its flip by an added imbalance gave a sigma within about 1 % of the
+noise-free one's. The bench runs with a reltol of 1e-5,
+because with the default of 1e-3 the integration error on the slow ramp moved the margin by as
+much as the noise sigma.
+
+The computed chance is compared with noisy power-ups in ``tests/test_puf_repeat.tcl``. There one
+sample's margin, bisected finely, less 1.2 sigma is moved against its bit, and 64 power-ups with
+``trrandom`` noise on both nodes, held for each step, are run in one ngspice process. The share
+that turns over must lie between the normal tails at 1.41 and 0.71 times the computed margin
+over sigma, a band that a sigma off by a factor of 2 leaves. In the test's run the computed
+chance was 0.114 and 9 of the 64 power-ups turned over. In ngspice 45 successive ``tran``
+commands without ``reset`` give ``trrandom`` new draws, and two processes with the same
+``.option seed`` give the same draws, so the test repeats. A plain ``reset`` sometimes
+restarted the sequence, and a ``trrandom`` current source with a delay never drew, so the deck
+draws a voltage and turns it into each node's current with a source that is off until the
+window opens. Every deck's noise-free power-up must decide within 1 ps of the first, which shows
+that the sample's mismatch did not move.
 
 .. list-table:: Repeatability at typ_1p20V_25C
    :header-rows: 1
@@ -480,57 +501,68 @@ decide within 1 ps of the first, which shows that the sample's mismatch did not 
    * - sample
      - noise-free value of Z
      - decision (ns)
-     - noise (nA rms)
-     - share that differs
+     - margin (aC)
+     - sigma (aC)
+     - chance of a flip
    * - 1
      - 0
-     - 430.28
-     - 2.55
-     - 0
+     - 429.50
+     - 15.6 to 31.3
+     - 4.38
+     - 0.0000
    * - 2
-     - 1
-     - 448.85
-     - 2.97
      - 0
+     - 443.92
+     - 8.15
+     - 4.11
+     - 0.0238
    * - 3
-     - 0
-     - 448.65
-     - 2.98
-     - 0
-   * - 4
      - 1
-     - 386.76
-     - 1.75
+     - 458.16
+     - 7.67
+     - 4.56
+     - 0.0464
+   * - 4
      - 0
+     - 426.49
+     - 15.6 to 31.3
+     - 3.72
+     - 0.0000
    * - 5
      - 1
-     - 382.82
-     - 1.64
-     - 0
+     - 389.36
+     - 62.5 to 125
+     - 3.98
+     - 0.0000
    * - 6
      - 1
-     - 451.87
-     - 2.89
-     - 0.625
+     - 376.15
+     - 62.5 to 125
+     - 3.72
+     - 0.0000
    * - 7
-     - 1
-     - 429.30
-     - 2.52
      - 0
+     - 433.63
+     - 15.6 to 31.3
+     - 3.88
+     - 0.0000
    * - 8
      - 1
-     - 441.44
-     - 2.97
-     - 0
+     - 392.73
+     - 62.5 to 125
+     - 3.77
+     - 0.0000
 
-Sample 6 misses the row, and the miss is on signoff/pending. Its pair is so nearly balanced that
-the noise turned five of its eight power-ups over, while the other seven samples never changed.
-The noise model is shot noise alone, at 25 C and tt, and the full study over temperature,
-supply and ramp rate is still to come.
+Samples 2 and 3 lie within 2 sigma of their flip, with chances of 0.024 and 0.046 against the
+limit of 0.1, and the others lie 5 sigma or more from it. The noise model is shot noise alone,
+at 25 C and tt, and the full study over temperature, supply and ramp rate is still to come.
 
 The figures in this section come from the spec check of ``signoff run signoff/grlib.toml`` in
 CI's run of the revision that added the cell, read from its spec/values.csv and each bench's
-log, and the wiring capacitance from the netlist that the same run extracted.
+log, and the wiring capacitance from the netlist that the same run extracted. The critical
+charges and the repeatability table come instead from ``signoff sim signoff/grlib.toml upset``
+and ``signoff sim signoff/grlib.toml repeat --corner typ_1p20V_25C``, run on the merged netlists
+when those benches took their present form.
 
 grrng_mlatch_x1
 ---------------
