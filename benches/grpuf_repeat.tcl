@@ -236,9 +236,9 @@ proc kick_run {stop decision} {
 }
 
 # The bisection of the margin. The bottom of the bracket is the noise-free power-up again, and
-# the top moves top_charge, 5 to 10 times the nodes' capacitance times the supply at the
-# window's opening. The charge is moved against the noise-free bit, and the bisection stops
-# once the bracket is no wider than width or its low end has reached enough.
+# the top moves top_charge, about a node's whole charge when the window opens. The charge is
+# moved against the noise-free bit, and the bisection stops once the bracket is no wider than
+# width or its low end has reached enough.
 proc margin_deck {circuit open width enough} {
     global stop_ns decision_share top_charge most_steps
     return [string cat $circuit [string map [list @STOP@ ${stop_ns}n @SHARE@ $decision_share \
