@@ -163,15 +163,37 @@ proc release_lines {tran vector} {
 # Control lines that bisect the offset at the code already set. A release whose a ends above b
 # counts as a high; the offset is the source, a above b, at which the latch turns from low to
 # high. Both ends of the bracket are released first and printed, so that the judge can refuse a
-# bracket that holds no sign change.
-proc bisection_lines {name vdd tran} {
+# bracket that holds no sign change. Values that outlive a transient are kept in variables, since
+# each transient starts a new plot. Options: -low and -high, the bracket in volts as control
+# expressions (plus and minus bracket_volts), -steps (bisection_steps), and -widen 1, which
+# retakes a bracket without a sign change as plus and minus bracket_volts in bisection_steps.
+proc bisection_lines {name vdd tran args} {
     global bracket_volts bisection_steps
-    set text "set low = -$bracket_volts\nset high = $bracket_volts\n"
-    foreach end {low high} {
-        append text [source_lines $vdd \$$end] "\n" [release_lines $tran end_$end] "\n"
-        append text "echo result ${name}_${end}_end \$&end_$end\n"
+    set options [dict create -low -$bracket_volts -high $bracket_volts -steps $bisection_steps -widen 0]
+    foreach {key value} $args {
+        if {![dict exists $options $key]} {
+            error "unknown bisection option $key (known: [dict keys $options])"
+        }
+        dict set options $key $value
     }
-    append text "set step = 0\nwhile \$step lt $bisection_steps\n"
+    set text ""
+    foreach end {low high} {
+        append text "let bracket_$end = [dict get $options -$end]\nset $end = \"\$&bracket_$end\"\n"
+    }
+    set ends ""
+    foreach end {low high} {
+        append ends [source_lines $vdd \$$end] "\n" [release_lines $tran end_$end] "\n"
+        append ends "set end_$end = \"\$&end_$end\"\n"
+    }
+    append text $ends "set step_count = [dict get $options -steps]\n"
+    if {[dict get $options -widen]} {
+        set wide "set low = -$bracket_volts\nset high = $bracket_volts\n${ends}set step_count = $bisection_steps\n"
+        append text "if \$end_low gt 0\n${wide}else\nif \$end_high le 0\n${wide}end\nend\n"
+    }
+    foreach end {low high} {
+        append text "echo result ${name}_${end}_end \$end_$end\n"
+    }
+    append text "set step = 0\nwhile \$step lt \$step_count\n"
     append text "let middle = (\$low + \$high) / 2\nset middle = \"\$&middle\"\n"
     append text [source_lines $vdd \$middle] "\n" [release_lines $tran end_middle] "\n"
     append text [string map [list @NAME@ $name @VDD@ $vdd] {if end_middle gt 0
@@ -190,19 +212,22 @@ alter vpre_b dc = @VDD@
     return $text
 }
 
-# A bisection's offset in mV. Its bracket must hold a sign change: low at the negative end and
-# high at the positive one.
+# A bisection's offset in mV. Its bracket must hold a sign change: low at its lower end and high
+# at its upper one.
 proc bisected_offset {results name} {
     foreach key {low_end high_end offset_mv} {
         if {![dict exists $results ${name}_$key]} {
             error "no result ${name}_$key"
         }
+        if {![string is double -strict [dict get $results ${name}_$key]]} {
+            error "result ${name}_$key is '[dict get $results ${name}_$key]', not a number"
+        }
     }
     set low [dict get $results ${name}_low_end]
     set high [dict get $results ${name}_high_end]
     if {!($low < 0 && $high > 0)} {
-        error [format "%s: the bracket of plus and minus %g mV holds no sign change (a - b ends at %g V and %g V)" \
-            $name [expr {$::bracket_volts * 1000}] $low $high]
+        error [format "%s: the bracket holds no sign change (a - b ends at %g V at its lower end and %g V at its upper one)" \
+            $name $low $high]
     }
     return [dict get $results ${name}_offset_mv]
 }
