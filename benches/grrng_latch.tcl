@@ -94,13 +94,20 @@ proc code_bits {code} {
 }
 
 # The instance and the sources that every latch deck shares. The differential source sits between
-# pre_a and pre_b, half on each side of VDD.
-proc latch_instance {vdd} {
+# pre_a and pre_b, half on each side of VDD. With forced set, a source in series with each half,
+# vforce_a and vforce_b, is a piecewise-linear one of three points at 0 V, for decks that alter it.
+proc latch_instance {vdd {forced 0}} {
     global latch_bits
     set trims [join [lmap bit [lsearch -all [lrepeat $latch_bits x] x] {string cat trim$bit}] " "]
     set text "xdut RESET $trims Q VDD VSS a b pre_a pre_b grrng_mlatch_probe\n"
     append text "vsupply VDD 0 $vdd\nvground VSS 0 0\n"
-    append text "vpre_a pre_a 0 $vdd\nvpre_b pre_b 0 $vdd\n"
+    if {$forced} {
+        foreach node {a b} {
+            append text "vpre_$node pre_$node force_$node $vdd\nvforce_$node force_$node 0 pwl(0 0 1n 0 2n 0)\n"
+        }
+    } else {
+        append text "vpre_a pre_a 0 $vdd\nvpre_b pre_b 0 $vdd\n"
+    }
     for {set bit 0} {$bit < $latch_bits} {incr bit} {
         append text "vtrim$bit trim$bit 0 0\n"
     }

@@ -630,26 +630,36 @@ gave offsets of -64.39, 0.98 and 97.22 mV at codes 0, 512 and 1023 at typ_1p20V_
 Noise model
 ~~~~~~~~~~~
 
-PSP gives no transient noise, so the share bench injects it. Each release, each node gets one
-Gaussian draw of its kT/C charge, sqrt(kTC), from a seeded ``trrandom`` source (which repeats
-under a fixed seed, unlike ``trnoise``). The charge goes in over 10 ps that start 20 ps after
-RESET falls through half VDD, when the precharge devices have just turned off. C is the node's
-capacitance with RESET high, from the imaginary part of its admittance at 100 MHz.
+PSP gives no transient noise, so the share bench computes the share from the node noise, and
+tests/test_mlatch.tcl checks that computation once against noisy releases. In that test each
+release, each node gets one Gaussian draw of its kT/C charge, sqrt(kTC), from a seeded
+``trrandom`` source (which repeats under a fixed seed, unlike ``trnoise``). The charge goes in
+over 10 ps that start 20 ps after RESET falls through half VDD, when the precharge devices have
+just turned off. C is the node's capacitance with RESET high, from the imaginary part of its
+admittance at 100 MHz.
 
 A charge put in there moves the latch less than the same charge held on the node at release.
-Each run therefore bisects the offset with and without a fixed charge of C times 1 mV on a and
-divides its draws by the shift in mV, which we call the gain. The gain was 0.813 at tt in the
-noise test below and 0.813 to 0.845 in the share runs. The node then holds a differential noise
-sigma of sqrt(kT (1/Ca + 1/Cb)) at release.
+The test therefore bisects the offset with and without a fixed charge of C times 1 mV on a and
+divides its draws by the shift in mV, which we call the gain. The gain was 0.813 at tt on the
+schematic and 0.778 on the extracted cell. The node then holds a differential noise sigma of
+sqrt(kT (1/Ca + 1/Cb)) at release.
 
-We checked the model once against the normal distribution. At code 512 with no mismatch, the
-differential source holds the nodes one noise sigma (0.596 mV) below balance and noise is on.
-The share of ones must then be Phi(1) = 0.8413, and a noise twice or half as large would give
-0.69 or 0.98. In CI's run of commit 9c00520, tests/test_mlatch.tcl measured 0.8575 over 400
-releases, within the three counting sigmas of 0.055 that it allows. The same run compared the
-node capacitance by AC, 23.15 fF, with the 24.80 fF that a slow ramp on the precharge supply
-draws through the precharge devices, whose own junctions it also charges, and found releases
-0.02 mV either side of a bisected offset ending on either side.
+The test releases the merged extracted netlist at code 512 with no mismatch 200 times in a row,
+with the differential source at the level for which the bench's procedures give 0.75 ones. The
+count must lie within three binomial sigmas (0.092), and the test first checks that a noise
+twice or half as large or a swapped sign would fall outside that band (0.596, 0.973 and 0.250
+in our run). There the offsets were 0.457 and 1.606 mV after a 0 and a 1, the source held the
+nodes 0.890 mV apart, and 164 of 200 releases gave a 1 (0.820, 2.3 binomial sigmas above 0.75),
+one of them still open when read.
+
+A first comparison that took the offset of a release from rest alone, 1.04 mV, predicted
+0.8413 ones with the source one sigma below it and counted 0.965, which is how the dependence
+on the previous decision was found. The chain's figures predict 0.969 for that run.
+
+The same test compares, on the schematic, the node capacitance by AC with the capacitance that
+a slow ramp on the precharge supply draws through the precharge devices, whose own junctions it
+also charges (23.15 and 24.80 fF in CI's run of commit 9c00520), and checks that releases
+0.02 mV either side of a bisected offset end on either side.
 
 Trim
 ~~~~
@@ -780,16 +790,27 @@ signoff/pending with its numbers.
      - 0
      - 0.7
    * - mlatch_share
-     - share of ones at the sample's best code, with noise, over 200 releases
+     - share of ones at the sample's best code, from its offsets and the kT/C noise
      - 0.4
      - 0.6
 
 The end-code limits are four offset sigmas of the mismatch run, rounded up. The step limit is
 the specification's 0.7 mV. The share bench finds each sample's code by a noise-free search for
-the code at which the latch turns from 0 to 1, counts ones over 200 noisy releases there and one
-code below, and keeps the share nearer one half. Each release precharges for 0.6 ns and resolves
-for 1.0 ns, and a release whose nodes are less than a tenth of VDD apart when it is read fails
-the run.
+the code at which the latch turns from 0 to 1. At that code and the one below it bisects the
+offset of a release after a 0 and after a 1, and it keeps the code whose share of ones lies
+nearer one half. Each release precharges for 0.6 ns and resolves for 1.0 ns.
+
+The share follows from those offsets and the noise. The offset is the source, a above b, at
+which the latch turns, and Q = 1 when a ends below b, so a release gives a 1 with the chance
+Phi(offset / sigma), where sigma = sqrt(kT (1/Ca + 1/Cb)) is the differential kT/C noise of the
+two nodes at the corner's temperature. A release's offset depends on the decision before it:
+on the extracted cell at code 512 with no mismatch it is 0.46 mV after a 0 and 1.60 mV after a
+1, against 1.04 mV for a release from rest. The decisions therefore form a two-state chain,
+which turns from 0 to 1 with the chance r after a 0 and from 1 to 0 with the chance f after a
+1, and which holds r / (r + f) ones in the long run. The bench prints that share, and the
+correlation of each decision with the one before, 1 - r - f. The row needs the share to about
+0.005, so every offset is bisected to 0.0125 sigma (3.9 uV), and the bench refuses a node
+capacitance for which that is too coarse.
 
 .. list-table:: Entropy latch figures on the schematic
    :header-rows: 1

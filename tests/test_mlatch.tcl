@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
 # Tests the grrng_mlatch_x1 benches: their judges on made-up results, the probe copy, and the
-# noise model against the normal distribution on the schematic.
+# computed share of ones against noisy releases on the extracted cell.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tests common.tcl]
@@ -31,6 +31,8 @@ check "a bracket with a sign change gives its offset" [expr {[bisected_offset $g
 check "a bracket low at both ends fails" [fails {bisected_offset [dict replace $good x_high_end -0.01] x}]
 check "a bracket high at both ends fails" [fails {bisected_offset [dict replace $good x_low_end 0.01] x}]
 check "a bisection with no offset fails" [fails {bisected_offset [dict remove $good x_offset_mv] x}]
+check "a garbled bracket end fails" [fails {bisected_offset [dict replace $good x_low_end -1.1.9] x}]
+check "an unknown bisection option fails" [fails {bisection_lines x 1.2 "5p 1.2n" -bracket 0.1}]
 
 # trim figures
 set offsets [dict create 0 -69.2 512 0.3 513 0.36 1023 105.1]
@@ -47,20 +49,78 @@ check "shares equally near keep the lower code" [expr {[best_code {504 0.75 505 
 check "no share fails" [fails {best_code {}}]
 check "a garbled share fails" [fails {best_code {504 x 505 0.5}}]
 check "a share just past 1 fails" [fails {best_code {504 1.0001 505 0.5}}]
+check "a share just under 0 fails" [fails {best_code {504 -0.0001 505 0.5}}]
+
+# normal distribution and noise sigma, against tabled values and a hand calculation
+set near 1
+foreach {x expected} {0 0.5 1 0.841345 -1 0.158655 -1.96 0.024998 3 0.998650 -5 2.8665e-7} {
+    if {abs([normal_cdf $x] - $expected) > 2e-7 + 1e-6 * $expected} {
+        set near 0
+    }
+}
+check "the normal distribution at 0, 1, -1, -1.96, 3 and -5" $near
+check "a garbled argument of the distribution fails" [fails {normal_cdf 1x}]
+# sqrt(2 * 1.380649e-23 * 298.15 / 40e-15) = 0.45367 mV
+check "40 fF on both nodes at 25 C gives 0.4537 mV" [expr {abs([noise_sigma_mv 4e-14 4e-14 25] - 0.45367) < 1e-5}] \
+    [noise_sigma_mv 4e-14 4e-14 25]
+check "the sigma follows the temperature" \
+    [expr {abs([noise_sigma_mv 4e-14 4e-14 125] / [noise_sigma_mv 4e-14 4e-14 25] - sqrt(398.15 / 298.15)) < 1e-9}]
+check "a zero capacitance gives no sigma" [fails {noise_sigma_mv 0 4e-14 25}]
+check "a negative capacitance gives no sigma" [fails {noise_sigma_mv 4e-14 -4e-14 25}]
+check "a garbled temperature gives no sigma" [fails {noise_sigma_mv 4e-14 4e-14 2x5}]
+
+# sign: Q = 1 when a ends below b, so an offset above zero gives more ones
+check "an offset of one sigma gives Phi(1) ones" [expr {abs([share_of_ones 0.5 0.5] - 0.841345) < 1e-6}]
+check "an offset of minus one sigma gives Phi(-1) ones" [expr {abs([share_of_ones -0.5 0.5] - 0.158655) < 1e-6}]
+check "a zero sigma fails" [fails {share_of_ones 0.5 0}]
+
+# chain of decisions
+lassign [chain_share 0.2 0.2 0.45] share correlation
+check "equal offsets after a 0 and a 1 give the share of one release and no correlation" \
+    [expr {abs($share - [share_of_ones 0.2 0.45]) < 1e-12 && abs($correlation) < 1e-12}] "$share $correlation"
+lassign [chain_share 0 0.5 0.5] share correlation
+check "0 after a 0 and one sigma after a 1 give 0.5 / (0.5 + 0.1587) ones and a correlation of 0.3413" \
+    [expr {abs($share - 0.759123) < 1e-6 && abs($correlation - 0.341345) < 1e-6}] "$share $correlation"
+lassign [chain_share 0.5 0 0.5] share correlation
+check "the same offsets the other way round give 0.8413 / (0.8413 + 0.5) ones and a correlation of -0.3413" \
+    [expr {abs($share - 0.627240) < 1e-6 && abs($correlation + 0.341345) < 1e-6}] "$share $correlation"
+check "a latch held at its first decision fails" [fails {chain_share -20 20 0.45}]
 
 # share figures
-set results [dict create end_0 1.2 end_1023 -1.2 boundary 505 capacitance_a 2.2e-14 \
-    capacitance_b 2.2e-14 gain 0.8 charge_a 1.1e-17 charge_b 1.1e-17 upper_ones 90 upper_open 0 \
-    lower_ones 130 lower_open 0]
-set figures [share_figures $results 200]
-check "share figures keep the nearer code" \
-    [expr {[dict get $figures mlatch_best_code] == 505 && [dict get $figures mlatch_share] == 0.45}] $figures
-check "one open release fails" [fails {share_figures [dict replace $results lower_open 1] 200}]
-check "a count just past the releases fails" [fails {share_figures [dict replace $results upper_ones 201] 200}]
-check "a zero capacitance fails" [fails {share_figures [dict replace $results capacitance_b 0] 200}]
-check "a gain just under 0.5 fails" [fails {share_figures [dict replace $results gain 0.4999] 200}]
-check "a gain just over 1.1 fails" [fails {share_figures [dict replace $results gain 1.1001] 200}]
-check "a missing count fails" [fails {share_figures [dict remove $results lower_ones] 200}]
+# Nodes of 40 fF at 25 C give sigma = 0.453674 mV. At code 505 the offset is 0 after a 0 and one
+# sigma after a 1, so the chain turns to 1 with 0.5 and back with 0.158655, and holds
+# 0.5 / 0.658655 = 0.7591 ones with a correlation of 0.3413. At code 504, -2 and -1 sigma give
+# 0.02275 / 0.864095 = 0.0263.
+set results [dict create end_0 1.2 end_1023 -1.2 boundary 505 capacitance_a 4e-14 capacitance_b 4e-14]
+foreach name {upper_after_zero upper_after_one lower_after_zero lower_after_one} offset {0 0.453674 -0.907348 -0.453674} {
+    dict set results ${name}_low_end -1.19
+    dict set results ${name}_high_end 1.19
+    dict set results ${name}_offset_mv $offset
+}
+set figures [share_figures $results 25]
+check "share figures from the offsets and the node noise, the upper code nearer" \
+    [expr {[dict get $figures mlatch_best_code] == 505 && [dict get $figures mlatch_share] == 0.7591 \
+    && [dict get $figures mlatch_correlation] == 0.3413 && [dict get $figures mlatch_share_lower] == 0.0263 \
+    && [dict get $figures mlatch_sigma_mv] == 0.4537}] $figures
+set figures [share_figures [dict replace $results lower_after_zero_offset_mv 0.1 lower_after_one_offset_mv 0.1] 25]
+check "share figures keep the lower code when it is nearer" \
+    [expr {[dict get $figures mlatch_best_code] == 504 && [dict get $figures mlatch_share] == 0.5872 \
+    && [dict get $figures mlatch_correlation] == 0}] $figures
+check "a bracket after a 1 with no sign change fails" [fails {share_figures [dict replace $results upper_after_one_low_end 0.01] 25}]
+check "a bracket after a 0 with no sign change fails" [fails {share_figures [dict replace $results lower_after_zero_high_end -0.01] 25}]
+check "a zero capacitance fails" [fails {share_figures [dict replace $results capacitance_b 0] 25}]
+check "a negative capacitance fails" [fails {share_figures [dict replace $results capacitance_a -4e-14] 25}]
+check "a missing offset fails" [fails {share_figures [dict remove $results lower_after_zero_offset_mv] 25}]
+check "a garbled offset fails" [fails {share_figures [dict replace $results upper_after_one_offset_mv 0.2.1] 25}]
+check "a garbled capacitance fails" [fails {share_figures [dict replace $results capacitance_a 4e-14x] 25}]
+check "a missing search end fails" [fails {share_figures [dict remove $results end_1023] 25}]
+check "code 0 ending low fails" [fails {share_figures [dict replace $results end_0 -0.01] 25}]
+check "code 1023 ending high fails" [fails {share_figures [dict replace $results end_1023 0.01] 25}]
+check "a boundary code of 0 fails" [fails {share_figures [dict replace $results boundary 0] 25}]
+# 3.9 uV is within 0.0125 sigma down to sigma = 0.3125 mV, about 84.3 fF a node at 25 C.
+check "nodes of 84 fF leave the offset fine enough" \
+    [expr {![fails {share_figures [dict replace $results capacitance_a 8.4e-14 capacitance_b 8.4e-14] 25}]}]
+check "nodes of 85 fF leave it too coarse" [fails {share_figures [dict replace $results capacitance_a 8.5e-14 capacitance_b 8.5e-14] 25}]
 
 # release figures
 set results [dict create balance_low_end -1.2 balance_high_end 1.2 balance_offset_mv 0.27]
@@ -271,22 +331,23 @@ check "a netlist that already has pre_a fails" [fails {latch_probe $variant}]
 # bench with no inputs
 lassign [run env -u SIGNOFF_HEADER [info nameofexecutable] [file join $root benches grrng_share.tcl]] code output
 check "the share bench fails with no header" [expr {$code != 0}] $output
-foreach releases {0 1.5} {
-    lassign [run [info nameofexecutable] [file join $root benches grrng_share.tcl] --releases $releases] code output
-    check "the share bench refuses $releases releases" [expr {$code != 0 && [string match *--releases* $output]}] $output
-}
+lassign [run [info nameofexecutable] [file join $root benches grrng_share.tcl] --releases 200] code output
+check "the share bench refuses an argument" [expr {$code != 0 && [string match *usage* $output]}] $output
 
 # node capacitance and offset, each against a second simulation
 # With RESET high, a ramp of 0.1 V in 10 ns on pre_a draws the node's charge through the
 # precharge devices, and its current over the slope must give the AC capacitance within 10 %. Two
-# releases 0.02 mV either side of the bisected offset must end on either side.
+# releases 0.02 mV either side of the bisected offset must end on either side. A bisection over 4
+# to 8 mV, which holds no sign change, must be retaken over 130 mV and give the same offset.
 set header [typical_header [file join $work header.spice]]
 set probe_path [file join $work probe.spice]
 write_text $probe_path $probe
 set deck [share_circuit $header $schematic $probe_path 1.2]
 append deck ".control\nset num_threads=1\n[code_lines 512 1.2]\n[capacitance_lines]\n"
 append deck [bisection_lines plain 1.2 "5p [period_ns]n"]
-append deck [string map [list @SOURCES@ [source_lines 1.2 imbalance]] {set plain = "$&offset_mv"
+append deck "set plain = \"\$&offset_mv\"\n"
+append deck [bisection_lines widened 1.2 "5p [period_ns]n" -low 0.004 -high 0.008 -steps 4 -widen 1]
+append deck [string map [list @SOURCES@ [source_lines 1.2 imbalance]] {
 foreach side 1 -1
   let imbalance = ($plain + $side * 0.02) / 1000
 @SOURCES@
@@ -316,34 +377,162 @@ if {[catch {
     set ramp [result $ramp_results [lindex $folders 1] ramp_capacitance]
     check [format "node a: %.2f fF by AC, %.2f fF by the ramp, within 10 %%" [expr {$ac * 1e15}] \
         [expr {$ramp * 1e15}]] [expr {abs($ramp / $ac - 1) <= 0.1}]
+    set plain [bisected_offset $results plain]
+    set widened [bisected_offset $results widened]
+    check "a bracket of 4 to 8 mV is retaken over 130 mV and gives the plain offset" \
+        [expr {$widened == $plain && [result $results $folder widened_low_end] < 0}] "$widened mV against $plain mV"
     check "releases 0.02 mV either side of the offset end either side" \
         [expr {[result $results $folder side_1] > 0 && [result $results $folder side_-1] < 0}] \
         "[result $results $folder side_1] V and [result $results $folder side_-1] V"
 }
 
-# noise model against the normal distribution
-# At code 512 with no mismatch, the source holds a one noise sigma below balance, and noise is
-# on. The share of ones must be Phi(1) = 0.8413 within three counting sigmas of 400 releases.
-# A noise twice or half as large gives 0.69 or 0.98.
-set releases 400
-set deck [share_circuit $header $schematic $probe_path 1.2]
-append deck ".control\nset num_threads=1\n[code_lines 512 1.2]\n[capacitance_lines]\n"
+# noisy releases against the computed share
+# The share bench computes the share at a code from the offsets after a 0 and after a 1. Here
+# the merged extracted netlist at code 512, typical models with no mismatch, is released 200
+# times in a row with kT/C noise on both nodes, and the source holds the nodes at the level for
+# which the bench's procedures give 0.75 ones. The count must lie within three binomial sigmas of
+# that share (0.092, a band from 0.658 to 0.842), and the test first checks that a sigma twice
+# or half as large and a swapped sign would each fall outside the band. A release whose nodes
+# are still less than a tenth of VDD apart when it is read is counted by its sign, because near
+# balance the extracted cell leaves about one in 200 so.
+#
+# The noise charge goes in over 10 ps that start 20 ps after RESET falls through half VDD, when
+# the precharge devices have just turned off. A charge put there moves the offset by less than
+# the charge over the node capacitance, so the run measures that gain with a fixed charge of C
+# times 1 mV and divides its draws by it. The node then holds the voltage sigma of kT/C at
+# release. The decision is read 20 ps before RESET rises.
+set releases 200
+set target 0.75
+set inject_ps 20
+set width_ps 10
+set read_ps 20
+set gain_limits {0.5 1.1}
+
+# Noise and fixed charges, one draw a release of each node's charge sigma.
+proc noise_lines {} {
+    global precharge_ns edge_ps inject_ps width_ps
+    set period [period_ns]
+    set inject [expr {$precharge_ns * 1e-9 + ($edge_ps / 2.0 + $inject_ps) * 1e-12}]
+    set width [expr {$width_ps * 1e-12}]
+    set text "* noise and fixed charges, injected in a window of unit area each release\n"
+    append text "* The draws change halfway through each precharge, because a draw on a RESET edge stopped\n"
+    append text "* the transient with a time step too small.\n"
+    append text ".param charge_a=0 charge_b=0 fixed_a=0 fixed_b=0\n"
+    append text "vrandom_a random_a 0 trrandom(2 ${period}n [expr {$precharge_ns / 2}]n 1 0)\n"
+    append text "vrandom_b random_b 0 trrandom(2 ${period}n [expr {$precharge_ns / 2}]n 1 0)\n"
+    append text "vwindow window 0 pulse(0 [expr {1.0 / ($width + 1e-12)}] $inject 1p 1p $width ${period}n)\n"
+    append text "binject_a 0 a i = ({charge_a} * v(random_a) + {fixed_a}) * v(window)\n"
+    append text "binject_b 0 b i = ({charge_b} * v(random_b) + {fixed_b}) * v(window)\n\n"
+    return $text
+}
+
+# Control lines that release count times and print how many ended with a below b, that is Q high,
+# and how many ended with the nodes less than a tenth of VDD apart.
+proc count_lines {name count vdd} {
+    global precharge_ns resolve_ns read_ps
+    set period [expr {[period_ns] * 1e-9}]
+    set first [expr {($precharge_ns + $resolve_ns) * 1e-9 - $read_ps * 1e-12}]
+    return [string map [list @NAME@ $name @COUNT@ $count @VDD@ $vdd @PERIOD@ $period @FIRST@ $first \
+        @STOP@ [expr {$count * $period}]] {
+tran 5p @STOP@
+let difference = v(a) - v(b)
+set ones = 0
+set open = 0
+set index = 0
+while $index lt @COUNT@
+  let at = @FIRST@ + $index * @PERIOD@
+  meas tran decision find difference at=$&at
+  if decision lt 0
+    let next = $ones + 1
+    set ones = "$&next"
+  end
+  if abs(decision) lt @VDD@ / 10
+    let next = $open + 1
+    set open = "$&next"
+  end
+  let next = $index + 1
+  set index = "$&next"
+end
+echo result @NAME@_ones $ones
+echo result @NAME@_open $open
+}]
+}
+
+# Control lines that bisect the offset at the code already set, again with a fixed charge of the
+# node capacitance times 1 mV on a, and keep the shift over 1 mV as the gain. The code lines set
+# the code again after the reset that the charge needs.
+proc gain_lines {vdd code_lines} {
+    set text [bisection_lines plain $vdd "5p [period_ns]n"]
+    append text "set plain_offset = \"\$&offset_mv\"\necho result plain_offset \$plain_offset\n"
+    append text "let fixed = \$capacitance_a * 1e-3\nalterparam fixed_a = \$&fixed\nreset\n$code_lines\n"
+    append text [bisection_lines charged $vdd "5p [period_ns]n"]
+    append text "let gain = \$plain_offset - offset_mv\nset gain = \"\$&gain\"\necho result gain \$gain\n"
+    append text "alterparam fixed_a = 0\n"
+    return $text
+}
+
+set merged [file join $root build merged grrng_mlatch_x1.spice]
+check "build/merged/grrng_mlatch_x1.spice exists" [file exists $merged] "make extract writes it"
+if {![file exists $merged]} {
+    finish
+}
+set merged_probe [file join $work merged_probe.spice]
+write_text $merged_probe [latch_probe $merged]
+set circuit "[share_circuit $header $merged $merged_probe 1.2][noise_lines]"
+set deck "$circuit.control\nset num_threads=1\n[code_lines 512 1.2]\n[capacitance_lines]\n"
+append deck [memory_lines at 1.2]
 append deck [gain_lines 1.2 [code_lines 512 1.2]]
-append deck [string map [list @K@ $boltzmann] {
-let sigma = sqrt(@K@ * 298.15 * (1 / $capacitance_a + 1 / $capacitance_b))
-echo result sigma_mv $&sigma
-let imbalance = $plain_offset / 1000 - sigma
-let charge_a = sqrt(@K@ * 298.15 * $capacitance_a) / $gain
-let charge_b = sqrt(@K@ * 298.15 * $capacitance_b) / $gain
-let level_a = 1.2 + imbalance / 2
-let level_b = 1.2 - imbalance / 2
-set level_a = "$&level_a"
-set level_b = "$&level_b"
-alterparam charge_a = $&charge_a
-alterparam charge_b = $&charge_b
+append deck ".endc\n.end\n"
+set folder [file join $work chain]
+set status [dict get [run_decks [list $folder $deck] 1] $folder]
+if {[catch {run_results $folder $status} results]} {
+    check "the offset and gain run ends" 0 $results
+    finish
+}
+set gain [result $results $folder gain]
+lassign $gain_limits least greatest
+check "the injection gain $gain lies within $least to $greatest" [expr {$gain >= $least && $gain <= $greatest}]
+set capacitance_a [result $results $folder capacitance_a]
+set capacitance_b [result $results $folder capacitance_b]
+set sigma [noise_sigma_mv $capacitance_a $capacitance_b 25]
+set zero [bisected_offset $results at_after_zero]
+set one [bisected_offset $results at_after_one]
+
+# The share falls as the source rises, so the level for the target is bisected here.
+proc chain_at {zero one level sigma} {
+    return [lindex [chain_share [expr {$zero - $level}] [expr {$one - $level}] $sigma] 0]
+}
+set low [expr {min($zero, $one) - 5 * $sigma}]
+set high [expr {max($zero, $one) + 5 * $sigma}]
+for {set step 0} {$step < 40} {incr step} {
+    set level [expr {($low + $high) / 2}]
+    if {[chain_at $zero $one $level $sigma] > $target} {
+        set low $level
+    } else {
+        set high $level
+    }
+}
+set expected [chain_at $zero $one $level $sigma]
+set band [expr {3 * sqrt($expected * (1 - $expected) / $releases)}]
+set wrong [list [chain_at $zero $one $level [expr {2 * $sigma}]] [chain_at $zero $one $level [expr {$sigma / 2}]] \
+    [expr {1 - $expected}]]
+set apart 1
+foreach share $wrong {
+    if {abs($share - $expected) <= $band} {
+        set apart 0
+    }
+}
+check [format "a sigma twice or half as large and a swapped sign give %s, outside %.4f +- %.4f" \
+    [join [lmap share $wrong {format %.3f $share}] ", "] $expected $band] $apart
+
+set deck "$circuit.control\nset num_threads=1\n"
+append deck [string map [list @CHARGE_A@ [expr {sqrt($boltzmann * 298.15 * $capacitance_a) / $gain}] \
+    @CHARGE_B@ [expr {sqrt($boltzmann * 298.15 * $capacitance_b) / $gain}] \
+    @LEVEL_A@ [expr {1.2 + $level / 2000}] @LEVEL_B@ [expr {1.2 - $level / 2000}]] {alterparam charge_a = @CHARGE_A@
+alterparam charge_b = @CHARGE_B@
 reset
-alter vpre_a dc = $level_a
-alter vpre_b dc = $level_b
+alter vpre_a dc = @LEVEL_A@
+alter vpre_b dc = @LEVEL_B@
 }]
 append deck [code_lines 512 1.2]\n[count_lines noisy $releases 1.2]
 append deck ".endc\n.end\n"
@@ -353,16 +542,11 @@ if {[catch {run_results $folder $status} results]} {
     check "the noise run ends" 0 $results
     finish
 }
-set gain [result $results $folder gain]
-lassign $gain_limits least greatest
-check "the injection gain $gain lies within $least to $greatest" [expr {$gain >= $least && $gain <= $greatest}]
 set ones [result $results $folder noisy_ones]
 set open [result $results $folder noisy_open]
 set share [expr {double($ones) / $releases}]
-set expected 0.8413
-set band [expr {3 * sqrt($expected * (1 - $expected) / $releases)}]
-check [format "one sigma (%.3f mV) below balance gives %.4f ones, %.4f within %.4f" \
-    [expr {[result $results $folder sigma_mv] * 1000}] $share $expected $band] \
-    [expr {abs($share - $expected) <= $band && $open == 0}] "$ones of $releases, $open open"
+check [format "offsets of %.4f and %.4f mV after a 0 and a 1, held %.4f mV apart, at a sigma of %.4f mV: %.4f ones by the bench, %.4f noisy (%d open), within %.4f" \
+    $zero $one $level $sigma $expected $share $open $band] \
+    [expr {abs($share - $expected) <= $band}] "$ones of $releases, $open open"
 
 finish
