@@ -118,7 +118,7 @@ build/kit_ring/report.md: benches/kit_ring.tcl tools/text.tcl tools/read.tcl too
 
 # Our own tests, each a target of its own with a scratch folder of its own under build/tests
 CHECK_TESTS := kit_ring ro_model puf_model ro_bench puf_power puf_upset puf_repeat mlatch \
-	char_units char block block_identity block_entropy merge
+	char_units char block block_identity block_entropy merge costs
 
 check: layout-checks $(CHECK_TESTS:%=test-%)
 

@@ -1,5 +1,9 @@
 # ngspice runs in batch, many at once, one thread and one folder each, and their results.
 
+# Each run leaves its processor time in run.cost as one line "processor_seconds USER SYSTEM
+# ELAPSED", from GNU time, which prints a line of its own before it when ngspice fails.
+set ::time_command /usr/bin/time
+
 # Writes each job's deck into its folder with the kit's .spiceinit, then runs ngspice in batch
 # on all of them, at most count at a time. Returns a dict of folder to exit status, 0 on success.
 proc run_decks {jobs count} {
@@ -10,6 +14,9 @@ proc run_decks {jobs count} {
     }
     if {[auto_execok ngspice] eq ""} {
         error "ngspice is not on PATH"
+    }
+    if {![file executable $::time_command]} {
+        error "missing $::time_command (GNU time), which records each run's processor time"
     }
     set ::run_status [dict create]
     set ::run_waiting {}
@@ -34,8 +41,8 @@ proc run_next {} {
     while {$::run_active < $::run_count && [llength $::run_waiting]} {
         set folder [lindex $::run_waiting 0]
         set ::run_waiting [lrange $::run_waiting 1 end]
-        set script {cd "$1" && exec ngspice -b run.sp > run.log 2>&1}
-        set channel [open |[list sh -c $script sh $folder] r]
+        set script {cd "$1" && exec "$2" -f "processor_seconds %U %S %e" -o run.cost ngspice -b run.sp > run.log 2>&1}
+        set channel [open |[list sh -c $script sh $folder $::time_command] r]
         fconfigure $channel -blocking 0
         fileevent $channel readable [list run_done $channel $folder]
         incr ::run_active
