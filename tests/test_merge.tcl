@@ -34,6 +34,15 @@ check "a finger that differs in one area stays apart" \
 check "capacitors pass unchanged" [string match "*Cw0 Y VSS 1.5e-16*" $merged]
 check "an unmerged device keeps m=1" [expr {[param [lindex $lines 3] m] == 1}] [lindex $lines 3]
 
+# MOS capacitors stay one device each, so each keeps its own mismatch draw
+set lines [device_lines [merge_text [read_case capacitors.spice]]]
+set capacitors [lsearch -all -inline -regexp $lines {^X\S+ VSS T VSS }]
+check "three identical MOS capacitors stay three devices with m=1" \
+    [expr {[llength $capacitors] == 3 && [lsort -unique [lmap line $capacitors {param $line m}]] == 1}] $lines
+set transistors [lsearch -all -inline -regexp $lines {^X\S+ Y A VSS }]
+check "the parallel transistor fingers beside them still merge" \
+    [expr {[llength $transistors] == 1 && [param [lindex $transistors 0] m] == 2}] $lines
+
 # inputs that must fail
 foreach {name file} {
     "a device that already has m fails" multiplied.spice

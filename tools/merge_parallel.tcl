@@ -8,6 +8,10 @@
 # circuit. Magic puts a net's whole diffusion on one finger and none on the others, and spreading
 # it evenly instead moved the latch's RESET to Q delay by 13 %, so fingers that differ stay apart.
 # Capacitors and every other line pass unchanged.
+#
+# A MOS capacitor (drain and source on one net) stays a device of its own, because the kit's
+# mismatch library draws w and l once per instance while the other draws shrink with m, so one
+# instance with m would spread several times wider than the devices drawn.
 
 proc merge_usage {} {
     puts stderr "usage: tclsh tools/merge_parallel.tcl INPUT OUTPUT"
@@ -94,9 +98,13 @@ proc merge_text {text} {
                 lappend ends [list $net [spice_number [dict get $params $area]] \
                                   [spice_number [dict get $params $perimeter]]]
             }
-            set key [list [dict get $device model] [dict get $device gate] [dict get $device bulk] \
-                         [spice_number [dict get $params w]] [spice_number [dict get $params l]] \
-                         [lsort -index 0 $ends]]
+            if {[string equal -nocase [dict get $device drain] [dict get $device source]]} {
+                set key [list capacitor [dict get $device name]]
+            } else {
+                set key [list [dict get $device model] [dict get $device gate] [dict get $device bulk] \
+                             [spice_number [dict get $params w]] [spice_number [dict get $params l]] \
+                             [lsort -index 0 $ends]]
+            }
             if {![dict exists $devices $key]} {
                 lappend order $key
             }
