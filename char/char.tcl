@@ -29,7 +29,7 @@ proc plan_cell {cell corner netlist work} {
                 incr index
                 set folder [file join $base arc$number state$index]
                 lappend jobs [list [list disable $number $index] $folder \
-                    [disable_deck $cell $corner $netlist $arc $state [dict get $cell slews]]]
+                    [disable_deck $cell $corner $netlist $arc $state [pin_slews $cell [dict get $arc from]]]]
             }
             continue
         }
@@ -37,7 +37,7 @@ proc plan_cell {cell corner netlist work} {
         foreach state $states {
             incr index
             set row 0
-            foreach slew [dict get $cell slews] {
+            foreach slew [pin_slews $cell [dict get $arc from]] {
                 set folder [file join $base arc$number state$index slew$row]
                 lappend jobs [list [list delay $number $index $row] $folder \
                     [delay_deck $cell $corner $netlist $arc $state $slew]]
@@ -96,18 +96,18 @@ proc cell_values {cell corner jobs statuses lef} {
             dict lappend values arcs [list $arc [disable_tables $runs [dict get $cell loads]]]
             continue
         }
+        set slews [pin_slews $cell [dict get $arc from]]
         set measured [dict create]
         set index 0
         foreach state [dict get $arc states] {
             incr index
             set rows {}
-            for {set row 0} {$row < [llength [dict get $cell slews]]} {incr row} {
+            for {set row 0} {$row < [llength $slews]} {incr row} {
                 lappend rows [dict get $results [list delay $number $index $row]]
             }
             dict set measured $index $rows
         }
-        dict lappend values arcs [list $arc [arc_tables $arc $measured \
-            [dict get $cell slews] [dict get $cell loads]]]
+        dict lappend values arcs [list $arc [arc_tables $arc $measured $slews [dict get $cell loads]]]
     }
 
     # pin capacitance
@@ -194,6 +194,8 @@ if {$read_only} {
         dict set statuses $folder 0
     }
 } else {
+    # Runs of an earlier grid would leave their folders and cost records behind.
+    file delete -force $work
     set started [clock milliseconds]
     puts "char: [expr {[llength $decks] / 2}] ngspice runs, $jobs_allowed at once"
     set statuses [run_decks $decks $jobs_allowed]
@@ -212,20 +214,10 @@ foreach corner [dict get $::description corners] {
     set grids [dict create]
     set body ""
     dict for {name cell} [dict get $::description cells] {
-        set grid [list [dict get $cell slews] [dict get $cell loads]]
-        set template ""
-        dict for {known value} $grids {
-            if {$value eq $grid} {
-                set template $known
-            }
-        }
-        if {$template eq ""} {
-            set template [expr {[dict size $grids] + 1}]
-            dict set grids $template $grid
-        }
+        set grids [cell_grids $grids $cell]
         set values [cell_values $cell $corner [dict get $plans $corner_name $name] $statuses \
             [dict get $::description lef]]
-        append body [liberty_cell $cell $values $template]
+        append body [liberty_cell $cell $values $grids]
     }
     set path [file join $output ${library}_$corner_name.lib]
     write_text $path "[liberty_header $library $corner $grids [lsort -unique $attributes] $generator]$body\}\n"

@@ -29,8 +29,14 @@ cell grpuf_sram_x1 {
 # reads as Q = 1, and RESET presets the state, so RESET to Q is a clear arc. The trim bits only
 # shift the balance. They are held low, where every trim unit loads a and Q falls slowest. Q
 # comes from an inverter with a 0.31 um NMOS, and its loads stop at 0.108 pF as the PUF bit's do.
+#
+# RESET comes only from the block's release sequencer, a kit flop, so its slews stop at
+# 0.3294 ns, the first of the grid above a max_transition of 0.27 ns. The kit's Liberty gives
+# sg13g2_dfrbp_1 a slowest output slew of 0.265 ns (Q_N rising) at slow_1p08V_125C into 0.039 pF,
+# which is RESET's 10.5 fF at its largest corner, a flop's D of 2.5 fF, and 150 um of routed wire
+# at the platform's 0.173 fF/um. The block's timing holds RESET to the limit at every corner.
 cell grrng_mlatch_x1 {
-    input RESET
+    input RESET -max_transition 0.27
     foreach bit {0 1 2 3 4 5 6 7 8 9} {
         input TRIM\[$bit\] -static 0
     }

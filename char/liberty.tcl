@@ -98,8 +98,9 @@ proc state_group {cell} {
 }
 
 # One cell. values holds area, leakage (a list of {condition power}), capacitance (pin to
-# {rise fall}), arcs (a list of {arc tables}) and attributes (name to value).
-proc liberty_cell {cell values template} {
+# {rise fall}), arcs (a list of {arc tables}) and attributes (name to value). grids holds the
+# header's templates, name to {slews loads}.
+proc liberty_cell {cell values grids} {
     set text "  cell ([dict get $cell name]) \{\n"
     append text "    area : [number [dict get $values area]];\n"
     set leakage [dict get $values leakage]
@@ -129,10 +130,10 @@ proc liberty_cell {cell values template} {
     set buses {}
     foreach pin [dict get $cell order] {
         if {![regexp {^(.*)\[[0-9]+\]$} $pin -> bus]} {
-            append text [pin_text $cell $values $template $pin]
+            append text [pin_text $cell $values $grids $pin]
         } elseif {$bus ni $buses} {
             lappend buses $bus
-            append text [bus_text $cell $values $template $bus]
+            append text [bus_text $cell $values $grids $bus]
         }
     }
     append text "  \}\n"
@@ -141,7 +142,7 @@ proc liberty_cell {cell values template} {
 
 # The bits of a bus (TRIM[0] and on) in a bus group of their own type, each bit's pin group
 # inside it.
-proc bus_text {cell values template bus} {
+proc bus_text {cell values grids bus} {
     set bits {}
     set pins {}
     foreach pin [dict get $cell order] {
@@ -164,15 +165,14 @@ proc bus_text {cell values template bus} {
     append text "      bus_type : ${bus}_bus;\n"
     append text "      direction : [dict get $cell pins [lindex $pins 0] direction];\n"
     foreach pin $pins {
-        append text [regsub -all -line {^(?=.)} [pin_text $cell $values $template $pin] "  "]
+        append text [regsub -all -line {^(?=.)} [pin_text $cell $values $grids $pin] "  "]
     }
     append text "    \}\n"
     return $text
 }
 
 # One pin's group, with its timing and power where it is an output.
-proc pin_text {cell values template pin} {
-    set slews [dict get $cell slews]
+proc pin_text {cell values grids pin} {
     set loads [dict get $cell loads]
     set spec [dict get $cell pins $pin]
     set text "    pin ($pin) \{\n"
@@ -184,6 +184,9 @@ proc pin_text {cell values template pin} {
         append text "      capacitance : [number [expr {($rise + $fall) / 2}]];\n"
         append text "      rise_capacitance : [number $rise];\n"
         append text "      fall_capacitance : [number $fall];\n"
+    }
+    if {[dict exists $spec max_transition] && [dict get $spec max_transition] ne ""} {
+        append text "      max_transition : [number [dict get $spec max_transition]];\n"
     }
     if {[dict get $spec direction] eq "output"} {
         if {[dict get $spec function] ne ""} {
@@ -200,6 +203,8 @@ proc pin_text {cell values template pin} {
             if {[dict get $arc to] ne $pin} {
                 continue
             }
+            set slews [pin_slews $cell [dict get $arc from]]
+            set template [grid_template $grids $slews $loads]
             append text "      timing () \{\n"
             append text "        related_pin : \"[dict get $arc from]\";\n"
             append text "        timing_sense : [dict get $arc sense];\n"
@@ -218,6 +223,8 @@ proc pin_text {cell values template pin} {
                     || (![dict exists $tables rise_power] && ![dict exists $tables fall_power])} {
                 continue
             }
+            set slews [pin_slews $cell [dict get $arc from]]
+            set template [grid_template $grids $slews $loads]
             append text "      internal_power () \{\n"
             append text "        related_pin : \"[dict get $arc from]\";\n"
             foreach table {rise_power fall_power} {
@@ -231,6 +238,32 @@ proc pin_text {cell values template pin} {
     }
     append text "    \}\n"
     return $text
+}
+
+# The templates with those of a cell's tables added: the cell's grid and each arc's, numbered on
+# from the last.
+proc cell_grids {grids cell} {
+    set loads [lrange [dict get $cell loads] 0 end]
+    set wanted [list [list [lrange [dict get $cell slews] 0 end] $loads]]
+    foreach arc [cell_arcs $cell] {
+        lappend wanted [list [lrange [pin_slews $cell [dict get $arc from]] 0 end] $loads]
+    }
+    foreach grid $wanted {
+        if {$grid ni [dict values $grids]} {
+            dict set grids [expr {[dict size $grids] + 1}] $grid
+        }
+    }
+    return $grids
+}
+
+# The name of the header's template for a grid.
+proc grid_template {grids slews loads} {
+    dict for {name grid} $grids {
+        if {$grid eq [list [lrange $slews 0 end] [lrange $loads 0 end]]} {
+            return $name
+        }
+    }
+    error "no template for slews {$slews} and loads {$loads}"
 }
 
 # Liberty text as a tree of groups. Each group is a dict: type, arguments, attributes (a list

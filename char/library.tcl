@@ -35,6 +35,9 @@ proc cell {name {body ""}} {
     uplevel #0 $body
     check_pins $::current
     check_state $::current
+    foreach pin [dict get $::current order] {
+        pin_slews $::current $pin
+    }
     dict set ::description cells $name $::current
     unset ::current
 }
@@ -47,10 +50,12 @@ proc check_pin_name {name} {
 }
 
 # An input with -static LEVEL sets no output, like a trim bit. Every run holds it at that level
-# but its own capacitance run, and no arc or side state takes it.
+# but its own capacitance run, and no arc or side state takes it. An input with -max_transition
+# NS has that limit in Liberty, and the arcs from it stop at the first slew of the grid at or
+# above it.
 proc input {name args} {
     check_pin_name $name
-    set pin [dict create direction input static ""]
+    set pin [dict create direction input static "" max_transition ""]
     foreach {option value} $args {
         switch -- $option {
             -static {
@@ -58,6 +63,12 @@ proc input {name args} {
                     error "input $name: static level \"$value\" is not 0 or 1"
                 }
                 dict set pin static $value
+            }
+            -max_transition {
+                if {![string is double -strict $value] || $value <= 0} {
+                    error "input $name: max_transition \"$value\" is not a positive number"
+                }
+                dict set pin max_transition $value
             }
             default { error "input $name: unknown option $option" }
         }
@@ -187,6 +198,27 @@ proc check_pins {cell} {
             }
         }
     }
+}
+
+# The slews of the arcs from a pin: the cell's, up to the first at or above the pin's
+# max_transition.
+proc pin_slews {cell pin} {
+    set slews [dict get $cell slews]
+    if {![dict exists $cell pins $pin max_transition]} {
+        return $slews
+    }
+    set limit [dict get $cell pins $pin max_transition]
+    if {$limit eq ""} {
+        return $slews
+    }
+    set kept {}
+    foreach slew $slews {
+        lappend kept $slew
+        if {$slew >= $limit} {
+            return $kept
+        }
+    }
+    error "[dict get $cell name]: max_transition $limit of $pin is above the largest slew [lindex $slews end]"
 }
 
 proc spice_name {pin} {

@@ -984,7 +984,8 @@ signoff's arcs check found linear interpolation between grid points up to 13 % f
 the kit cells (sg13g2_inv_1 at 0.9519 ns and 12.2 fF at the fast corner). With the slews 0.2517,
 0.4851, 0.9519 and 1.8852 ns and the loads 3.8, 6.6, 9.4, 12.2 and 17.8 fF added, every point
 that it checks lies within 5 % or 2 ps. The added loads are more instances in the same runs,
-and the added slews are more runs, 11 instead of 7 for each arc and side state.
+and the added slews are more runs, 11 instead of 7 for each arc and side state (5 for the
+latch's RESET, whose slews stop at its ``max_transition``).
 
 grrng_ro_x1 in the Liberty
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1084,6 +1085,13 @@ every trim unit loads a and Q falls slowest of the codes we tried (232.5 ps at t
 its loads end at 0.108 pF, as the PUF bit's do. TRIM is a Liberty bus, because single pins named
 TRIM[0] made Yosys stop on an assertion and OpenSTA read them as escaped names. Leakage is given
 with RESET high and, with RESET low, for each stored value.
+
+RESET has a ``max_transition`` of 0.27 ns, and its tables stop at 0.3294 ns, the grid's first
+slew above it, which takes 5 of the 11 slews. Only the block's release sequencer, a kit flop,
+drives RESET. The kit's Liberty gives sg13g2_dfrbp_1 a slowest output slew of 0.265 ns (Q_N
+rising) at slow_1p08V_125C into 0.039 pF, which is RESET's 10.5 fF at its largest corner, a
+flop's D input of 2.5 fF and 150 um of routed wire at the platform's 0.173 fF/um. The block's
+timing reports a slew over the limit at any corner as a failure.
 
 .. list-table::
    :header-rows: 1

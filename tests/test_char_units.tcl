@@ -641,6 +641,71 @@ if {$caught} {
     check_fails "Liberty table with a non-number fails" "abc is no number" {liberty_table $table}
 }
 
+# slew axis cut at a pin's max_transition
+
+cell unit_and {
+    input A -max_transition 0.15
+    input B
+    output Y -function "A&B"
+    slews {0.1 0.2 0.4}
+    loads {0.01 0.02}
+}
+set limited [dict get $::description cells unit_and]
+check "an input's slews stop at the first grid value above its max_transition, another's do not" \
+    [expr {[pin_slews $limited A] eq {0.1 0.2} && [pin_slews $limited B] eq {0.1 0.2 0.4}}] \
+    "A [pin_slews $limited A], B [pin_slews $limited B]"
+dict set limited pins A max_transition 0.2
+check "a max_transition on a grid value ends the axis there" [expr {[pin_slews $limited A] eq {0.1 0.2}}] \
+    "A [pin_slews $limited A]"
+dict set limited pins A max_transition 0.15
+check_fails "a max_transition above the largest slew fails" "above the largest slew" {
+    cell unit_over {
+        input A -max_transition 0.5
+        output Y -function "!A"
+        slews {0.1 0.2 0.4}
+    }
+}
+check_fails "a max_transition of 0 fails" "not a positive number" {input A -max_transition 0}
+check_fails "a max_transition that is no number fails" "not a positive number" {input A -max_transition fast}
+
+# Each arc's tables on its own axis: two rows from A and three from B.
+set values [dict create area 1.0 leakage {} capacitance {A {0.002 0.002} B {0.002 0.002}} attributes {}]
+foreach arc [cell_arcs $limited] {
+    set rows [lrepeat [llength [pin_slews $limited [dict get $arc from]]] {0.05 0.06}]
+    dict lappend values arcs [list $arc [dict create cell_rise $rows rise_transition $rows \
+        cell_fall $rows fall_transition $rows rise_power $rows fall_power $rows]]
+}
+set grids [cell_grids {} $limited]
+check "the cell's grid and A's cut grid get a template each" \
+    [expr {$grids eq [dict create 1 {{0.1 0.2 0.4} {0.01 0.02}} 2 {{0.1 0.2} {0.01 0.02}}]}] $grids
+set text "[liberty_header unit [lindex [read_corners signoff/grlib.limits.toml] 0] $grids {} tests/test_char_units.tcl][liberty_cell $limited $values $grids]\}\n"
+lassign [outcome {liberty_parse $text}] caught library
+if {$caught} {
+    check "a Liberty with a cut axis parses" 0 $library
+} else {
+    set cell_group [lindex [liberty_children $library cell unit_and] 0]
+    set problems {}
+    foreach pin {A B} limit {0.15 none} template {delay_2 delay_1} length {2 3} {
+        set written [liberty_attribute [lindex [liberty_children $cell_group pin $pin] 0] max_transition none]
+        if {$written ne $limit} {
+            lappend problems "$pin has max_transition $written"
+        }
+        foreach timing [liberty_children [lindex [liberty_children $cell_group pin Y] 0] timing] {
+            if {[liberty_attribute $timing related_pin] ne $pin} {
+                continue
+            }
+            set table [lindex [liberty_children $timing cell_rise] 0]
+            if {[dict get $table arguments] ne $template
+                    || [llength [liberty_index $table index_1]] != $length
+                    || [llength [liberty_table $table]] != $length} {
+                lappend problems "$pin's cell_rise is [dict get $table arguments] with index [liberty_index $table index_1]"
+            }
+        }
+    }
+    check "A has its max_transition and its tables stop at 0.2 ns, B's do not" \
+        [expr {![llength $problems]}] [join $problems "; "]
+}
+
 # Liberty writer
 
 cell unit_inv {
@@ -678,7 +743,7 @@ proc unit_liberty {corner shift period} {
         arcs [list [list $arc [unit_tables $shift]]] attributes [dict create unit_period_ns $period]]
     set grids [dict create 1 [list [dict get $inverter slews] [dict get $inverter loads]]]
     set header [liberty_header unit $corner $grids {unit_period_ns} tests/test_char_units.tcl]
-    return "$header[liberty_cell $inverter $values 1]\}\n"
+    return "$header[liberty_cell $inverter $values $grids]\}\n"
 }
 
 set corners [read_corners signoff/grlib.limits.toml]
@@ -730,7 +795,7 @@ proc puf_liberty {corner shift disable_shift} {
         arcs [list [list $enable [unit_tables $shift]] [list $disable $released]] attributes {}]
     set grids [dict create 1 [list [dict get $puf slews] [dict get $puf loads]]]
     set header [liberty_header unit $corner $grids {} tests/test_char_units.tcl]
-    return "$header[liberty_cell $puf $values 1]\}\n"
+    return "$header[liberty_cell $puf $values $grids]\}\n"
 }
 
 set puf_typical [file join $work puf_typ_1p20V_25C.lib]
@@ -790,9 +855,9 @@ proc forced_liberty {cell corner shift {drop {}}} {
     set leakage [lmap state [leakage_states $cell] {list [state_condition $state] 10.5}]
     set values [dict create area 2.5 leakage $leakage capacitance $capacitance \
         arcs [list [list $arc $tables]] attributes {}]
-    set grids [dict create 1 [list [dict get $cell slews] [dict get $cell loads]]]
+    set grids [cell_grids {} $cell]
     set header [liberty_header unit $corner $grids {} tests/test_char_units.tcl]
-    return "$header[liberty_cell $cell $values 1]\}\n"
+    return "$header[liberty_cell $cell $values $grids]\}\n"
 }
 
 set mlatch_typical [file join $work mlatch_typ_1p20V_25C.lib]
@@ -947,7 +1012,10 @@ check "grrng_mlatch_x1 has one clear arc from RESET, and three leakage states" \
     [expr {$arcs eq [list [dict create kind clear from RESET to Q sense negative_unate states {{IQ 0}}]]
         && $conditions eq {!RESET&!IQ !RESET&IQ RESET}}] "arcs $arcs, leakage states $conditions"
 
-dict set latch slews {0.1 0.2}
+check "grrng_mlatch_x1's RESET arcs stop at 0.3294 ns, the grid's first slew above 0.27 ns" \
+    [expr {[pin_slews $latch RESET] eq {0.0186 0.0966 0.174 0.2517 0.3294}}] [pin_slews $latch RESET]
+
+dict set latch slews {0.1 0.3}
 dict set latch loads {0.01 0.02}
 foreach corner $corners shift {0 1 2} {
     write_text [file join $work latch_[dict get $corner name].lib] [forced_liberty $latch $corner $shift]
