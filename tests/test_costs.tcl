@@ -33,6 +33,9 @@ if {[catch {run_decks [list $folder $deck] 1} statuses]} {
     set failed [catch {read_cost [file join $folder run.cost]} record]
     check "a run leaves a readable cost record" \
         [expr {!$failed && [dict get $record elapsed] >= 0 && [dict get $statuses $folder] == 0}] $record
+    set init [read_text [file join $folder .spiceinit]]
+    check "a run's .spiceinit ends by holding ngspice to one thread" \
+        [regexp {\nset num_threads=1\n$} $init] [string range $init end-100 end]
 }
 set ::time_command [file join $work no_such_time]
 lassign [fails_with "missing" {run_decks [list [file join $work untimed] $deck] 1}] ok detail

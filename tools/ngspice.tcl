@@ -4,6 +4,11 @@
 # ELAPSED", from GNU time, which prints a line of its own before it when ngspice fails.
 set ::time_command /usr/bin/time
 
+# ngspice 45 evaluates the OSDI devices on two threads unless told otherwise, which spent about
+# 16 % more processor time on the latch than one thread did, with the same result, and broke
+# the job count.
+set ::spice_threads "set num_threads=1"
+
 # Writes each job's deck into its folder with the kit's .spiceinit, then runs ngspice in batch
 # on all of them, at most count at a time. Returns a dict of folder to exit status, 0 on success.
 proc run_decks {jobs count} {
@@ -25,7 +30,7 @@ proc run_decks {jobs count} {
         file delete -force $folder
         file mkdir $folder
         write_text [file join $folder run.sp] $text
-        file copy -force $init [file join $folder .spiceinit]
+        write_text [file join $folder .spiceinit] "[read_text $init]\n$::spice_threads\n"
         lappend ::run_waiting $folder
     }
     set env(PDK) ihp-sg13g2
