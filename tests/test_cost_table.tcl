@@ -40,7 +40,8 @@ proc tool_log {path tool seconds} {
 set build [file join $work build]
 set config [file join $work grlib.toml]
 write_text $config "\[\[bench\]\]\nname = \"share\"\ncommand = \"tclsh x\"\ncell = \"grrng_mlatch_x1\"\n\n\[\[bench\]\]\nname = \"read\"\ndeck = \"x.sp\"\ncell = \"grpuf_sram_x1\"\n"
-foreach {stage user} {layout 3 characterisation 600 signoff 1200} {
+foreach {stage user} {layout 3 extraction 6 characterisation 600 kit-calibration-signoff 60 figures 30
+        signoff 1200} {
     record [file join $build costs stages $stage.cost] $user 0 [expr {$user / 4}]
     after 20
 }
@@ -80,9 +81,16 @@ if {!$failed} {
     set fields [regexp -all -inline {\S+} $line]
     check "the latch's total is its parts' sum by hand" \
         [expr {[llength $fields] == 6 && abs([lindex $fields 4] - 9.0) < 0.05 && [lindex $fields 5] == 20}] $line
-    set stages [lsearch -all -inline -regexp [split $table \n] {^(layout|characterisation|signoff)\s+\d}]
+    set first [lindex [split [string map [list \n\n \x01] $table] \x01] 0]
+    set stages [lsearch -all -inline -regexp [split $first \n] {^(layout|characterisation|signoff)\s+\d}]
     check "stages keep the order they ran in" \
         [expr {[lmap line $stages {lindex $line 0}] eq {layout characterisation signoff}}] $stages
+    # own tests and figures: 90 + 30 + 6 + 0 s of tests and 30 s of figures, 2.60 minutes
+    set line [lsearch -inline -regexp [split $table \n] {^own tests and figures\s}]
+    check "the tests' line of the plan is its parts' sum by hand" \
+        [expr {[lindex $line end-1] == 2.60 && [lindex $line end] == 8}] $line
+    set line [lsearch -inline -regexp [split $table \n] {^kit calibration\s}]
+    check "the kit calibration line adds its signoff stage (0.20 + 1.00)" [expr {[lindex $line end-1] == 1.20}] $line
 }
 
 # unequal values summed in both orders

@@ -10,10 +10,11 @@ package require json
 set here [file dirname [file normalize [info script]]]
 source [file join $here costs.tcl]
 
-# Budget lines of the plan, in processor minutes: the stages at Release 1 and each cell's own
-# simulations.
-set stage_budget {layout 1 extraction 1 characterisation 12 kit-calibration 5 kit-calibration-signoff 5
-    block 8 own-tests 8 figures 8 signoff 56}
+# Budget lines of the plan in processor minutes at Release 1, and each cell's allowance for its
+# own simulations. The signoff line is the sum of its layout checks (10), its simulations (36) and
+# the rows with samples (10).
+set line_budget {{layout and extraction} 1 characterisation 12 {kit calibration} 5 block 8
+    {own tests and figures} 8 {signoff run} 56}
 set cell_budget {grrng_mlatch_x1 20 grpuf_sram_x1 12 grrng_ro_x1 12 grtmp_glitch_x1 12}
 
 # Tests that simulate one cell, for the cell totals
@@ -86,6 +87,23 @@ proc cost_files {folder} {
         error "$folder: no cost records"
     }
     return $found
+}
+
+# A stage's processor seconds, which must be on record.
+proc stage_seconds {stages name} {
+    if {![dict exists $stages $name]} {
+        error "no record of stage $name"
+    }
+    return [lindex [dict get $stages $name] 0]
+}
+
+# The processor seconds of a dict of cost sums.
+proc sum_seconds {sums} {
+    set total 0.0
+    dict for {group sum} $sums {
+        set total [expr {$total + [dict get $sum seconds]}]
+    }
+    return $total
 }
 
 # signoff's run folder
@@ -201,20 +219,22 @@ proc bench_cells {config} {
 # whole table
 
 proc cost_table {build config} {
-    global stage_budget cell_budget test_cells
+    global line_budget cell_budget test_cells
     set text ""
     set per_cell [dict create]
 
     # stages
     set stages [cost_files [file join $build costs stages]]
-    set rows [list {stage wall_minutes processor_minutes budget}]
+    set rows [list {stage wall_minutes processor_minutes}]
     set total 0.0
+    set wall_total 0.0
     dict for {stage pair} $stages {
         lassign $pair seconds wall
         set total [expr {$total + $seconds}]
-        lappend rows [list $stage [minutes $wall] [minutes $seconds] [value_or $stage_budget "" $stage]]
+        set wall_total [expr {$wall_total + $wall}]
+        lappend rows [list $stage [minutes $wall] [minutes $seconds]]
     }
-    lappend rows [list total "" [minutes $total] [tcl::mathop::+ {*}[dict values $stage_budget]]]
+    lappend rows [list total [minutes $wall_total] [minutes $total]]
     append text "Stages\n[aligned $rows]\n\n"
 
     # characterisation
@@ -268,6 +288,23 @@ proc cost_table {build config} {
         }
     }
     append text "signoff run by simulation (one-thread runs)\n[aligned $rows]\n\n"
+
+    # the plan's lines, from the records of each part
+    set parts [dict create]
+    dict set parts {layout and extraction} [expr {[stage_seconds $stages layout] + [stage_seconds $stages extraction]}]
+    dict set parts characterisation [sum_seconds [cost_sums [file join $build char grlib] 2]]
+    dict set parts {kit calibration} [expr {[sum_seconds [cost_sums [file join $build char kitref] 2]] \
+        + [stage_seconds $stages kit-calibration-signoff]}]
+    dict set parts block [tcl::mathop::+ {*}[lmap pair [dict values [cost_files [file join $build costs block]]] {lindex $pair 0}]]
+    dict set parts {own tests and figures} [expr {[tcl::mathop::+ {*}[lmap pair [dict values [cost_files [file join $build costs tests]]] {lindex $pair 0}]] \
+        + [stage_seconds $stages figures]}]
+    dict set parts {signoff run} [stage_seconds $stages signoff]
+    set rows [list {line processor_minutes plan}]
+    dict for {line seconds} $parts {
+        lappend rows [list $line [minutes $seconds] [dict get $line_budget $line]]
+    }
+    lappend rows [list total [minutes [tcl::mathop::+ {*}[dict values $parts]]] [tcl::mathop::+ {*}[dict values $line_budget]]]
+    append text "Against the plan's lines (Release 1)\n[aligned $rows]\n\n"
 
     # each cell against its allowance
     set rows [list {cell characterisation signoff tests total allowance}]
