@@ -4,9 +4,9 @@
 # ELAPSED", from GNU time, which prints a line of its own before it when ngspice fails.
 set ::time_command /usr/bin/time
 
-# ngspice 45 evaluates the OSDI devices on two threads unless told otherwise, which spent about
-# 16 % more processor time on the latch than one thread did, with the same result, and broke
-# the job count.
+# ngspice 45 runs two threads unless told otherwise, which broke the job count and cost more
+# processor time for the same result (on the latch, 74.5 s against 69.9 s for a RESET arc run and
+# 15.1 s against 11.2 s for the merge test's short run).
 set ::spice_threads "set num_threads=1"
 
 # Writes each job's deck into its folder with the kit's .spiceinit, then runs ngspice in batch
