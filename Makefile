@@ -94,11 +94,15 @@ block: build/block/timing/summary.md
 BLOCK_FLOW := block/config.mk block/seal_block.v block/seal_block.sdc block/keep_taps.tcl \
 	block/reserve_tap_sites.tcl block/place_taps.tcl block/place_puf_array.tcl block/place_latch.tcl
 
+# The flow's make runs with -j1 whatever our own -j is. Its floorplan target wants
+# 2_1_floorplan.sdc, which only the floorplan step's script writes and no rule makes, so a
+# parallel flow make stops on that missing target before synthesis is done. The flow's tools
+# take their threads from NUM_CORES instead.
 build/block/6_final.odb: $(BLOCK_FLOW) $(GDS) $(LEF) lef/grlib_site.lef $(CORNERS:%=liberty/grlib_%.lib)
 	@test -n "$(FLOW_HOME)" || { echo "FLOW_HOME is not set"; exit 1; }
 	rm -rf build/block
 	mkdir -p build/block
-	$(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(ROOT)/block/config.mk \
+	$(MAKE) -j1 -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(ROOT)/block/config.mk \
 		WORK_HOME=$(ROOT)/build/block RESULTS_DIR=$(ROOT)/build/block NUM_CORES=$(JOBS) \
 		> build/block/flow.out 2>&1 || { tail -30 build/block/flow.out; exit 1; }
 
