@@ -164,15 +164,15 @@ trim-extracted:
 signoff: views block
 	signoff run signoff/grlib.toml
 
-# The whole check, stage by stage with times, and the processor time of each cell, bench and test
+# The whole check, stage by stage with times, and the processor time of each cell, bench and test.
+# The characterisation, the kit calibration and the block run side by side, since the block reads
+# only the committed Liberty.
 test:
 	rm -rf build/costs
 	tools/stage.sh layout $(MAKE) -j$(JOBS) views
 	tools/stage.sh extraction $(MAKE) extract
-	tools/stage.sh characterisation $(MAKE) char verilog
-	tools/stage.sh kit-calibration $(MAKE) kitref
+	tools/stage.sh characterisation-calibration-block $(MAKE) -j3 --output-sync=target char verilog kitref block
 	tools/stage.sh kit-calibration-signoff signoff run signoff/kitref.toml
-	tools/stage.sh block $(MAKE) block
 	tools/stage.sh own-tests $(MAKE) -j$(JOBS) --output-sync=target check
 	tools/stage.sh figures $(MAKE) figures
 	tools/stage.sh signoff signoff run signoff/grlib.toml

@@ -3,7 +3,8 @@ Design review
 
 The design review of the architecture gave findings R1 to R12 before layout began, and a second reading
 of the plan gave six more cases (C1 to C6). The review of the plan's revision after the first
-build revised R5 and added R13 to R17. These tables keep the result: each failing case, its
+build revised R5 and added R13 to R17, and the review of the trim layout rules and the budget
+added R18 to R22. These tables keep the result: each failing case, its
 severity, the fix or the reason there is none yet, and the test or run that covers it. A row
 whose part is not built yet names the step that will cover it and has a row on signoff/pending.
 
@@ -174,6 +175,68 @@ Review of the revision after the first build
      - tests/test_ro_model.tcl in Icarus on the generated model, with a constant-Y copy that must
        fail; tests/test_ro_bench.tcl compares the attribute with the bench's period under
        ``signoff sim`` and the model's default with the attribute
+
+Review of the trim layout rules and the budget
+----------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 34 26
+
+   * - row
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R18
+     - the extracted latch settles in 1.178 ns at ss on about 40 fF nodes, and with no code
+       below -38.8 mV a coverage figure measured between codes sees no gap at the low end
+     - high
+     - a fourth trim rule (each node at most about 34 fF at the middle code at ss, the end
+       codes past four mismatch sigmas at every corner), and the window's two ends count as
+       neighbours in the coverage figure
+     - not built; the step that redraws the latch's trim after extraction
+       (``grlib:spec:mlatch_settle``, ``grlib:spec:mlatch_offset_low``, ``plan:trim:steps``)
+   * - R19
+     - merged fingers give a MOS capacitor one draw of w and l, so a 16-finger load spreads
+       2.66 % against 0.70 % for sixteen devices
+     - medium to high
+     - the finger merge leaves a MOS whose drain and source are one net as devices of their
+       own; the latch's CDL is to write each trim load as one device or as units of their
+       own, never with m
+     - tests/test_merge.tcl, whose capacitor case must stay three devices while a transistor
+       pair beside it merges (the latch's merged netlist grew from 132 to 221 devices); the
+       CDL is the latch's next step
+   * - R20
+     - the repeatability bench's eight noisy power-ups cost 144 s a sample, and the share
+       bench's 400 noisy releases cost most of the signoff run
+     - high
+     - each PUF sample's flip chance from its bisected margin against the noise sigma at the
+       decision, and each latch code's share from its bisected offsets and the nodes' kT/C
+       noise, each with its noisy version on one sample as the second simulation; every
+       sampled row costed in the budget table
+     - the rows puf_repeatability and mlatch_share in ``make test``; the noisy comparisons in
+       tests/test_puf_repeat.tcl (64 power-ups against the computed chance) and
+       tests/test_mlatch.tcl (200 releases against the computed share), each with a band that a
+       factor of 2 in sigma or a swapped sign leaves; the Monte Carlo rows with 50 samples are
+       not built (``plan:study:monte_carlo``)
+   * - R21
+     - 120 processor minutes on 8 cores is not 60 minutes on 2, since stages are only as
+       parallel as their jobs
+     - medium
+     - the 2-core wall time measured with ``taskset -c 0,1`` on a clean clone whenever the
+       budget is renewed; the block runs beside characterisation once its failure under
+       ``make -j`` is understood (the flow's make took the parent's jobserver and stopped on a
+       file that only its floorplan script writes, so it now runs with ``-j1``)
+     - the 2-core run in the budget table of the specification (``plan:budget``)
+   * - R22
+     - the latch's RESET arcs on the 7 by 7 grid and signoff's arcs check cannot fit a
+       12 minute allowance
+     - medium
+     - an allowance of 20 for the latch; RESET gets a max_transition of 0.27 ns (the kit flop's
+       slowest output slew into 39 fF at ss), and its arcs stop at 0.3294 ns, 5 slews of 11
+     - signoff's liberty and arcs checks on the committed Liberty in ``make test``; the latch's
+       line of the cost table that CI prints (``plan:budget``)
 
 Second reading of the plan
 --------------------------
