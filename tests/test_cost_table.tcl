@@ -57,6 +57,7 @@ file mkdir $signoff
 write_text [file join $signoff report.json] {{"checks": {"drc": {"seconds": 30.5}, "spec": {"seconds": 300}}}}
 tool_log [file join $signoff models grrng_mlatch_x1 typ energy.log] ngspice 1.0
 tool_log [file join $signoff spec read typ run.log] "stdbuf -oL ngspice" 0.5
+write_text [file join $signoff spec read typ run.sp] "* deck bench, run by signoff\n.end\n"
 run_record [file join $signoff spec share typ share] 200 40
 tool_log [file join $signoff cells grtap_dh extract.log] magic 0.2
 

@@ -154,7 +154,8 @@ proc signoff_group {root path} {
 }
 
 # Simulation minutes of a signoff run by group: ngspice runs that signoff started, by the time
-# their logs were open, and the runs of our command benches, by their records.
+# their logs were open, and the runs of our command benches, by their records. A deck bench's
+# folder holds a run.sp too, but signoff started that run, so its log counts.
 proc signoff_sums {root} {
     if {![file isdirectory $root]} {
         error "$root: no such folder"
@@ -169,6 +170,9 @@ proc signoff_sums {root} {
         dict set sums $group [expr {[value_or $sums 0.0 $group] + $written - $born}]
     }
     foreach folder [run_folders $root] {
+        if {[file exists [file join $folder run.log.cmd]]} {
+            continue
+        }
         set record [read_cost [file join $folder run.cost]]
         set group [signoff_group $root $folder]
         dict set sums $group [expr {[value_or $sums 0.0 $group] + [dict get $record user] \

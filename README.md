@@ -29,9 +29,13 @@ make test     # the whole check: layout, extraction, characterisation, block, ou
 `make char verilog` characterises the cells (char/char.tcl) into build/liberty/ and generates
 their Verilog into build/verilog/, and `make kitref` runs the same characteriser on three kit
 cells, which `signoff run signoff/kitref.toml` then holds to the kit's own Liberty. `make test`
-prints the wall and processor time of each stage. Each ngspice run leaves its own processor
-time in run.cost in its folder, and `tclsh tools/costs.tcl char build/char/grlib` sums them into
-a table by cell and corner. After a layout or characteriser change,
+prints the wall and processor time of each stage and ends with a cost table
+(tools/cost_table.tcl) that gives the processor time of each cell in characterisation, of the
+block, of each of our tests and of each check, cell and bench in the signoff run, and each
+cell's own simulations against its allowance. Each ngspice run of ours leaves its processor time
+in run.cost in its folder (`tclsh tools/costs.tcl char build/char/grlib` sums them by cell and
+corner), each test and stage leaves a GNU time record under build/costs, and a run that signoff
+starts is costed by the time its log stayed open. After a layout or characteriser change,
 `make update-views` copies the rebuilt LEF, Liberty and Verilog over the committed files.
 `make trim-study` runs the entropy latch's trim study on its schematic and rewrites
 doc/trim_study.rst. It takes about six processor hours, so CI does not run it. `make
