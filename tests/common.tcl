@@ -95,6 +95,13 @@ proc compile_block {folder bench latch models} {
     return [list $status $output $vvp]
 }
 
+# Whether a script fails with a message that contains text, and what it did instead.
+proc fails_with {text script} {
+    set failed [catch {uplevel #0 $script} message]
+    return [list [expr {$failed && [string first $text $message] >= 0}] \
+        [expr {$failed ? "failed with: $message" : "no error, returned: $message"}]]
+}
+
 # last line and exit code
 proc finish {} {
     global passed failed

@@ -8,12 +8,6 @@ set work [file join $root build tests cost_table]
 file delete -force $work
 file mkdir $work
 
-proc fails_with {text script} {
-    set failed [catch {uplevel #0 $script} message]
-    return [list [expr {$failed && [string first $text $message] >= 0}] \
-        [expr {$failed ? "failed with: $message" : "no error, returned: $message"}]]
-}
-
 proc record {path user system elapsed} {
     file mkdir [file dirname $path]
     write_text $path "processor_seconds $user $system $elapsed\n"

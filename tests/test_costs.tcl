@@ -9,12 +9,6 @@ set work [file join $root build tests costs]
 file delete -force $work
 file mkdir $work
 
-proc fails_with {text script} {
-    set failed [catch {uplevel #0 $script} message]
-    return [list [expr {$failed && [string first $text $message] >= 0}] \
-        [expr {$failed ? "failed with: $message" : "no error, returned: $message"}]]
-}
-
 # One run folder with a deck and, unless record is "none", its record.
 proc fake_run {folder record} {
     file mkdir $folder

@@ -33,32 +33,6 @@ proc minutes {seconds} {
     return [format %.2f [expr {$seconds / 60.0}]]
 }
 
-# Rows as aligned text, the first row a header.
-proc aligned {rows} {
-    set widths {}
-    foreach row $rows {
-        set index 0
-        foreach field $row {
-            set width [string length $field]
-            if {[llength $widths] <= $index} {
-                lappend widths $width
-            } elseif {$width > [lindex $widths $index]} {
-                lset widths $index $width
-            }
-            incr index
-        }
-    }
-    set lines {}
-    foreach row $rows {
-        set fields {}
-        foreach field $row width $widths {
-            lappend fields [format %-${width}s $field]
-        }
-        lappend lines [string trimright [join $fields "  "]]
-    }
-    return [join $lines \n]
-}
-
 # stage records
 
 # Every NAME.cost in a folder as a dict of NAME to processor seconds and wall seconds, in the

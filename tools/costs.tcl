@@ -71,6 +71,32 @@ proc cost_sums {root depth} {
     return $sums
 }
 
+# Rows as aligned text, the first row a header.
+proc aligned {rows} {
+    set widths {}
+    foreach row $rows {
+        set index 0
+        foreach field $row {
+            set width [string length $field]
+            if {[llength $widths] <= $index} {
+                lappend widths $width
+            } elseif {$width > [lindex $widths $index]} {
+                lset widths $index $width
+            }
+            incr index
+        }
+    }
+    set lines {}
+    foreach row $rows {
+        set fields {}
+        foreach field $row width $widths {
+            lappend fields [format %-${width}s $field]
+        }
+        lappend lines [string trimright [join $fields "  "]]
+    }
+    return [join $lines \n]
+}
+
 # The characteriser's table: one row per cell with its runs and processor minutes at each
 # corner, and a total row.
 proc char_table {root} {
@@ -105,28 +131,7 @@ proc char_table {root} {
         set total [tcl::mathop::+ {*}$minutes]
         lappend rows [list $cell $runs {*}[lmap value [concat $minutes $total] {format %.2f $value}]]
     }
-    set widths {}
-    foreach row $rows {
-        set index 0
-        foreach field $row {
-            set width [string length $field]
-            if {[llength $widths] <= $index} {
-                lappend widths $width
-            } elseif {$width > [lindex $widths $index]} {
-                lset widths $index $width
-            }
-            incr index
-        }
-    }
-    set lines {}
-    foreach row $rows {
-        set fields {}
-        foreach field $row width $widths {
-            lappend fields [format %-${width}s $field]
-        }
-        lappend lines [string trimright [join $fields "  "]]
-    }
-    return "[join $lines \n]\n(processor minutes, user and system)"
+    return "[aligned $rows]\n(processor minutes, user and system)"
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
