@@ -1332,63 +1332,163 @@ CI and budget
 -------------
 
 The budget is kept in processor minutes, so that it holds on a 2-core machine as well as on an
-8-core one, and CI prints the wall and processor time of each stage of ``make test``. The
-measured column comes from ``.ci/run`` on a clean clone of commit 6196003, which added the
-entropy latch's layout and views, on an 8-core machine with an empty HOME and other work
-running beside it. It took 3112 s of wall time. ``signoff run signoff/kitref.toml`` ended in
-SIGNOFF PASS. ``signoff run signoff/grlib.toml`` ended in SIGNOFF FAIL, on two items that were
-not on signoff/pending then: the latch's settle row at slow_1p08V_125C, which is listed now, and
-its step row, whose figure of a few thousandths of a mV signoff took for a figure missing its
-prefix. The trim bench now names it in ``as_printed``, which also let a negative step meet the
-row's max in the next run, so the row has a min of 0 as well and a fall still fails.
+8-core one. ``make test`` prints the wall and processor time of each stage and ends with a cost
+table (tools/cost_table.tcl) read from the runs' own records. Our ngspice runs and tests leave
+GNU time records, and a run that signoff starts is costed by the time its log stayed open, which
+for a one-thread ngspice run is its processor time. The characterisation, the kit calibration and
+the block run side by side, because the block reads only the committed Liberty. Under a parallel
+make the flow's own make had taken our jobserver and stopped on ``2_1_floorplan.sdc``, which only
+its floorplan script writes, so the flow now runs with ``-j1`` and takes its threads from
+``NUM_CORES``. Our tests run side by side as well.
+
+The figures below come from ``.ci/run`` on a clean clone of commit 90a5607 with an empty HOME,
+on six cores of the 8-core machine (``taskset -c 2-7``), while the 2-core run below used the
+other two. It took 2379 s of wall time and 169.3 processor minutes. ``signoff run
+signoff/kitref.toml`` ended in SIGNOFF PASS and ``signoff run signoff/grlib.toml`` in SIGNOFF
+OPEN, with the same four latch rows on signoff/pending as before. The run then stopped in the
+cost table, which took the run folder of a deck bench for one of ours, and commit a122489 mended
+that.
+
+.. list-table::
+   :header-rows: 1
+
+   * - line of the plan
+     - Release 1 (processor minutes)
+     - measured at 90a5607
+     - measured at 9f7779a
+   * - layout and extraction
+     - 1
+     - 0.5
+     - 0.5
+   * - characterisation
+     - 12
+     - 32.2
+     - 51.5
+   * - kit calibration and its signoff run
+     - 5
+     - 10.6
+     - 11
+   * - block through OpenROAD-flow-scripts and its timing
+     - 8
+     - 36.7
+     - 33.5
+   * - own tests and figures
+     - 8
+     - 19.5
+     - 16.7
+   * - signoff run (layout checks 10, simulations 36, rows with samples 10)
+     - 56
+     - 69.5
+     - 129.5
+   * - total
+     - 90
+     - 169.3
+     - 242
+
+Inside the signoff run, the simulations of the latch took 60.6 processor minutes: 32.5 in its
+share bench (eight samples), 22.5 in signoff's arcs and logic checks, 4.4 in the trim bench and
+1.3 in the release bench. The PUF bit's took 2.8 (upset 2.0, repeatability 0.5, power-up, read
+and its arcs 0.3) and the ring's 1.2. The layout checks took about 4.8 minutes of wall time, most of it in abutment and the
+routed block.
+
+Each cell's own simulations, against its allowance:
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - characterisation
+     - signoff run
+     - our tests
+     - total
+     - allowance
+   * - grrng_mlatch_x1
+     - 22.5
+     - 60.6
+     - 10.2
+     - 93.3
+     - 20
+   * - grpuf_sram_x1
+     - 7.6
+     - 2.8
+     - 4.1
+     - 14.5
+     - 12
+   * - grrng_ro_x1
+     - 2.1
+     - 1.2
+     - 3.2
+     - 6.5
+     - 12
+
+The total is still far over the plan, and the entropy latch holds most of it. Its share row now
+follows from bisected offsets instead of 400 noisy releases a sample, and the PUF bit's
+repeatability from a bisected margin instead of eight noisy power-ups a sample, each with its
+noisy version kept as the second simulation in our tests. RESET's arcs stop at 0.3294 ns, five
+slews of eleven, and every ngspice run of ours is held to one thread. Against that, the merge
+now leaves the latch's MOS capacitors as devices of their own, so the netlist that signoff
+simulates grew from 132 to 221 devices, and the share bench took 243 s a sample here against 141
+s on the 132-device netlist in an earlier run on a loaded machine. What is left follows the
+latch's netlist (its characterisation, arcs, share bench and test) and its layout. In a run of
+the block alone on three cores, the detailed router spent about 16 of its 35 processor minutes
+clearing two or three Metal2 faults at TRIM[0] to TRIM[2], whose Metal1 pins sit between the
+latch's own Metal2 lines with no room for a Via2 above, and pin access took about 7 in each
+routing step. No true LEF can open that, since the metal is there, so the fix is in the latch's
+trim layout, which comes next. A LEF without GatPoly shortened pin access but left one short
+that the router had not cleared after ten iterations, so the LEF stays as Magic writes it. The
+miss is on signoff/pending as ``plan:budget``.
+
+2-core run
+~~~~~~~~~~
+
+The same commit ran ``.ci/run`` on a clean clone under ``taskset -c 0,1``, with an empty HOME,
+beside the run above. It took 5645 s (94.1 minutes) of wall time and 176.1 processor minutes,
+against 55 minutes, and it too stopped in the cost table after the signoff run. The packages were
+already installed, so the install step took no time.
 
 .. list-table::
    :header-rows: 1
 
    * - stage
-     - planned for Release 1 (processor minutes)
-     - measured (processor minutes)
-   * - install, layout, extraction (our cells and the kit cells)
-     - 4
+     - wall (minutes)
+     - processor (minutes)
+     - half the processor time (minutes)
+   * - layout and extraction
      - 0.5
-   * - characterisation of our cells (``make char verilog``)
-     - 15
-     - 50.1
-   * - kit calibration (``make kitref`` and ``signoff run signoff/kitref.toml``)
-     -
-     - 10.2
-   * - block through OpenROAD-flow-scripts and its timing (``make block``)
-     - 8
-     - 34.5
-   * - own tests and figures (frame, LEF post-pass, layout guards, kit ring, ring and PUF
-       models, ring, PUF and latch benches, characteriser, block, identity read, netlist merge)
-     - 3
-     - 16.5
+     - 0.5
+     - 0.3
+   * - characterisation, kit calibration and block, side by side
+     - 36.2
+     - 71.4
+     - 35.7
+   * - kit calibration's signoff run
+     - 0.3
+     - 0.4
+     - 0.2
+   * - own tests
+     - 14.6
+     - 19.7
+     - 9.8
+   * - figures
+     - 0.6
+     - 0.9
+     - 0.5
    * - signoff run
-     - 15
-     - 130.6
+     - 41.9
+     - 83.1
+     - 41.5
    * - total
-     - 45
-     - 242.4
+     - 94.1
+     - 176.1
+     - 88.0
 
-The total is far over the plan. The entropy latch's extracted netlist costs most of it: its
-share bench, its arcs and its trim and release benches in the signoff run, and its delay
-tables in the characterisation, each with ten instances of 350 devices. signoff simulates the
-netlists with identical parallel fingers merged (132 devices for the latch), which ran a RESET
-edge 2.8 times faster with the same delay to 0.01 %. The characteriser keeps Magic's own
-netlists, because on the merged one the operating point of a leakage run fell into the latch's
-other stored state. On a 2-core machine the check would take about two hours, and the overrun is
-on signoff/pending. We tried running the characterisation, the kit calibration and the block
-side by side under ``make -j3``, and OpenROAD-flow-scripts' floorplan step then stopped on a
-missing target, so the stages stay one after another.
+Each stage took about half its processor time, as the plan's rule gives, except our tests, whose
+wall time is the latch test's own 12.1 minutes in one ngspice run of 200 releases. The block's
+flow ran for the whole of its stage (36.2 minutes, 31.9 of them processor time on its own). A
+second run of the 6-core kind, of commit a122489, which mended the cost table, ended green in
+2601 s and 184.6 processor minutes while the 2-core run's signoff stage ran beside it. Its signoff
+run took 88.3 processor minutes against 69.5 in the first, so figures taken on a shared machine
+moved by up to a quarter between runs.
 
-In CI's run of commit 9c00520 (917 s of wall time), which added the latch's schematic and
-benches, characterisation took 5.7 processor minutes, the kit calibration 5.9, the block 6.0,
-our own tests and figures 7.8 and the signoff run 41.8, 67.4 in all. In CI's run of the
-revision that added grpuf_sram_x1 (bcf6d9b, 428 s), characterisation took 4.2 processor
-minutes, the kit calibration 5.0, the block 4.7, our own tests and figures 4.8 and the signoff
-run 7.3, 26.3 in all. grpuf_sram_x1 raised the characterisation, because its enable runs settle
-for 80 ns per pF of the largest load, where the other cells need 25.
-
-The kit calibration had no line in the plan. Most of its time goes to the delay tables of the
-three kit cells, which take nearly all of its 222 ngspice runs over the three corners.
+Most of the kit calibration goes to the delay tables of sg13g2_ebufn_2 (7.8 of its 10.1
+minutes of characterisation).
