@@ -1488,7 +1488,9 @@ flow ran for the whole of its stage (36.2 minutes, 31.9 of them processor time o
 second run of the 6-core kind, of commit a122489, which mended the cost table, ended green in
 2601 s and 184.6 processor minutes while the 2-core run's signoff stage ran beside it. Its signoff
 run took 88.3 processor minutes against 69.5 in the first, so figures taken on a shared machine
-moved by up to a quarter between runs.
+moved by up to a quarter between runs. A last run of commit 3057f5b, alone on all eight cores,
+ended green in 2186 s and 183.0 processor minutes (characterisation 32.2, kit calibration 10.0,
+block 36.5, own tests and figures 21.0, signoff run 82.5).
 
 Most of the kit calibration goes to the delay tables of sg13g2_ebufn_2 (7.8 of its 10.1
 minutes of characterisation).
