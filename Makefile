@@ -166,9 +166,10 @@ signoff: views block
 
 # The whole check, stage by stage with times, and the processor time of each cell, bench and test.
 # The characterisation, the kit calibration and the block run side by side, since the block reads
-# only the committed Liberty.
+# only the committed Liberty. The block's records stay with its build, which reruns only when its
+# inputs change.
 test:
-	rm -rf build/costs
+	rm -rf build/costs/stages build/costs/tests
 	tools/stage.sh layout $(MAKE) -j$(JOBS) views
 	tools/stage.sh extraction $(MAKE) extract
 	tools/stage.sh characterisation-calibration-block $(MAKE) -j3 --output-sync=target char verilog kitref block
