@@ -13,8 +13,9 @@ MERGED := $(CELLS:%=build/merged/%.spice)
 KIT_RING_CELLS := sg13g2_nand2_1 sg13g2_inv_1 sg13g2_buf_2
 KITREF_CELLS := sg13g2_inv_1 sg13g2_nand2_1 sg13g2_ebufn_2
 UPSET_CELLS := sg13g2_dlhq_1
+HOLDER_CELLS := sg13g2_sighold
 KIT_EXTRACTED := $(sort $(KIT_RING_CELLS:%=build/extracted/%.spice) $(KITREF_CELLS:%=build/extracted/%.spice) \
-	$(UPSET_CELLS:%=build/extracted/%.spice))
+	$(UPSET_CELLS:%=build/extracted/%.spice) $(HOLDER_CELLS:%=build/extracted/%.spice))
 CORNERS := typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C
 CHAR := $(wildcard char/*.tcl) tools/read.tcl tools/ngspice.tcl tools/text.tcl
 VERILOG := $(CELLS:%=build/verilog/%.v)
@@ -58,7 +59,8 @@ build/extracted/%.spice: build/gds/%.gds cells/%.cdl signoff/grlib.toml
 build/merged/%.spice: build/extracted/%.spice tools/merge_parallel.tcl
 	tclsh tools/merge_parallel.tcl $< $@
 
-# kit cells for the kit ring and the calibration, extracted from the kit's layouts
+# kit cells for the kit ring, the calibration, the upset bench and the held-read test, extracted
+# from the kit's layouts
 $(KIT_EXTRACTED): signoff/grlib.toml
 	signoff extract signoff/grlib.toml -D merged= $(basename $(notdir $@))
 

@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# Tests the power-up bench and the read deck of grpuf_sram_x1 at typ_1p20V_25C.
+# Tests the power-up bench, the read deck and the held-read deck of grpuf_sram_x1 at typ_1p20V_25C.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tests common.tcl]
@@ -7,6 +7,7 @@ source [file join $root tools ngspice.tcl]
 source [file join $root benches grpuf_power.tcl]
 set script [file join $root benches grpuf_power.tcl]
 set read_deck [file join $root benches grpuf_read.sp]
+set held_deck [file join $root benches grpuf_held.sp]
 set read_bench read
 set corner typ_1p20V_25C
 set work [file join $root build tests puf_power]
@@ -16,6 +17,7 @@ cd $root
 
 # netlist and header
 set netlist [extracted_netlist grpuf_sram_x1]
+set holder [extracted_netlist sg13g2_sighold]
 set cell_text [read_text $netlist]
 set header [typical_header [file join $work header.spice]]
 
@@ -259,13 +261,19 @@ foreach {name a b plus minus figure} [list \
 # read deck
 # Each stand-in adds to the cell a fault that makes one case the worst, so that every worst is
 # seen picked first and last. A diode and 1 Gohm in series pass about 1 nA in one direction.
-set body [join [lrange [split [read_text $read_deck] "\n"] 1 end] "\n"]
-proc read_job {name text} {
-    global work header body
-    set cells [file join $work read_$name.spice]
+proc deck_body {path} {
+    return [join [lrange [split [read_text $path] "\n"] 1 end] "\n"]
+}
+set body [deck_body $read_deck]
+proc read_job {name text {deck read} {body ""}} {
+    global work header
+    if {$body eq ""} {
+        set body $::body
+    }
+    set cells [file join $work ${deck}_$name.spice]
     write_text $cells $text\n
-    return [list [file join $work read $name] [string cat \
-        "* grpuf_sram_x1 read deck, $name, written by tests/test_puf_power.tcl\n" \
+    return [list [file join $work $deck $name] [string cat \
+        "* grpuf_sram_x1 $deck deck, $name, written by tests/test_puf_power.tcl\n" \
         ".include $header\n.include $cells\n.model standin_diode d\n" $body "\n.end\n"]]
 }
 set jobs {}
@@ -357,6 +365,66 @@ foreach {name figure prefix largest} {
 foreach {name what} {wrong_node "a read of b" lost_state "a pair that cannot hold a = VDD" no_cell "no cell"} {
     lassign [dict get $logs $name] status text
     check "read deck fails on $what" [expr {[read_figures [dict get $logs $name]] eq ""}] \
+        "status $status, [string range $text end-300 end]"
+}
+
+# held-read deck
+# The holder is the kit's, as signoff extract writes it. 200 kohm in one data device's rail
+# leaves that side weaker than the holder, so each stored state is seen as the lowest once, first
+# and last in the deck's loop.
+set held_body [deck_body $held_deck]
+set holder_text [read_text $holder]
+set jobs {}
+lassign [rewire $cell_text a read_n rail VSS slow_n] text moved
+lappend jobs {*}[read_job weak_fall "$holder_text\n[before_ends $text {"rslow slow_n VSS 200k"}]" held $held_body]
+lassign [rewire $cell_text a read_p rail VDD slow_p] text moved
+lappend jobs {*}[read_job weak_rise "$holder_text\n[before_ends $text {"rslow VDD slow_p 200k"}]" held $held_body]
+lappend jobs {*}[read_job cell "$holder_text\n$cell_text" held $held_body]
+lappend jobs {*}[read_job lost_state "$holder_text\n[before_ends $cell_text {"rlost a VSS 1k"}]" held $held_body]
+lappend jobs {*}[read_job no_holder $cell_text held $held_body]
+lappend jobs {*}[read_job garbled_holder "[string map {".ends" ""} $holder_text]\n$cell_text" held $held_body]
+set statuses [run_decks $jobs 3]
+set held_logs {}
+foreach {folder text} $jobs {
+    set log [file join $folder run.log]
+    dict set held_logs [file tail $folder] [list [dict get $statuses $folder] \
+        [expr {[file exists $log] ? [read_text $log] : ""}]]
+}
+
+# Returns the held deck's swings and figure as a dict, or "" when the run failed.
+proc held_figures {entry} {
+    lassign $entry status text
+    if {$status != 0 || [regexp -nocase -line {^.*(error|failed).*$} $text]} {
+        return ""
+    }
+    set values {}
+    foreach {-> name value} [regexp -all -inline -line {^((?:puf_held|held_swing)\w*) = (\S+)\s*$} $text] {
+        if {![string is double -strict $value]} {
+            return ""
+        }
+        dict set values $name $value
+    }
+    return $values
+}
+
+set values [held_figures [dict get $held_logs cell]]
+check "held deck reads both states of the cell to their rails at tt" [expr {$values ne ""
+    && [dict exists $values puf_held_swing_frac] && [dict get $values puf_held_swing_frac] >= 0.99}] $values
+foreach {name lowest} {weak_fall held_swing_a1 weak_rise held_swing_a0} {
+    set values [held_figures [dict get $held_logs $name]]
+    set ok [expr {$values ne "" && [dict exists $values puf_held_swing_frac] && [dict exists $values $lowest]}]
+    if {$ok} {
+        set cases [dict values [dict filter $values key held_swing_*]]
+        set figure [dict get $values puf_held_swing_frac]
+        set ok [expr {[llength $cases] == 2 && $figure < 0.5 && abs($figure - [dict get $values $lowest]) <= 1e-5
+            && abs($figure - [tcl::mathfunc::min {*}$cases]) <= 1e-5}]
+    }
+    check "$name: puf_held_swing_frac picks $lowest, below half the swing" $ok $values
+}
+foreach {name what} {lost_state "a pair that cannot hold a = VDD" no_holder "no holder"
+        garbled_holder "a holder without .ends"} {
+    lassign [dict get $held_logs $name] status text
+    check "held deck fails on $what" [expr {[held_figures [dict get $held_logs $name]] eq ""}] \
         "status $status, [string range $text end-300 end]"
 }
 
