@@ -8,8 +8,8 @@ set unit [$block getDbUnitsPerMicron]
 # stripe lies beyond the core.
 set origin_x 71.52
 set origin_y 83.16
-set rows 4
-set columns 8
+set rows 8
+set columns 4
 
 proc array_instance {block name} {
   set instance [$block findInst $name]
@@ -39,7 +39,7 @@ for {set row 0} {$row < $rows} {incr row} {
   lassign [$site_row getOrigin] row_x
   set row_end [[$site_row getBBox] xMax]
 
-  # tap, 8 bits in order, tap
+  # tap, the row's bits in order, tap
   set names [list "puf_row\\\[$row\\\].tap_left"]
   for {set column 0} {$column < $columns} {incr column} {
     lappend names "puf\\\[[expr {$row * $columns + $column}]\\\].sram"

@@ -68,7 +68,7 @@ module seal_block (
   (* keep *) grtap_dh tap_latch_left ();
   (* keep *) grtap_dh tap_latch_right ();
 
-  // PUF bits, 4 rows of 8 with a tap at each end of a row. Z drives only while RE is high, so
+  // PUF bits, 8 rows of 4 with a tap at each end of a row. Z drives only while RE is high, so
   // every bit net carries a kit bus holder that keeps it at a level in between reads.
   genvar i;
   generate
@@ -76,7 +76,7 @@ module seal_block (
       (* keep *) grpuf_sram_x1 sram (.RE(reading), .Z(puf_out[i]));
       (* keep *) sg13g2_sighold holder (.SH(puf_out[i]));
     end
-    for (i = 0; i < 4; i = i + 1) begin : puf_row
+    for (i = 0; i < 8; i = i + 1) begin : puf_row
       (* keep *) grtap_dh tap_left ();
       (* keep *) grtap_dh tap_right ();
     end

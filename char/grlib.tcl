@@ -13,9 +13,9 @@ cell grrng_ro_x1 {
     bench_attribute ro_half_period_ns benches/grrng_ro.sp ro_freq_ghz {0.5 / $value}
 }
 
-# Z comes from a stacked three-state inverter, about a third as strong as the kit's inv_1, so its
-# loads stop at 0.108 pF, where Z's slowest slew is about the grid's largest input slew, and its
-# runs settle for 80 ns per pF. Liberty's state 0 has a high and b low, which reads as Z = 0.
+# Z comes from a stacked three-state inverter, about half as strong as the kit's inv_1. Its loads
+# stop at 0.108 pF, where Z's slowest slew is within the grid's input slews, and its runs settle
+# for 80 ns per pF. Liberty's state 0 has a high and b low, which reads as Z = 0.
 cell grpuf_sram_x1 {
     input RE
     output Z -function "IQ" -three_state "!RE" -max_capacitance 0.108

@@ -4,7 +4,8 @@ Design review
 The design review of the architecture gave findings R1 to R12 before layout began, and a second reading
 of the plan gave six more cases (C1 to C6). The review of the plan's revision after the first
 build revised R5 and added R13 to R17, and the review of the trim layout rules and the budget
-added R18 to R22. These tables keep the result: each failing case, its
+added R18 to R22. R23 came from a read of the PUF bit against the block's bus holder. These
+tables keep the result: each failing case, its
 severity, the fix or the reason there is none yet, and the test or run that covers it. A row
 whose part is not built yet names the step that will cover it and has a row on signoff/pending.
 
@@ -237,6 +238,24 @@ Review of the trim layout rules and the budget
        slowest output slew into 39 fF at ss), and its arcs stop at 0.3294 ns, 5 slews of 11
      - signoff's liberty and arcs checks on the committed Liberty in ``make test``; the latch's
        line of the cost table that CI prints (``plan:budget``)
+
+PUF bit against the bus holder
+------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 34 26
+
+   * - row
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R23
+     - Z read 0.42 VDD for a stored 1 against sg13g2_sighold at ss, 1.08 V, -40 C
+     - high
+     - read stage two fingers a device
+     - the row puf_read_held at three temperatures and supplies at each corner
 
 Second reading of the plan
 --------------------------

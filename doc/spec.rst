@@ -85,7 +85,7 @@ Our own guard deck, which comes in a later step, holds these two limits on every
      - one strike should not collect charge on both nodes of a pair
 
 In grpuf_sram_x1, the first cell with a storage pair, the nearest diffusions of the two nodes
-are 5.55 apart (below).
+are 7.95 apart (below).
 
 grtap_dh
 --------
@@ -280,8 +280,8 @@ favoured by its load.
      - 0.31 / 0.13
      - 0.68 / 0.13
    * - read stage (a to Z)
-     - 2 in series, 0.31 / 0.13, a at VSS and RE at Z
-     - 2 in series, 0.68 / 0.13, a at VDD and re_b at Z
+     - 2 in series, 2 x 0.31 / 0.13 each, a at VSS and RE at Z
+     - 2 in series, 2 x 0.68 / 0.13 each, a at VDD and re_b at Z
    * - dummy read stage on b and its enable inverter
      - as the read side, enable input tied to VSS
      - as the read side
@@ -290,22 +290,32 @@ The pair is sized for critical charge, not for area. Mismatch and noise scale to
 device size, so the larger pair costs the PUF nothing. Two fingers a device is the least that
 gives twice the kit latch's critical charge with margin at every corner (the upset rows below).
 
-The cell is 18 sites (8.64) wide. The lower row holds the storage pair, with the inverter that
+Each device of the read stage is two fingers wide, so that Z reaches its rail against the kit's
+bus holder sg13g2_sighold, which the block puts on every Z (the held-read row below). At ss,
+1.08 V and -40 C two single-finger PMOS in series pass less current than the holder's keeper
+NMOS sinks with Z near mid-rail.
+
+The cell is 23 sites (11.04) wide. The lower row holds the storage pair, with the inverter that
 drives a at the left end and the one that drives b at the right end, their gate pads facing the
 centre. The upper row holds the read enable inverter and the read stage in its left half and
-their mirror image on b in its right half. a and b rise to the upper row on Metal2. The two
-halves are mirror images about x = 4.32 except in three places: the two Metal2 runs where a and
-b cross each other in the lower row (b's run lies 0.46 above a's, and both have the same length
-and two vias), the stub that ties the dummy's enable input to VSS, and the pins. RE sits on the
-track at x = 2.88, and Z reaches the track at x = 2.40.
+their mirror image on b in its right half. Each device of the read stage has its two fingers on
+either side of its own column (the rail or Z), and the three series-node columns between them
+are joined on Metal2. a and b rise to the upper row on Metal2. The two halves are mirror images
+about x = 5.52 except in three places: the crossing of a's and b's runs at the centre line, the
+stub that ties the dummy's enable input to VSS, and the pins. Each run leaves its node on the
+lower of two Metal2 lanes 0.46 apart and reaches the other inverter's pad line on the upper one,
+so both runs spend the same length on each lane, and at the twist a's run bridges over b's on
+Metal3. RE sits on the track at x = 3.84, and Z reaches the track at x = 2.88.
 
-The nearest diffusions of a and b are the NMOS drains at x = 1.165 to 1.545 and 7.095 to
-7.475, 5.55 apart. We measured this on the built GDS with a KLayout script that traced both nets
-through diffusion, poly, contacts, Metal1, Via1 and Metal2. The script is not part of the
-repository. The guard deck, when it is built, checks the spacing against its 2.0 limit.
+The nearest diffusions of a and b are the storage NMOS drains at x = 1.165 to 1.545 and 9.495
+to 9.875, 7.95 apart. These are the places that the layout script draws, mirrored about the
+centre line. Apart from the storage inverters, no diffusion lies on either node, because the
+read stage and its mirror image take a and b on their gates only. The guard deck, when it is
+built, checks the spacing against its 2.0 limit.
 
-The wiring capacitance that ``signoff extract`` gives the two nodes is close but not equal,
-because the crossing runs sit at different heights over the NWell.
+The wiring capacitance that ``signoff extract`` gives the two nodes is close but not equal.
+RE's pin lies beside a's wiring only, and the Metal3 bridge and the via stack of the twist are
+on a's run.
 
 .. list-table:: Wiring capacitance of the storage nodes (fF)
    :header-rows: 1
@@ -314,22 +324,24 @@ because the crossing runs sit at different heights over the NWell.
      - a
      - b
    * - VDD
-     - 1.838
-     - 1.878
+     - 1.902
+     - 1.912
    * - VSS
-     - 1.782
-     - 1.705
+     - 1.809
+     - 1.808
    * - every net but the other node
-     - 3.746
-     - 3.764
+     - 4.181
+     - 4.145
    * - the other node
-     - 1.049
-     - 1.049
+     - 1.492
+     - 1.492
 
 With no imbalance source the extracted cell's bit powers up as Z = 1. On the power-up bench's
-ramp it takes a source of -5.1 mV (tt), -3.7 mV (ss) or -5.4 mV (ff) to turn it over, against
--0.05 mV on the schematic. This lean is small beside the pair's mismatch, and the PUF bias study
-is to measure its effect on the share of ones.
+ramp it takes a source of -1.4 mV (tt), -1.0 mV (ss) or -1.4 mV (ff) to turn it over, against
+-0.1 mV on the schematic. The lean raises the share of ones that a population of bits gives,
+which the PUF bias study is to measure. We found these sources by running the power-up bench's
+deck at nine imbalances and narrowing the interval where Z turns three times, to 0.08 mV, in a
+script that is not part of the repository.
 
 Rows
 ~~~~
@@ -356,6 +368,11 @@ repeatability row, which holds at typ_1p20V_25C on eight mismatch samples.
      - RE rising through half VDD to Z crossing half VDD into 20 fF, worse stored state (ns)
      -
      - 0.5
+   * - puf_read_held
+     - share of the swing that Z has made 10 ns after RE rises, against sg13g2_sighold and
+       20 fF, at -40, 25 and 125 C and 1.08, 1.2 and 1.32 V, worse stored state (of VDD)
+     - 0.9
+     -
    * - puf_z_leak
      - current into Z with RE low, Z held at 0 and at VDD, both stored states (nA)
      -
@@ -388,6 +405,13 @@ Z at the level opposite to the one read. Leakage and idle current come from oper
 with ``.nodeset``. A transient would do for them only after hundreds of ns, because the nodes
 between two off devices decay slowly.
 
+**Held read.** The held-read deck (``benches/grpuf_held.sp``) loads Z with the kit's bus holder,
+as the block does, and 20 fF. It sets each stored state by ``.ic`` and starts Z and the holder's
+inner node at the level opposite to the one read, so the holder fights the read from its start.
+RE rises at 1 ns, and Z is judged 10 ns later, one cycle of the block's clock. The row runs at
+every combination of three temperatures and three supplies at each corner, which spans the
+specification's range with typical, slow and fast transistors.
+
 **Upset.** The upset bench (``benches/grpuf_upset.tcl``) finds the critical charge of a, b and
 the kit latch's qint and qint_b, each in both states. The current pulse is a double exponential
 with a 5 ps rise and a 50 ps fall. Our cell's state is set by ``.ic``. The kit latch is written
@@ -413,35 +437,35 @@ judged at half VDD 1 ns after the pulse starts, and the runs take a longest step
      - qint_b low
      - ratio
    * - typ_1p20V_25C
-     - 31.64
-     - 30.41
-     - 31.64
-     - 30.41
+     - 34.94
+     - 33.58
+     - 34.94
+     - 33.58
      - 8.636
      - 12.34
      - 34.94
      - 36.35
-     - 3.521
+     - 3.888
    * - slow_1p08V_125C
-     - 24.21
-     - 22.15
-     - 24.21
-     - 22.15
+     - 27.00
+     - 24.94
+     - 27.00
+     - 24.70
      - 6.876
      - 8.985
      - 27.27
      - 25.70
-     - 3.221
+     - 3.592
    * - fast_1p32V_m40C
-     - 42.60
-     - 39.35
-     - 42.60
-     - 39.35
+     - 46.58
+     - 43.02
+     - 46.58
+     - 43.02
      - 11.29
      - 16.13
      - 45.21
      - 47.98
-     - 3.487
+     - 3.812
 
 The kit latch's weak node is qint, which its clocked feedback holds. Its qint_b, driven by a
 full inverter, is as hard to upset as our nodes.
@@ -505,64 +529,63 @@ that the sample's mismatch did not move.
      - sigma (aC)
      - chance of a flip
    * - 1
-     - 0
-     - 429.50
-     - 15.6 to 31.3
-     - 4.38
+     - 1
+     - 453.40
+     - 31.3 to 62.5
+     - 5.36
      - 0.0000
    * - 2
      - 0
-     - 443.92
-     - 8.15
-     - 4.11
-     - 0.0238
+     - 434.39
+     - 31.3 to 62.5
+     - 4.42
+     - 0.0000
    * - 3
-     - 1
-     - 458.16
-     - 7.67
-     - 4.56
-     - 0.0464
+     - 0
+     - 426.01
+     - 62.5 to 125
+     - 4.65
+     - 0.0000
    * - 4
      - 0
-     - 426.49
-     - 15.6 to 31.3
-     - 3.72
+     - 417.59
+     - 62.5 to 125
+     - 4.22
      - 0.0000
    * - 5
      - 1
-     - 389.36
+     - 405.11
      - 62.5 to 125
-     - 3.98
+     - 4.17
      - 0.0000
    * - 6
-     - 1
-     - 376.15
-     - 62.5 to 125
-     - 3.72
+     - 0
+     - 408.19
+     - 31.3 to 62.5
+     - 3.82
      - 0.0000
    * - 7
      - 0
-     - 433.63
-     - 15.6 to 31.3
-     - 3.88
-     - 0.0000
+     - 457.93
+     - 15.4
+     - 4.82
+     - 0.0007
    * - 8
      - 1
-     - 392.73
+     - 413.69
      - 62.5 to 125
-     - 3.77
+     - 4.93
      - 0.0000
 
-Samples 2 and 3 lie within 2 sigma of their flip, with chances of 0.024 and 0.046 against the
-limit of 0.1, and the others lie 5 sigma or more from it. The noise model is shot noise alone,
-at 25 C and tt, and the full study over temperature, supply and ramp rate is still to come.
+Sample 7 lies 3.2 sigma from its flip, with a chance of 0.0007 against the limit of 0.1, and the
+others lie more than 5 sigma from it. The noise model is shot noise alone, at 25 C and tt, and
+the full study over temperature, supply and ramp rate is still to come.
 
-The figures in this section come from the spec check of ``signoff run signoff/grlib.toml`` in
-CI's run of the revision that added the cell, read from its spec/values.csv and each bench's
-log, and the wiring capacitance from the netlist that the same run extracted. The critical
-charges and the repeatability table come instead from ``signoff sim signoff/grlib.toml upset``
-and ``signoff sim signoff/grlib.toml repeat --corner typ_1p20V_25C``, run on the merged netlists
-when those benches took their present form.
+The figures in this section come from the revision that gave the read stage two fingers a
+device. The wiring capacitance is that of the netlist that ``signoff extract`` wrote of its
+layout, and the critical charges and the repeatability table come from ``signoff sim
+signoff/grlib.toml upset`` and ``signoff sim signoff/grlib.toml repeat --corner typ_1p20V_25C``
+on the merged netlist.
 
 grrng_mlatch_x1
 ---------------
@@ -1091,8 +1114,8 @@ other rail for 1 ns before the enable that it measures, as signoff's arcs check 
 from low, the disable delay is below zero at slow input slews, because RE turns the output NMOS
 off directly, and the Verilog generator writes such a delay as 0. Z comes from two stacked
 devices on each side, so its loads and max_capacitance end at 0.108 pF. There its slowest slew
-is 2.55 ns at slow_1p08V_125C, near the grid's largest input slew, and its runs settle for 80 ns
-per pF. Leakage is given for each level of RE and stored value.
+is 1.50 ns at slow_1p08V_125C, within the grid's input slews, and its runs settle for 80 ns per
+pF. Leakage is given for each level of RE and stored value.
 
 .. list-table::
    :header-rows: 1
@@ -1103,20 +1126,23 @@ per pF. Leakage is given for each level of RE and stored value.
      - leakage, RE low (pW)
      - leakage, RE high, stored 0 and 1 (pW)
    * - typ_1p20V_25C
-     - 3.941
-     - 1.424
-     - 177.5
-     - 235.2, 218.2
+     - 4.463
+     - 1.773
+     - 202.0
+     - 291.1, 256.9
    * - slow_1p08V_125C
-     - 3.855
-     - 1.468
-     - 792.1
-     - 1374.8, 1063.8
+     - 4.354
+     - 1.818
+     - 844.9
+     - 1766.2, 1144.1
    * - fast_1p32V_m40C
-     - 4.037
-     - 1.391
-     - 316.5
-     - 379.8, 367.9
+     - 4.585
+     - 1.740
+     - 383.2
+     - 492.3, 468.6
+
+These figures are the committed Liberty files, which ``make char`` wrote from the extracted
+layout of the revision that gave the read stage two fingers a device.
 
 The Verilog model holds the bit in a register set from the parameter ``POWER_UP``, whose
 default 0 is Liberty's state 0, so a testbench can give each instance its own value. Z is the

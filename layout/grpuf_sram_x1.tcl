@@ -1,13 +1,14 @@
 # grpuf_sram_x1: power-up PUF bit, a cross-coupled pair with a three-state read of node a.
 
-set width 8.64
+set width 11.04
 
 # sizes
 set wn 0.31
 set wp 0.68
 set l 0.13
 set storage_length [gr::active_length $l 2]
-set reader_length [gr::active_length $l 2]
+set reader_fingers 4
+set reader_length [gr::active_length $l $reader_fingers]
 set enable_length [gr::active_length $l 1]
 set pad_room [expr {$gr::pad + $gr::pad_gap}]
 
@@ -25,13 +26,14 @@ set nmos_via 0.80
 set pmos_via 2.95
 set jog_y 3.45
 
-# Heights in row 0 of the crossing runs of a and b, and of the via where each storage output
-# rises to row 1. The via sits at the top of the PMOS column to leave room for b's run below it.
+# Heights in row 0 of the two lanes of the crossing runs, and of the via where each storage
+# output rises to row 1. The via sits at the top of the PMOS column to leave room for the upper
+# lane below it.
 set runs {2.125 2.585}
 set rise_via 3.085
 
 # track that the Z pin reaches through the channel
-set z_track 2.40
+set z_track 2.88
 
 namespace eval puf {
     variable mirror 0
@@ -57,15 +59,23 @@ proc puf::side {side} {
     return [expr {$side eq "left" ? "right" : "left"}]
 }
 
-# Finger and column k of a two-finger device, counted from the left in the left half
-proc puf::finger {k} {
+# Finger and column k of a device of nf fingers, counted from the left in the left half
+proc puf::finger {k {nf 2}} {
     variable mirror
-    return [expr {$mirror ? 1 - $k : $k}]
+    return [expr {$mirror ? $nf - 1 - $k : $k}]
 }
 
-proc puf::column {k} {
+proc puf::column {k {nf 2}} {
     variable mirror
-    return [expr {$mirror ? 2 - $k : $k}]
+    return [expr {$mirror ? $nf - $k : $k}]
+}
+
+proc puf::gate_span {dev fingers} {
+    set xs {}
+    foreach k $fingers {
+        lappend xs {*}[lindex [dict get $dev gates] $k]
+    }
+    return [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
 }
 
 # Metal1 box from left-half x and row-local y; returns it in cell coordinates
@@ -97,31 +107,46 @@ foreach mirror {0 1} node {a b} {
                      $wn $wp $l 2]
     gr::pad_line 0 $storage
 
-    # Reader: data finger at the rail column, enable finger at the Z column. The data pads face
+    # Reader: two data fingers on either side of the rail column, then two enable fingers on
+    # either side of the Z column, so that each device of the series pair is two fingers wide.
+    # The three columns between data and enable fingers are joined on Metal2. The data pads face
     # the cell edge, so that a and b rise to them at the outer ends and no Metal2 of either
     # lies over the crossing runs below, which would load one node more than the other.
-    set reader_n [gr::mos 1 n [puf::at $reader_x $reader_length] $wn $l 2]
-    set reader_p [gr::mos 1 p [puf::at $reader_x $reader_length] $wp $l 2]
-    set data_finger [puf::finger 0]
-    set enable_finger [puf::finger 1]
-    set data_n [gr::gate_pad $reader_n [puf::side left] $data_finger]
-    set data_p [gr::gate_pad $reader_p [puf::side left] $data_finger]
-    set enable_pad [gr::gate_pad $reader_p [puf::side right] $enable_finger]
+    set reader_n [gr::mos 1 n [puf::at $reader_x $reader_length] $wn $l $reader_fingers]
+    set reader_p [gr::mos 1 p [puf::at $reader_x $reader_length] $wp $l $reader_fingers]
+    set data_fingers [list [puf::finger 0 4] [puf::finger 1 4]]
+    set enable_fingers [list [puf::finger 2 4] [puf::finger 3 4]]
+    set data_n [gr::gate_pad $reader_n [puf::side left] $data_fingers]
+    set data_p [gr::gate_pad $reader_p [puf::side left] $data_fingers]
+    set enable_pad [gr::gate_pad $reader_p [puf::side right] $enable_fingers]
     foreach device [list $reader_n $reader_p] {
-        gr::column_to_rail $device [puf::column 0]
-        gr::column_to_strip $device [puf::column 0]
+        gr::column_to_rail $device [puf::column 1 4]
+        gr::column_to_strip $device [puf::column 1 4]
     }
 
-    # The series NMOS column would be under the Metal1 area rule on its own.
-    set centre [gr::column_y $reader_n]
-    gr::column_to $reader_n 1 [expr {$centre - 0.18}]
-    gr::column_to $reader_n 1 [expr {$centre + 0.18}]
+    # Series node columns, joined on Metal2. The NMOS columns would be under the Metal1 area
+    # rule on their own.
+    foreach device [list $reader_n $reader_p] {
+        set centre [gr::column_y $device]
+        set points {}
+        foreach k {0 2 4} {
+            set column [puf::column $k 4]
+            if {[dict get $device kind] eq "n"} {
+                gr::column_to $device $column [expr {$centre - 0.18}]
+                gr::column_to $device $column [expr {$centre + 0.18}]
+            }
+            set x [puf::column_centre $device $column]
+            gr::via1 $x $centre
+            lappend points $x $centre
+        }
+        gr::m2_path [list {*}[lrange $points 0 1] {*}[lrange $points end-1 end]]
+    }
 
     # Z line, with a stub in the channel out to the pin's track
-    lassign [lindex [dict get $reader_n columns] [puf::column 2]] x1 x2
+    lassign [lindex [dict get $reader_n columns] [puf::column 3 4]] x1 x2
     set line [list $x1 [gr::column_y $reader_p] $x2 [gr::column_y $reader_n]]
     gr::cross_line 1 $x1 $x2 [gr::column_y $reader_n] [gr::column_y $reader_p]
-    set z_x [expr {$reader_x + $reader_length - $gr::column_inset - $gr::column_width / 2.0}]
+    set z_x [expr {$reader_x + $gr::sd_length + 3 * $l + 2.5 * $gr::sd_inner}]
     lassign $gr::channel y1 y2
     set stub [puf::m1 1 $z_x $y1 [expr {$z_track + 0.13}] $y2]
 
@@ -129,7 +154,8 @@ foreach mirror {0 1} node {a b} {
     # NMOS enable gate, so RE needs no Metal1 between the two.
     set enable [gr::inverter 1 [puf::at $enable_x $enable_length] [puf::side left] \
                     $wn $wp $l 1 0]
-    gr::gate_link [dict get $enable n] 0 $reader_n $enable_finger
+    gr::gate_link [dict get $enable n] 0 $reader_n [puf::finger 3 4]
+    gr::arm $reader_n {*}[puf::gate_span $reader_n $enable_fingers]
 
     # RE from the NMOS pad to the PMOS pad on Metal2. The NMOS pad's Metal1 widens toward the
     # reader into the pin, which covers a track there.
@@ -166,21 +192,29 @@ foreach mirror {0 1} node {a b} {
                                output [list $line $stub]]
 }
 
-# Cross-coupling. Each storage output runs on Metal2 to the other inverter's pad line. The two
-# runs overlap about the centre line, so b's run lies 0.46 above a's. This is where the halves
-# differ, apart from the pins and the dummy's tie to VSS; both runs have the same length and
-# two vias each. Both runs lie over the NWell: of the heights we tried, this gave a and b the
-# closest capacitances to VDD in Magic's extraction.
-foreach node {a b} other {b a} y $runs {
+# Cross-coupling, twisted at the centre line so that each node's run spends the same length on
+# each of the two lanes and sees the same neighbours. Each storage output leaves on the lower
+# lane and reaches the other inverter's pad line on the upper one. At the twist a's run bridges
+# over b's on Metal3.
+lassign $runs low_run high_run
+set centre [expr {$width / 2.0}]
+set twist 0.50
+foreach node {a b} other {b a} {
     set from [dict get $halves $node storage]
     set to [dict get $halves $other storage]
-    set from_x [puf::column_centre [dict get $from n] [dict get $from out]]
+    set from_x($node) [puf::column_centre [dict get $from n] [dict get $from out]]
     lassign [dict get $to pad_n] x1 y1 x2 y2
-    set to_x [expr {($x1 + $x2) / 2.0}]
-    gr::via1 $from_x $y
-    gr::via1 $to_x $y
-    gr::m2_path [list $from_x $y $to_x $y]
+    set to_x($node) [expr {($x1 + $x2) / 2.0}]
+    gr::via1 $from_x($node) $low_run
+    gr::via1 $to_x($node) $high_run
 }
+gr::m2_path [list $from_x(a) $low_run [expr {$centre - $twist}] $low_run]
+gr::via2 [expr {$centre - $twist}] $low_run x
+gr::m3_path [list [expr {$centre - $twist}] $low_run [expr {$centre - $twist}] $high_run \
+                 [expr {$centre + $twist}] $high_run]
+gr::via2 [expr {$centre + $twist}] $high_run x
+gr::m2_path [list [expr {$centre + $twist}] $high_run $to_x(a) $high_run]
+gr::m2_path [list $from_x(b) $low_run $centre $low_run $centre $high_run $to_x(b) $high_run]
 
 # the dummy's enable input, tied to the upper VSS rail
 lassign [dict get $halves b enable pad_n] x1 y1 x2 y2

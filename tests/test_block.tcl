@@ -238,7 +238,7 @@ proc judge_array {planned places} {
     for {set index 0} {$index < 32} {incr index} {
         lappend names "puf\\\[$index\\\].sram"
     }
-    for {set row 0} {$row < 4} {incr row} {
+    for {set row 0} {$row < 8} {incr row} {
         lappend names "puf_row\\\[$row\\\].tap_left" "puf_row\\\[$row\\\].tap_right"
     }
     foreach name $names {
@@ -391,39 +391,39 @@ foreach {name places expected} [list \
 # an array as the hook would print it, with the bits at their places
 set log ""
 set array_places {}
-for {set row 0} {$row < 4} {incr row} {
+for {set row 0} {$row < 8} {incr row} {
     set y [format %.3f [expr {83.16 + $row * 7.56}]]
     set orient [expr {$row % 2 ? "MX" : "R0"}]
-    foreach {side x} {left 34.560 right 104.640} {
+    foreach {side x} {left 34.560 right 79.680} {
         append log "puf_array puf_row\\\[$row\\\].tap_$side $x $y $orient\n"
         dict set array_places "puf_row\\\[$row\\\].tap_$side" [list grtap_dh $x $y $orient 0.960]
     }
 }
 for {set index 0} {$index < 32} {incr index} {
-    set row [expr {$index / 8}]
-    set x [format %.3f [expr {35.52 + ($index % 8) * 8.64}]]
+    set row [expr {$index / 4}]
+    set x [format %.3f [expr {35.52 + ($index % 4) * 11.04}]]
     set y [format %.3f [expr {83.16 + $row * 7.56}]]
     set orient [expr {$row % 2 ? "MX" : "R0"}]
     append log "puf_array puf\\\[$index\\\].sram $x $y $orient\n"
-    dict set array_places "puf\\\[$index\\\].sram" [list grpuf_sram_x1 $x $y $orient 8.640]
+    dict set array_places "puf\\\[$index\\\].sram" [list grpuf_sram_x1 $x $y $orient 11.040]
 }
 lassign [read_array_log "\[INFO\] floorplan\n$log"] planned problems
-check "hook log read" [expr {[dict size $planned] == 40 && $problems eq ""}] "[dict size $planned] places, $problems"
-set garbled [string map {"puf\\\[5\\\].sram 78.720" "puf\\\[5\\\].sram 78,720"} $log]
+check "hook log read" [expr {[dict size $planned] == 48 && $problems eq ""}] "[dict size $planned] places, $problems"
+set garbled [string map {"puf\\\[5\\\].sram 46.560" "puf\\\[5\\\].sram 46,560"} $log]
 lassign [read_array_log $garbled] - problems
 check "garbled hook log line refused" \
-    [expr {[llength $problems] == 1 && [string match "unparsed line: *78,720*" [lindex $problems 0]]}] $problems
+    [expr {[llength $problems] == 1 && [string match "unparsed line: *46,560*" [lindex $problems 0]]}] $problems
 set bit5 "puf\\\[5\\\].sram"
 set bit9 "puf\\\[9\\\].sram"
 foreach {name places plan expected} [list \
     "as placed" $array_places $planned {} \
-    "a bit moved by 1 nm" [dict replace $array_places $bit5 {grpuf_sram_x1 78.721 83.160 R0 8.640}] $planned \
-        [list "$bit5 at 78.721 83.160 R0, placed at 78.720 83.160 R0"] \
-    "a bit flipped" [dict replace $array_places $bit9 {grpuf_sram_x1 44.160 90.720 R180 8.640}] $planned \
-        [list "$bit9 at 44.160 90.720 R180, placed at 44.160 90.720 MX"] \
+    "a bit moved by 1 nm" [dict replace $array_places $bit5 {grpuf_sram_x1 46.561 90.720 MX 11.040}] $planned \
+        [list "$bit5 at 46.561 90.720 MX, placed at 46.560 90.720 MX"] \
+    "a bit flipped" [dict replace $array_places $bit9 {grpuf_sram_x1 46.560 98.280 R180 11.040}] $planned \
+        [list "$bit9 at 46.560 98.280 R180, placed at 46.560 98.280 R0"] \
     "a bit the hook missed" $array_places [dict remove $planned $bit5] [list "$bit5 not placed by the hook"] \
     "a bit not in the block" [dict remove $array_places $bit9] $planned [list "$bit9 not in the block"] \
-    "a PUF bit outside the array" [dict replace $array_places extra {grpuf_sram_x1 20.160 22.680 R0 8.640}] $planned \
+    "a PUF bit outside the array" [dict replace $array_places extra {grpuf_sram_x1 20.160 22.680 R0 11.040}] $planned \
         {{extra is a PUF bit outside the array}} \
 ] {
     set problems [judge_array $plan $places]

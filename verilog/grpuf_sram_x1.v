@@ -19,7 +19,7 @@ module grpuf_sram_x1 (RE, Z, VDD, VSS);
   // min from fast_1p32V_m40C, typ from typ_1p20V_25C and max from
   // slow_1p08V_125C. Three-state paths list 01, 10, 0z, z1, 1z and z0.
   specify
-    (RE => Z) = (0.086:0.122:0.177, 0.068:0.089:0.128, 0.002:0.000:0.004, 0.086:0.122:0.177, 0.046:0.064:0.095, 0.068:0.089:0.128);
+    (RE => Z) = (0.073:0.101:0.142, 0.048:0.066:0.089, 0.002:0.000:0.001, 0.073:0.101:0.142, 0.047:0.064:0.091, 0.048:0.066:0.089);
   endspecify
 
 endmodule

@@ -16,7 +16,7 @@ Verilog generated from its behaviour and the Liberty, and its rows in the specif
 |---|---|---|---|
 | grtap_dh | double-height tap: ptap at both VSS rails, ntap under VDD | VDD, VSS | 0.96 x 7.56 |
 | grrng_ro_x1 | enabled five-stage ring oscillator with a buffered output, Y toggling while EN is high and high while EN is low | EN, Y, VDD, VSS | 8.64 x 7.56 |
-| grpuf_sram_x1 | power-up PUF bit: a cross-coupled pair with no reset and no write, read onto the three-state Z while RE is high | RE, Z, VDD, VSS | 8.64 x 7.56 |
+| grpuf_sram_x1 | power-up PUF bit: a cross-coupled pair with no reset and no write, read onto the three-state Z while RE is high | RE, Z, VDD, VSS | 11.04 x 7.56 |
 | grrng_mlatch_x1 | metastable-latch entropy bit with a ten-bit offset trim, Q low while RESET is high | RESET, TRIM[9:0], Q, VDD, VSS | 94.08 x 7.56 |
 
 ## Use
@@ -141,8 +141,8 @@ after it the taps are moved into those sites, one at each end of the ring, and c
 runs again. Magic's LEF lists GatPoly shapes in EN's pin besides the Metal1 ones. In that run
 the router reached EN through Via1 on Metal1, and the routed DEF has no GatPoly wire.
 
-The PUF bits form 4 rows of 8 abutted cells on the GrDoubleSite rows at y = 83.16 to
-105.84 um, from x = 71.52 to 142.56 um, each row with a grtap_dh at each end.
+The PUF bits form 8 rows of 4 abutted cells on the GrDoubleSite rows at y = 83.16 to
+136.08 um, from x = 71.52 to 117.60 um, each row with a grtap_dh at each end.
 block/place_puf_array.tcl fixes them after the floorplan, before the power grid and global
 placement, so the placer puts the kit cells around them. The array sits to the right of the
 only VDD stripe of TopMetal1 (x = 71.56 um), because the grid's via stack there would short the
