@@ -14,6 +14,9 @@ source [file join $root tools ngspice.tcl]
 # must have settled on its final value by then.
 set ramp_ns 1000
 set stop_ns 1100
+# The decision point is the last time that a and b come apart through a tenth of VDD. A charge
+# moved in the noise window (the tests' imbalance) can open them that far for a moment at a low
+# VDD, and the first crossing would then mistake it for the decision.
 set decision_share 0.1
 set settled_share 0.8
 set before_ns 300
@@ -154,7 +157,7 @@ set num_threads=1
 tran 5n @STOP@
 let difference = v(a) - v(b)
 let share = abs(difference) / (v(VDD) + 1e-3)
-meas tran decision when share=@SHARE@ rise=1
+meas tran decision when share=@SHARE@ rise=last
 meas tran decision_volts find v(VDD) at=decision
 let noisy_stop = decision + @AFTER@
 meas tran stop_difference find difference at=noisy_stop
@@ -250,7 +253,7 @@ set num_threads=1
 tran 5n @STOP@
 let difference = v(a) - v(b)
 let share = abs(difference) / (v(VDD) + 1e-3)
-meas tran bottom when share=@SHARE@ rise=1
+meas tran bottom when share=@SHARE@ rise=last
 let bottom_ns = bottom * 1e9
 let bottom_difference = difference[length(time) - 1]
 let bottom_volts = v(VDD)[length(time) - 1]
@@ -349,7 +352,7 @@ reset
 tran 5n @STOP@
 let difference = v(a) - v(b)
 let share = abs(difference) / (v(VDD) + 1e-3)
-meas tran again when share=@SHARE@ rise=1
+meas tran again when share=@SHARE@ rise=last
 let again_ns = again * 1e9
 echo result again_ns $&again_ns
 .endc

@@ -473,7 +473,7 @@ full inverter, is as hard to upset as our nodes.
 **Repeatability.** The repeat bench (``benches/grpuf_repeat.tcl``) computes, for one mismatch
 sample, the chance that a power-up with noise ends on the other value than the noise-free one. It
 powers the sample up without noise, on the same 1 us ramp with RE low, and finds the decision
-point, the first time at which a and b differ by a tenth of VDD. The margin is the charge that,
+point, the last time at which a and b come apart through a tenth of VDD. The margin is the charge that,
 moved from one node to the other in 1 ns when the noise window opens, turns that power-up over.
 It is bisected inside one ngspice process between no charge, which must leave the bit, and
 1 fC, which must flip it. The noise's sigma in the same charge comes from the response of a - b
@@ -495,7 +495,7 @@ ngspice's transistor models have no transient noise, so the noise is a model of 
   thirteenth of what one at the window's opening did.
 * The noise is held for steps of 0.5 ns, halved until 2 pi f T is at most 0.1, with f the
   node's bandwidth from an AC run of the joined copy at the decision voltage. On the extracted
-  samples f was 6.3 to 20.8 MHz, so no step was halved. As a second simulation, the spread of
+  samples f was 6.8 to 18.4 MHz, so no step was halved. As a second simulation, the spread of
   a - b at the decision point with a 0.5 ns and a 0.25 ns step agreed within its statistical
   error (0.115 and 0.121 over 96 power-ups on the schematic, 0.136 and 0.162 over 48 on the
   extracted cell).
@@ -511,7 +511,7 @@ sample's margin, bisected finely, less 1.2 sigma is moved against its bit, and 6
 ``trrandom`` noise on both nodes, held for each step, are run in one ngspice process. The share
 that turns over must lie between the normal tails at 1.41 and 0.71 times the computed margin
 over sigma, a band that a sigma off by a factor of 2 leaves. In the test's run the computed
-chance was 0.114 and 9 of the 64 power-ups turned over. In ngspice 45 successive ``tran``
+chance was 0.126 and 6 of the 64 power-ups turned over. In ngspice 45 successive ``tran``
 commands without ``reset`` give ``trrandom`` new draws, and two processes with the same
 ``.option seed`` give the same draws, so the test repeats. A plain ``reset`` sometimes
 restarted the sequence, and a ``trrandom`` current source with a delay never drew, so the deck

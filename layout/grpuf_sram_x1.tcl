@@ -7,8 +7,7 @@ set wn 0.31
 set wp 0.68
 set l 0.13
 set storage_length [gr::active_length $l 2]
-set reader_fingers 4
-set reader_length [gr::active_length $l $reader_fingers]
+set reader_length [gr::active_length $l 4]
 set enable_length [gr::active_length $l 1]
 set pad_room [expr {$gr::pad + $gr::pad_gap}]
 
@@ -112,8 +111,8 @@ foreach mirror {0 1} node {a b} {
     # The three columns between data and enable fingers are joined on Metal2. The data pads face
     # the cell edge, so that a and b rise to them at the outer ends and no Metal2 of either
     # lies over the crossing runs below, which would load one node more than the other.
-    set reader_n [gr::mos 1 n [puf::at $reader_x $reader_length] $wn $l $reader_fingers]
-    set reader_p [gr::mos 1 p [puf::at $reader_x $reader_length] $wp $l $reader_fingers]
+    set reader_n [gr::mos 1 n [puf::at $reader_x $reader_length] $wn $l 4]
+    set reader_p [gr::mos 1 p [puf::at $reader_x $reader_length] $wp $l 4]
     set data_fingers [list [puf::finger 0 4] [puf::finger 1 4]]
     set enable_fingers [list [puf::finger 2 4] [puf::finger 3 4]]
     set data_n [gr::gate_pad $reader_n [puf::side left] $data_fingers]

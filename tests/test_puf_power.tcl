@@ -203,7 +203,7 @@ set wrong [file join $work wrong_node.spice]
 write_text $wrong $wrong_text
 lassign [powerup wrong_node $wrong] code output
 set count [printed $output puf_powerup_favoured]
-check "reader's two data gates moved to b" [expr {$moved == 2}] "$moved moved"
+check "reader's four data fingers moved to b" [expr {$moved == 4}] "$moved moved"
 check "a read of b loses the favoured count" [expr {$code == 0 && $count ne "" && $count < 2}] $output
 
 # inputs that must fail
@@ -283,7 +283,7 @@ set slowed $moved
 lassign [rewire $cell_text a read_p rail VDD slow_p] text moved
 lappend jobs {*}[read_job slow_rise [before_ends $text {"rslow VDD slow_p 20k"}]]
 incr slowed $moved
-check "one data device on each rail of the reader" [expr {$slowed == 2}] "$slowed rewired"
+check "two data fingers on each rail of the reader" [expr {$slowed == 4}] "$slowed rewired"
 foreach {name from to} {leak_first a Z leak_last Z a idle_first a RE idle_last b re_b} {
     lappend jobs {*}[read_job $name [before_ends $cell_text \
         [list "dfault $from fault_mid standin_diode" "rfault fault_mid $to 1g"]]]
