@@ -15,7 +15,9 @@ vread RE 0 pwl(0 0 1n 0 1.02n {vdd})
 .param stored=1
 .ic v(xdut.a)={stored*vdd} v(xdut.b)={(1-stored)*vdd} v(Z)={stored*vdd} v(xholder.net1)={(1-stored)*vdd}
 
-.tran 2p 11.02n
+* Only a level is judged, so the longest step is 20 ps. With 2 ps the figures agreed to five
+* digits at every corner, temperature and supply of the row.
+.tran 20p 11.02n
 
 .control
 set num_threads=1

@@ -313,9 +313,8 @@ centre line. Apart from the storage inverters, no diffusion lies on either node,
 read stage and its mirror image take a and b on their gates only. The guard deck, when it is
 built, checks the spacing against its 2.0 limit.
 
-The wiring capacitance that ``signoff extract`` gives the two nodes is close but not equal.
-RE's pin lies beside a's wiring only, and the Metal3 bridge and the via stack of the twist are
-on a's run.
+The wiring capacitance that ``signoff extract`` gives the two nodes is close but not equal. Most
+of the difference is a's coupling to RE (0.040 fF), whose pin lies beside a's wiring only.
 
 .. list-table:: Wiring capacitance of the storage nodes (fF)
    :header-rows: 1
@@ -502,7 +501,9 @@ ngspice's transistor models have no transient noise, so the noise is a model of 
 
 Kicks of 2 and 4 aC, or eight kicks, changed sigma by under 1 %, and responses taken on a
 power-up held near its flip by an added imbalance gave a sigma within about 1 % of the
-noise-free one's. The bench runs with a reltol of 1e-5,
+noise-free one's. These checks of the noise model, the window's share and the step comparison
+above were made on the extracted cell with one finger a device in its read stage, and we have
+not repeated them on the present layout. The bench runs with a reltol of 1e-5,
 because with the default of 1e-3 the integration error on the slow ramp moved the margin by as
 much as the noise sigma.
 

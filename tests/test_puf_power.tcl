@@ -291,28 +291,37 @@ foreach {name from to} {leak_first a Z leak_last Z a idle_first a RE idle_last b
 lappend jobs {*}[read_job wrong_node $wrong_text]
 lappend jobs {*}[read_job lost_state [before_ends $cell_text {"rlost a VSS 1k"}]]
 lappend jobs {*}[read_job no_cell "* no cell"]
-set statuses [run_decks $jobs 3]
-set logs {}
-foreach {folder text} $jobs {
-    set log [file join $folder run.log]
-    dict set logs [file tail $folder] [list [dict get $statuses $folder] \
-        [expr {[file exists $log] ? [read_text $log] : ""}]]
+# Runs the jobs and returns each run's {status log} by its folder's name.
+proc deck_logs {jobs} {
+    set statuses [run_decks $jobs 3]
+    set logs {}
+    foreach {folder text} $jobs {
+        set log [file join $folder run.log]
+        dict set logs [file tail $folder] [list [dict get $statuses $folder] \
+            [expr {[file exists $log] ? [read_text $log] : ""}]]
+    }
+    return $logs
 }
 
-# Returns the deck's figures and cases as a dict, or "" when the run failed.
-proc read_figures {entry} {
+# Returns a deck's figures whose names match the pattern as a dict, or "" when the run failed.
+proc deck_figures {entry pattern} {
     lassign $entry status text
     if {$status != 0 || [regexp -nocase -line {^.*(error|failed).*$} $text]} {
         return ""
     }
     set values {}
-    foreach {-> name value} [regexp -all -inline -line {^((?:puf_|read_ns|z_leak|idd_idle)\w*) = (\S+)\s*$} $text] {
+    foreach {-> name value} [regexp -all -inline -line "^($pattern) = (\\S+)\\s*\$" $text] {
         if {![string is double -strict $value]} {
             return ""
         }
         dict set values $name $value
     }
     return $values
+}
+
+set logs [deck_logs $jobs]
+proc read_figures {entry} {
+    return [deck_figures $entry {(?:puf_|read_ns|z_leak|idd_idle)\w*}]
 }
 
 # The figure must be the largest case, and the largest case must be the one named.
@@ -383,28 +392,9 @@ lappend jobs {*}[read_job cell "$holder_text\n$cell_text" held $held_body]
 lappend jobs {*}[read_job lost_state "$holder_text\n[before_ends $cell_text {"rlost a VSS 1k"}]" held $held_body]
 lappend jobs {*}[read_job no_holder $cell_text held $held_body]
 lappend jobs {*}[read_job garbled_holder "[string map {".ends" ""} $holder_text]\n$cell_text" held $held_body]
-set statuses [run_decks $jobs 3]
-set held_logs {}
-foreach {folder text} $jobs {
-    set log [file join $folder run.log]
-    dict set held_logs [file tail $folder] [list [dict get $statuses $folder] \
-        [expr {[file exists $log] ? [read_text $log] : ""}]]
-}
-
-# Returns the held deck's swings and figure as a dict, or "" when the run failed.
+set held_logs [deck_logs $jobs]
 proc held_figures {entry} {
-    lassign $entry status text
-    if {$status != 0 || [regexp -nocase -line {^.*(error|failed).*$} $text]} {
-        return ""
-    }
-    set values {}
-    foreach {-> name value} [regexp -all -inline -line {^((?:puf_held|held_swing)\w*) = (\S+)\s*$} $text] {
-        if {![string is double -strict $value]} {
-            return ""
-        }
-        dict set values $name $value
-    }
-    return $values
+    return [deck_figures $entry {(?:puf_held|held_swing)\w*}]
 }
 
 set values [held_figures [dict get $held_logs cell]]

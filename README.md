@@ -146,10 +146,9 @@ The PUF bits form 8 rows of 4 abutted cells on the GrDoubleSite rows at y = 83.1
 block/place_puf_array.tcl fixes them after the floorplan, before the power grid and global
 placement, so the placer puts the kit cells around them. The array sits to the right of the
 only VDD stripe of TopMetal1 (x = 71.56 um), because the grid's via stack there would short the
-cell's Metal2 across its VDD rail, and the core was widened from 100 to 124 um for this. The
-block also sets `CTS_ARGS`, because with 57 clock sinks the default clock tree gave its root
-buffer a fanout of 16 (the kit's limit is 8) and added dummy loads that the timing step counts
-as unannotated drivers.
+cell's Metal2 across its VDD rail. The block also sets `CTS_ARGS`, because with 57 clock sinks
+the default clock tree gave its root buffer a fanout of 16 (the kit's limit is 8) and added
+dummy loads that the timing step counts as unannotated drivers.
 
 block/timing.tcl times the routed netlist in OpenSTA at each corner, with the kit's Liberty and
 ours. The flow extracts one typical RC corner (the platform's rules have no other), so every
