@@ -1448,6 +1448,15 @@ Each cell's own simulations, against its allowance:
      - 6.5
      - 12
 
+The PUF bit's read stage and its held-read row came after these runs. In ``.ci/run`` on a clean
+clone of commit f24312d, alone on all eight cores with an empty HOME, its own simulations took
+20.3 processor minutes against its 12: characterisation 10.5, signoff run 4.6 (upset 2.7,
+repeatability 0.8, held read 0.6, read, power-up, arcs and logic 0.5) and our tests 5.3
+(repeatability 3.0, upset 1.3, power-up and read decks 0.9). The netlist that the characteriser
+reads grew with the read stage, and the held-read row runs nine conditions at each corner. That
+run ended green in 2138 s of wall time and 171.1 processor minutes, with the same four latch
+rows open.
+
 The total is still far over the plan, and the entropy latch holds most of it. Its share row now
 follows from bisected offsets instead of 400 noisy releases a sample, and the PUF bit's
 repeatability from a bisected margin instead of eight noisy power-ups a sample, each with its

@@ -418,4 +418,34 @@ foreach {name what} {lost_state "a pair that cannot hold a = VDD" no_holder "no 
         "status $status, [string range $text end-300 end]"
 }
 
+# Both decks' stored-state check, just either side of its 0.1 of VDD
+# Ideal sources set a and b from the deck's stored parameter, and Z starts at a's level and
+# turns to its inverse when RE rises.
+set boundary {* stand-in, written by tests/test_puf_power.tcl
+.subckt grpuf_sram_x1 RE Z VDD VSS
+ba a VSS v = v(VDD) * (stored * @HIGH@ + (1 - stored) * @LOW@)
+bb b VSS v = v(VDD) * (1 - stored)
+bz Z VSS v = v(RE) > 0.5 * v(VDD) ? v(VDD) - v(a) : v(a)
+.ends
+}
+set cases {high_inside 0.91 0 1 high_outside 0.89 0 0 low_inside 1 0.09 1 low_outside 1 0.11 0}
+set jobs {}
+foreach {name high low ok} $cases {
+    set text [string map [list @HIGH@ $high @LOW@ $low] $boundary]
+    lappend jobs {*}[read_job $name $text]
+    lappend jobs {*}[read_job $name "$holder_text\n$text" held $held_body]
+}
+set statuses [run_decks $jobs 3]
+foreach {name high low ok} $cases {
+    foreach deck {read held} {
+        set folder [file join $work $deck $name]
+        set log [file join $folder run.log]
+        set entry [list [dict get $statuses $folder] [expr {[file exists $log] ? [read_text $log] : ""}]]
+        set values [expr {$deck eq "read" ? [read_figures $entry] : [held_figures $entry]}]
+        set figured [expr {$values ne "" && [dict size $values] > 0}]
+        check "$deck deck [expr {$ok ? "passes" : "fails"}] with a at $high of VDD stored high and $low stored low" \
+            [expr {$figured == $ok}] "[lindex $entry 0]: [string range [lindex $entry 1] end-300 end]"
+    }
+}
+
 finish

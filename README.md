@@ -133,13 +133,13 @@ build/block/, with the LEF and GDS of our cells as built in build/ and the commi
 on a 164 by 190 um die (a 124 by 150 um core) with `OR_SEED = 1`. Nothing that it writes is
 committed. signoff's routed check reads build/block/6_final.odb and build/block/6_final.gds.
 
-The flow's own placer placed the ring, so no explicit placement was needed. In CI's run of the
-revision that added the PUF bits, detailed placement put it on the GrDoubleSite row at
-y = 45.36 um, an even row boundary, at x = 58.08 um in MX. Three small hooks put in its taps. They are marked dont_touch before the floorplan, because
-they have no nets. Before detailed placement the ring is padded by two sites on each side, and
-after it the taps are moved into those sites, one at each end of the ring, and check_placement
-runs again. Magic's LEF lists GatPoly shapes in EN's pin besides the Metal1 ones. In that run
-the router reached EN through Via1 on Metal1, and the routed DEF has no GatPoly wire.
+The flow's own placer placed the ring, so no explicit placement was needed. In the clean-clone
+run of commit f24312d, detailed placement put it on the GrDoubleSite row at y = 90.72 um, an
+even row boundary, at x = 21.12 um in R180. Three small hooks put in its taps. They are marked
+dont_touch before the floorplan, because they have no nets. Before detailed placement the ring
+is padded by two sites on each side, and after it the taps are moved into those sites, one at
+each end of the ring, and check_placement runs again. Magic's LEF lists GatPoly shapes in EN's
+pin besides the Metal1 ones. The routed DEF of that run has no GatPoly wire.
 
 The PUF bits form 8 rows of 4 abutted cells on the GrDoubleSite rows at y = 83.16 to
 136.08 um, from x = 71.52 to 117.60 um, each row with a grtap_dh at each end.
@@ -154,13 +154,13 @@ block/timing.tcl times the routed netlist in OpenSTA at each corner, with the ki
 ours. The flow extracts one typical RC corner (the platform's rules have no other), so every
 corner reads the same SPEF. The step fails on a negative slack, an unannotated net, an
 unclocked or unconstrained path, or a slew, capacitance or fanout violation. The table comes
-from the `make block` stage of the same CI run.
+from the `make block` stage of the clean-clone run of commit f24312d.
 
 | corner | worst setup slack (ns) | worst hold slack (ns) |
 |---|---|---|
-| typ_1p20V_25C | 4.908 | 0.089 |
-| slow_1p08V_125C | 4.331 | 0.198 |
-| fast_1p32V_m40C | 5.251 | 0.026 |
+| typ_1p20V_25C | 4.886 | 0.090 |
+| slow_1p08V_125C | 4.296 | 0.199 |
+| fast_1p32V_m40C | 5.236 | 0.027 |
 
 The worst setup path runs from identity_select through the kit muxes to identity_bit, between
 two ports with 2 ns of port delay each. The worst hold path runs between the two sampling
