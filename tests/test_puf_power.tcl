@@ -261,15 +261,13 @@ foreach {name a b plus minus figure} [list \
 # read deck
 # Each stand-in adds to the cell a fault that makes one case the worst, so that every worst is
 # seen picked first and last. A diode and 1 Gohm in series pass about 1 nA in one direction.
-proc deck_body {path} {
-    return [join [lrange [split [read_text $path] "\n"] 1 end] "\n"]
+set bodies {}
+foreach {deck path} [list read $read_deck held $held_deck] {
+    dict set bodies $deck [join [lrange [split [read_text $path] "\n"] 1 end] "\n"]
 }
-set body [deck_body $read_deck]
-proc read_job {name text {deck read} {body ""}} {
-    global work header
-    if {$body eq ""} {
-        set body $::body
-    }
+proc read_job {name text {deck read}} {
+    global work header bodies
+    set body [dict get $bodies $deck]
     set cells [file join $work ${deck}_$name.spice]
     write_text $cells $text\n
     return [list [file join $work $deck $name] [string cat \
@@ -381,17 +379,16 @@ foreach {name what} {wrong_node "a read of b" lost_state "a pair that cannot hol
 # The holder is the kit's, as signoff extract writes it. 200 kohm in one data device's rail
 # leaves that side weaker than the holder, so each stored state is seen as the lowest once, first
 # and last in the deck's loop.
-set held_body [deck_body $held_deck]
 set holder_text [read_text $holder]
 set jobs {}
 lassign [rewire $cell_text a read_n rail VSS slow_n] text moved
-lappend jobs {*}[read_job weak_fall "$holder_text\n[before_ends $text {"rslow slow_n VSS 200k"}]" held $held_body]
+lappend jobs {*}[read_job weak_fall "$holder_text\n[before_ends $text {"rslow slow_n VSS 200k"}]" held]
 lassign [rewire $cell_text a read_p rail VDD slow_p] text moved
-lappend jobs {*}[read_job weak_rise "$holder_text\n[before_ends $text {"rslow VDD slow_p 200k"}]" held $held_body]
-lappend jobs {*}[read_job cell "$holder_text\n$cell_text" held $held_body]
-lappend jobs {*}[read_job lost_state "$holder_text\n[before_ends $cell_text {"rlost a VSS 1k"}]" held $held_body]
-lappend jobs {*}[read_job no_holder $cell_text held $held_body]
-lappend jobs {*}[read_job garbled_holder "[string map {".ends" ""} $holder_text]\n$cell_text" held $held_body]
+lappend jobs {*}[read_job weak_rise "$holder_text\n[before_ends $text {"rslow VDD slow_p 200k"}]" held]
+lappend jobs {*}[read_job cell "$holder_text\n$cell_text" held]
+lappend jobs {*}[read_job lost_state "$holder_text\n[before_ends $cell_text {"rlost a VSS 1k"}]" held]
+lappend jobs {*}[read_job no_holder $cell_text held]
+lappend jobs {*}[read_job garbled_holder "[string map {".ends" ""} $holder_text]\n$cell_text" held]
 set held_logs [deck_logs $jobs]
 proc held_figures {entry} {
     return [deck_figures $entry {(?:puf_held|held_swing)\w*}]
@@ -429,18 +426,17 @@ bz Z VSS v = v(RE) > 0.5 * v(VDD) ? v(VDD) - v(a) : v(a)
 .ends
 }
 set cases {high_inside 0.91 0 1 high_outside 0.89 0 0 low_inside 1 0.09 1 low_outside 1 0.11 0}
-set jobs {}
-foreach {name high low ok} $cases {
-    set text [string map [list @HIGH@ $high @LOW@ $low] $boundary]
-    lappend jobs {*}[read_job $name $text]
-    lappend jobs {*}[read_job $name "$holder_text\n$text" held $held_body]
+foreach deck {read held} {
+    set jobs {}
+    foreach {name high low ok} $cases {
+        set text [string map [list @HIGH@ $high @LOW@ $low] $boundary]
+        lappend jobs {*}[read_job $name [expr {$deck eq "held" ? "$holder_text\n$text" : $text}] $deck]
+    }
+    dict set boundary_logs $deck [deck_logs $jobs]
 }
-set statuses [run_decks $jobs 3]
 foreach {name high low ok} $cases {
     foreach deck {read held} {
-        set folder [file join $work $deck $name]
-        set log [file join $folder run.log]
-        set entry [list [dict get $statuses $folder] [expr {[file exists $log] ? [read_text $log] : ""}]]
+        set entry [dict get $boundary_logs $deck $name]
         set values [expr {$deck eq "read" ? [read_figures $entry] : [held_figures $entry]}]
         set figured [expr {$values ne "" && [dict size $values] > 0}]
         check "$deck deck [expr {$ok ? "passes" : "fails"}] with a at $high of VDD stored high and $low stored low" \
