@@ -1,13 +1,14 @@
 Design review
 =============
 
-The design review of the architecture gave findings R1 to R12 before layout began, and a second reading
-of the plan gave six more cases (C1 to C6). The review of the plan's revision after the first
-build revised R5 and added R13 to R17, and the review of the trim layout rules and the budget
-added R18 to R22. R23 came from a read of the PUF bit against the block's bus holder. These
-tables keep the result: each failing case, its
-severity, the fix or the reason there is none yet, and the test or run that covers it. A row
-whose part is not built yet names the step that will cover it and has a row on signoff/pending.
+The design review of the architecture gave findings R1 to R12 before layout began, and a second
+reading of the plan gave six more cases (C1 to C6). The review of the plan's revision after the
+first build revised R5 and added R13 to R17, and the review of the trim layout rules and the
+budget added R18 to R22. R23 came from a read of the PUF bit against the block's bus holder, and
+R24 from a read of the conditions under which the latch rows are taken. These tables keep the
+result: each failing case, its severity, the fix or the reason there is none yet, and the test
+or run that covers it. A row whose part is not built yet names the step that will cover it and
+has a row on signoff/pending.
 
 Findings R1 to R12
 ------------------
@@ -256,6 +257,25 @@ PUF bit against the bus holder
      - high
      - read stage two fingers a device
      - the row puf_read_held at three temperatures and supplies at each corner
+
+Latch rows against the block's RESET driver
+-------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 34 26
+
+   * - row
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R24
+     - RESET at its max_transition and a flop input on Q leave Q high 0.4 ns after RESET rises
+       at slow_1p08V_125C
+     - medium
+     - the rows' conditions stated, and a precharge longer than 0.6 ns
+     - no row (the block precharges for a whole cycle)
 
 Second reading of the plan
 --------------------------

@@ -346,7 +346,10 @@ Rows
 ~~~~
 
 The rows hold at each corner on the netlist that ``signoff extract`` writes, except the
-repeatability row, which holds at typ_1p20V_25C on eight mismatch samples.
+repeatability row, which holds at typ_1p20V_25C on eight mismatch samples. That row is not a
+bound on every bit. A bit whose mismatch lies near its flip point is not repeatable, so some
+bits of any population exceed 0.1, and another draw of eight samples can fail the row. The
+share of such bits is the figure of the repeatability study, which is still to come.
 
 .. list-table:: PUF bit rows
    :header-rows: 1
@@ -579,8 +582,11 @@ that the sample's mismatch did not move.
      - 0.0000
 
 Sample 7 lies 3.2 sigma from its flip, with a chance of 0.0007 against the limit of 0.1, and the
-others lie more than 5 sigma from it. The noise model is shot noise alone, at 25 C and tt, and
-the full study over temperature, supply and ramp rate is still to come.
+others lie more than 5 sigma from it. The row holds on these eight samples. A bit whose
+margin is below 1.28 sigma exceeds 0.1, and any population holds such bits, so another draw of
+eight can fail the row. The noise model is shot noise alone, at 25 C and tt. The
+repeatability study over temperature, supply and ramp rate, which is to give the share of bits
+that exceed 0.1, is still to come.
 
 The figures in this section come from the revision that gave the read stage two fingers a
 device. The wiring capacitance is that of the netlist that ``signoff extract`` wrote of its
@@ -591,12 +597,13 @@ on the merged netlist.
 grrng_mlatch_x1
 ---------------
 
-A metastable-latch entropy bit with a ten-bit offset trim. The latch is a sense amplifier with no input. While RESET is high, the inverted line release is low,
-so two PMOS devices hold the nodes a and b at VDD, a third holds the pair's common source (tail)
-at VDD, and the footer is off. When RESET falls the footer turns on, the precharge devices turn
-off, and the cross-coupled pair regenerates from the equal state on noise and the trimmed
-mismatch. Q is a inverted, so it is low while the nodes are precharged and rises when a loses.
-Node b carries the same inverter, unused, so that neither node is favoured by its load.
+A metastable-latch entropy bit with a ten-bit offset trim. The latch is a sense amplifier with no
+input. While RESET is high, the inverted line release is low, so two PMOS devices hold the nodes
+a and b at VDD, a third holds the pair's common source (tail) at VDD, and the footer is off.
+When RESET falls the footer turns on, the precharge devices turn off, and the cross-coupled pair
+regenerates from the equal state on noise and the trimmed mismatch. Q is a inverted, so it is
+low while the nodes are precharged and rises when a loses. Node b carries the same inverter,
+unused, so that neither node is favoured by its load while Q drives a light load.
 
 .. list-table:: Ports
    :header-rows: 1
@@ -610,7 +617,7 @@ Node b carries the same inverter, unused, so that neither node is favoured by it
    * - TRIM[9:0]
      - input
      - binary trim code. A higher code moves the offset up, and the middle code 512 leaves a
-       latch with no mismatch within 1 mV of balance.
+       latch with no mismatch within 2 mV of balance.
    * - Q
      - output
      - low while RESET is high, and after release 1 when a has fallen
@@ -665,9 +672,9 @@ ties a to an island, which RESET holds at VSS during precharge, and each fine bi
 joins 2^k units to the island. The island's load then sets how much of the coupling capacitance
 a sees, so a fine unit moves a's load by a small fraction of its own capacitance. Node b carries
 copies of every coarse and fine unit, held at code 512 (coarse 10000, fine 00000), so that a
-latch with no mismatch sits within 1 mV of balance there at every corner. The switch gates come from drivers
-inside the cell, sized to their switches, so the TRIM pins are plain gate inputs and the weights
-do not depend on the driver outside.
+latch with no mismatch sits within 2 mV of balance there at every corner. The switch gates come
+from drivers inside the cell, sized to their switches, so the TRIM pins are plain gate inputs
+and the weights do not depend on the driver outside.
 
 Three parts of this schematic came from the benches. The precharge devices are 2 x 0.68 because
 a single 0.31 device left a at 0.83 V 0.6 ns after RESET rose. The tail has its own precharge
@@ -804,9 +811,9 @@ Metal2 and Metal3 come within 0.21 um of the VDD rail's via band between cell x 
 Rows
 ~~~~
 
-The rows hold at every corner, except the share of ones, which holds at typ_1p20V_25C on eight
-mismatch samples. signoff judges them on the extracted netlist, and every row that misses is on
-signoff/pending with its numbers.
+The rows are taken at every corner, except the share of ones, which is taken at typ_1p20V_25C
+on eight mismatch samples. signoff judges them on the extracted netlist, and every row that
+misses is on signoff/pending with its numbers.
 
 .. list-table:: Entropy latch rows
    :header-rows: 1
@@ -867,6 +874,14 @@ which turns from 0 to 1 with the chance r after a 0 and from 1 to 0 with the cha
 correlation of each decision with the one before, 1 - r - f. The row needs the share to about
 0.005, so every offset is bisected to 0.0125 sigma (3.9 uV), and the bench refuses a node
 capacitance for which that is too coarse.
+
+The release, trim and share benches drive RESET with edges of 20 ps and leave Q unloaded. The
+rows and the two tables below are taken that way, as are the share bench's offsets after a 0 and
+after a 1. With a load on Q the clear takes the RESET to Q delay that the Liberty gives, and Q
+settles later after a release. At slow_1p08V_125C, with RESET at its max_transition and one flop
+input on Q, Q is still high 0.4 ns after RESET rises and the nodes are not restored 0.59 ns
+after it, so mlatch_q_reset and mlatch_restored fail there. A release sequence must therefore
+precharge for longer than 0.6 ns. The block precharges for a whole clock cycle.
 
 .. list-table:: Entropy latch figures on the schematic
    :header-rows: 1
@@ -1162,7 +1177,10 @@ release comes from noise and the trim, which no table can give, so no arc leaves
 and TRIM has none. The characteriser holds every TRIM bit low in the arc runs, because then
 every trim unit loads a and Q falls slowest of the codes we tried (232.5 ps at typ against
 189.6 ps with TRIM all high, on the schematic). Q comes from an inverter with a 0.31 um NMOS, so
-its loads end at 0.108 pF, as the PUF bit's do. TRIM is a Liberty bus, because single pins named
+its loads end at 0.108 pF, as the PUF bit's do. Those loads bound the arc's tables, but Q's
+load also couples back into a while the pair decides. A load on Q well above one flop input
+moves the offset at code 512 past mlatch_offset_mid's limit at slow_1p08V_125C, so Q should
+drive one flop input, as it does in the block. TRIM is a Liberty bus, because single pins named
 TRIM[0] made Yosys stop on an assertion and OpenSTA read them as escaped names. Leakage is given
 with RESET high and, with RESET low, for each stored value.
 
