@@ -475,10 +475,10 @@ full inverter, is as hard to upset as our nodes.
 **Repeatability.** The repeat bench (``benches/grpuf_repeat.tcl``) computes, for one mismatch
 sample, the chance that a power-up with noise ends on the other value than the noise-free one. It
 powers the sample up without noise, on the same 1 us ramp with RE low, and finds the decision
-point, the last time at which a and b come apart through a tenth of VDD. The margin is the charge that,
-moved from one node to the other in 1 ns when the noise window opens, turns that power-up over.
-It is bisected inside one ngspice process between no charge, which must leave the bit, and
-1 fC, which must flip it. The noise's sigma in the same charge comes from the response of a - b
+point, the last time at which a and b come apart through a tenth of VDD. The margin is the
+charge that, moved from one node to the other in 1 ns when the noise window opens, turns that
+power-up over. It is bisected inside one ngspice process between no charge, which must leave the
+bit, and 1 fC, which must flip it. The noise's sigma in the same charge comes from the response of a - b
 at the decision point to small charges (kicks of 1 aC) at six times through the window, through
 which the noise of every step is summed. The chance is the normal distribution's upper tail at
 the margin over sigma, and the bisection stops once it is known to 0.001 of power-ups, a
